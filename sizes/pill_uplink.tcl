@@ -1,0 +1,33 @@
+# ============================================================================
+# pill_uplink.tcl    hand-chosen design point of the uplink
+# ============================================================================
+# Chosen by hand from ring runs with the loop model (doc/design.md); `brelo
+# size` will write this file once it exists. The file returns one dict, so
+# any Tcl reader takes it with [source sizes/pill_uplink.tcl]. Widths and
+# lengths are in um, currents in uA.
+
+dict create \
+    target pill_uplink \
+    origin hand-chosen \
+    ring [dict create \
+        nand_n     {device nfet_01v8_lvt w 6  l 0.15 nf 2} \
+        nand_p     {device pfet_01v8     w 8  l 0.15 nf 2} \
+        stage2_n   {device nfet_01v8_lvt w 4  l 0.15 nf 2} \
+        stage2_p   {device pfet_01v8     w 12 l 0.15 nf 4} \
+        tail       {device pfet_01v8_lvt w 48 l 1    nf 12} \
+        tail_diode {device pfet_01v8_lvt w 16 l 1    nf 4} \
+        stage3_n   {device nfet_01v8_lvt w 20 l 0.15 nf 8} \
+        stage3_p   {device pfet_01v8     w 40 l 0.15 nf 16} \
+    ] \
+    K 3 \
+    B 28 \
+    bits 6 \
+    lsb_ua 0.55 \
+    iref_ua 1.1 \
+    idac [dict create \
+        unit       {device nfet_01v8_lvt w 0.5 l 12} \
+        diode      {strings 8 series 4} \
+        switch     {device nfet_01v8_lvt l 0.15 w {base 2 0 0.5 1 0.5 2 0.5 3 0.5 4 1 5 2}} \
+        dummy_rows 2 \
+        spare      1 \
+    ]
