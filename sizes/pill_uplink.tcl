@@ -10,20 +10,20 @@ dict create \
     target pill_uplink \
     origin hand-chosen \
     ring [dict create \
-        nand_n     {device nfet_01v8_lvt w 6  l 0.15 nf 2} \
-        nand_p     {device pfet_01v8     w 8  l 0.15 nf 2} \
-        stage2_n   {device nfet_01v8_lvt w 4  l 0.15 nf 2} \
-        stage2_p   {device pfet_01v8     w 12 l 0.15 nf 4} \
-        tail       {device pfet_01v8_lvt w 48 l 1    nf 12} \
-        tail_diode {device pfet_01v8_lvt w 16 l 1    nf 4} \
-        stage3_n   {device nfet_01v8_lvt w 20 l 0.15 nf 8} \
-        stage3_p   {device pfet_01v8     w 40 l 0.15 nf 16} \
+        nand_n     {device nfet_01v8_lvt w 8  l 0.15 nf 2} \
+        nand_p     {device pfet_01v8     w 10 l 0.15 nf 2} \
+        stage2_n   {device nfet_01v8_lvt w 6  l 0.15 nf 2} \
+        stage2_p   {device pfet_01v8     w 16 l 0.15 nf 4} \
+        tail       {device pfet_01v8_lvt w 60 l 1    nf 15} \
+        tail_diode {device pfet_01v8_lvt w 20 l 1    nf 5} \
+        stage3_n   {device nfet_01v8_lvt w 12 l 0.15 nf 4} \
+        stage3_p   {device pfet_01v8     w 24 l 0.15 nf 8} \
     ] \
     K 3 \
-    B 28 \
+    B 24 \
     bits 6 \
-    lsb_ua 0.55 \
-    iref_ua 1.1 \
+    lsb_ua 0.57 \
+    iref_ua 1.14 \
     idac [dict create \
         unit       {device nfet_01v8_lvt w 0.5 l 12} \
         diode      {strings 8 series 4} \

@@ -1,0 +1,95 @@
+# ============================================================================
+# tune.test    frequency measurement of the tune bench
+# ============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# ----------------------------------------------------------------------------
+# Bench with a stimulus in place of the cell
+# ----------------------------------------------------------------------------
+# The deck is benches/tune.sp as signoff runs it, less the cell and the loop;
+# the case file drives tx instead.
+
+proc tune_run {case} {
+    global root
+    set deck [open [file join $root benches tune.sp]]
+    set text [read $deck]
+    close $deck
+    set stimulus [open [file join $root tests cases $case.sp]]
+    set lines [split [read $stimulus] \n]
+    close $stimulus
+
+    set kept {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(xdut|xloop)\s} $line]} continue
+        if {[regexp -nocase {^\.include\s+(\S+)} $line -> name]} {
+            set line ".include [file join $root benches $name]"
+        }
+        lappend kept $line
+    }
+    set at [lsearch -regexp $kept {^\.control}]
+    set kept [linsert $kept $at {*}$lines]
+
+    set folder [makeDirectory tune_$case]
+    set file [open [file join $folder deck.sp] w]
+    puts $file [join $kept \n]
+    close $file
+
+    set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b [file join $folder deck.sp] 2>@1} output]
+    set figures [dict create errors [regexp -line -nocase {^\s*error} $output]]
+    foreach name {f_low_mhz f_high_mhz} {
+        if {[regexp -line "^$name = (\\S+)\$" $output -> value] && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance * $expected}]
+}
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+
+test tune-square {500 MHz and 1 GHz square waves give their frequencies} -body {
+    set figures [tune_run tune_square]
+    list [near [dict get $figures f_low_mhz] 500 0.001] [near [dict get $figures f_high_mhz] 1000 0.001] \
+        [dict get $figures errors]
+} -result {1 1 0}
+
+test tune-flat {a ring that never starts reads 0} -body {
+    set figures [tune_run tune_flat]
+    list [dict get $figures f_low_mhz] [dict get $figures f_high_mhz] [dict get $figures errors]
+} -result {0 0 0}
+
+test tune-stuck-high {a ring stopped with tx high reads 0} -body {
+    set figures [tune_run tune_stuck_high]
+    list [dict get $figures f_low_mhz] [dict get $figures f_high_mhz]
+} -result {0 0}
+
+test tune-12-crossings {one crossing short of two periods after settling reads 0} -body {
+    set figures [tune_run tune_12_crossings]
+    list [dict get $figures f_low_mhz] [dict get $figures f_high_mhz]
+} -result {0 0}
+
+test tune-13-crossings {two periods after settling give the frequency} -body {
+    set figures [tune_run tune_13_crossings]
+    list [near [dict get $figures f_low_mhz] 1000 0.002] [near [dict get $figures f_high_mhz] 1000 0.002]
+} -result {1 1}
+
+test tune-slow {a slow ring is judged on the periods that it gives} -body {
+    set figures [tune_run tune_slow]
+    near [dict get $figures f_low_mhz] 350 0.001
+} -result 1
+
+test tune-no-tx {a deck without tx fails with an ngspice error} -body {
+    set figures [tune_run tune_no_tx]
+    dict get $figures errors
+} -result 1
+
+cleanupTests

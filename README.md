@@ -1,0 +1,51 @@
+# BRELO
+
+BRELO sizes current-starved ring and relaxation oscillators on sky130 at
+reduced supply, and holds the blocks that it sizes, laid out and signed
+off. The first block is pill_uplink, the 915 MHz on-off-keyed carrier of an
+insertable smart pill. A three-stage ring drives the on-chip loop directly,
+a NAND in the first stage keys it with `en`, and a 6-bit binary current DAC
+(pill_idac) sets the current of the one starved stage (pill_ring) through a
+p-channel mirror.
+
+## 1. Set-Up and Use
+
+The machine needs the sky130A kit under `PDK_ROOT`, Magic, Netgen, KLayout,
+ngspice, Tcl 8.6 with tcllib, GNU make and the sign-off command `signoff`,
+which is the project's sign-off and is not part of this repository. The two
+commands below do all set-up from a fresh clone.
+
+| Command | Does |
+|---|---|
+| `make` | Writes the netlists from `sizes/pill_uplink.tcl`, draws the three cells into `build/gds/`, runs `signoff run signoff/pill_uplink.toml` once, whole, and prints the open items |
+| `make test` | Runs the tcltest suites, `signoff lock` and then the same whole sign-off run |
+
+The verdict is the last line that `signoff` prints. Only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending` with its reason, and SIGNOFF FAIL fails the build. CI
+(`.ci/run`) installs the Debian packages it needs and runs `make test`.
+
+## 2. Files
+
+The sources of the block are listed below.
+
+| Path | Contents |
+|---|---|
+| `sizes/pill_uplink.tcl` | The design point, a Tcl dict of every width, length, ratio and current |
+| `netlist/netlist.tcl` | Writes the cell netlists and `benches/design.inc` from the design point |
+| `netlist/*.spice` | Generated schematic netlists of pill_ring, pill_idac and pill_uplink |
+| `layout/*.tcl` | Magic scripts that draw each cell with the kit's device generators |
+| `benches/` | ngspice decks of the specification and the loop model |
+| `signoff/` | The sign-off configuration, the locked limits and the open items |
+| `tests/` | tcltest suites, with their inputs in `tests/cases` |
+| `doc/` | Design notes, the CI budget and the design review table |
+
+Generated files are committed with their generator. GDS, extracted
+netlists and waveforms stay under `build/` and are never committed.
+
+## 3. Open Items
+
+`signoff/pending` names every row of the specification that is not met yet
+with its best figure, and every part of the release that is not built yet.
+A row is removed in the change that first meets it, so a met row that is
+missed later fails CI. The list is printed at the end of every run.
