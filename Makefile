@@ -7,7 +7,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 CONFIG  := signoff/pill_uplink.toml
 SIZES   := sizes/pill_uplink.tcl
 CELLS   := pill_ring pill_idac pill_uplink
-NETLIST := $(CELLS:%=netlist/%.spice) benches/design.inc
+NETLIST := $(CELLS:%=netlist/%.spice) netlist/design.inc
 GDS     := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all netlist layout signoff lock unit test pending clean
@@ -38,7 +38,7 @@ build/netlist/stamp: $(SIZES) netlist/netlist.tcl
 
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.tcl layout/common.tcl $(SIZES)
+build/gds/%.gds: layout/%.tcl $(SIZES)
 	mkdir -p build/gds
 	rm -f $@
 	$(MAGIC) $< </dev/null >build/gds/$*.out 2>&1 || true

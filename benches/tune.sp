@@ -4,7 +4,7 @@
 * ============================================================================
 
 .include loop.inc
-.include design.inc
+.include ../netlist/design.inc
 
 .param vdd=1.2
 .param code=0

@@ -1,17 +1,17 @@
 # ============================================================================
 # pill_uplink.tcl    hand-chosen design point of the uplink
 # ============================================================================
-# Chosen by hand from ring runs with the loop model (doc/design.md); `brelo
-# size` will write this file once it exists. The file returns one dict, so
-# any Tcl reader takes it with [source sizes/pill_uplink.tcl]. Widths and
-# lengths are in um, currents in uA.
+# Hand-chosen from schematic ring runs with the loop model and an estimate
+# of the wiring; `brelo size` will generate this file once it exists. The
+# file returns one dict, so a Tcl reader takes it with [source FILE]. Widths
+# and lengths are in um, currents in uA, w is the total width of nf fingers.
 
 dict create \
     target pill_uplink \
     origin hand-chosen \
     ring [dict create \
         nand_n     {device nfet_01v8_lvt w 8  l 0.15 nf 2} \
-        nand_p     {device pfet_01v8     w 10 l 0.15 nf 2} \
+        nand_p     {device pfet_01v8     w 10 l 0.15 nf 4} \
         stage2_n   {device nfet_01v8_lvt w 6  l 0.15 nf 2} \
         stage2_p   {device pfet_01v8     w 16 l 0.15 nf 4} \
         tail       {device pfet_01v8_lvt w 60 l 1    nf 15} \

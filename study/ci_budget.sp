@@ -1,0 +1,39 @@
+* ci_budget: one PRBS-length transient of the extracted top with the loop
+* ============================================================================
+* ci_budget.sp    timing run of the extracted top, 3.85 us
+* ============================================================================
+* Run by `make budget` on one core with one ngspice thread. en toggles at
+* 33 Mb/s with 100 ps edges for 127 bits, so the ring keys on and off as
+* it will in the prbs bench; only tx, en and the supply current are saved.
+
+.include ../build/budget/header.spice
+.include ../build/signoff/pill_uplink/netlists/pill_ring.spice
+.include ../build/signoff/pill_uplink/netlists/pill_idac.spice
+.include ../build/signoff/pill_uplink/netlists/pill_uplink.spice
+.include ../benches/loop.inc
+.include ../netlist/design.inc
+
+.param vdd=1.2
+.param bit=30.303n
+
+Xdut  vdd vss en code0 code1 code2 code3 code4 code5 iref tx fb pill_uplink
+Xloop tx fb vss loop
+
+Vdd   vdd   0 {vdd}
+Vss   vss   0 0
+Iref  vdd   iref {iref}
+Ven   en    0 pulse(0 {vdd} {2n + bit} 100p 100p {bit - 100p} {2 * bit})
+Vc0   code0 0 0
+Vc1   code1 0 0
+Vc2   code2 0 0
+Vc3   code3 0 0
+Vc4   code4 0 {vdd}
+Vc5   code5 0 0
+
+.control
+save v(tx) v(en) i(vdd)
+tran 100p 3.85u
+meas tran idd_ua avg i(vdd) from=0.5u to=3.85u
+.endc
+
+.end
