@@ -7,10 +7,11 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 CONFIG  := signoff/pill_uplink.toml
 SIZES   := sizes/pill_uplink.tcl
 CELLS   := pill_ring pill_idac pill_uplink
+CORE    := 0
 NETLIST := $(CELLS:%=netlist/%.spice) netlist/design.inc
 GDS     := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlist layout signoff lock unit test pending clean
+.PHONY: all netlist layout signoff lock unit test pending budget clean
 
 all: signoff
 
@@ -38,7 +39,7 @@ build/netlist/stamp: $(SIZES) netlist/netlist.tcl
 
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.tcl $(SIZES)
+build/gds/%.gds: layout/%.tcl layout/common.tcl $(SIZES)
 	mkdir -p build/gds
 	rm -f $@
 	$(MAGIC) $< </dev/null >build/gds/$*.out 2>&1 || true
@@ -70,6 +71,20 @@ unit:
 	tclsh tests/all.tcl
 
 test: unit lock signoff
+
+# ----------------------------------------------------------------------------
+# CI budget
+# ----------------------------------------------------------------------------
+# One 3.85 us transient of the top extracted by the last sign-off run, on
+# one core with one ngspice thread; the wall time goes into doc/ci_budget.md.
+
+budget:
+	mkdir -p build/budget
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" >build/budget/header.spice
+	cd study && OMP_NUM_THREADS=1 taskset -c $(CORE) /usr/bin/time -f "wall %e s, cpu %U s" \
+	    ngspice -b ci_budget.sp >../build/budget/run.out 2>../build/budget/time.txt
+	cat build/budget/time.txt
+	grep -E "^(idd|No. of Data Rows)" build/budget/run.out
 
 clean:
 	rm -rf build

@@ -99,9 +99,8 @@ The findings of the first review are listed below, most serious first.
 2. Second Review
 ----------------
 
-The second review found the cases below. Each was run as the shortest
-simulation that shows it, on the schematic of the hand-chosen design point
-unless the entry says otherwise.
+The second review found the cases below by reading the plan and the
+specification. Each entry says which simulation was run on it.
 
 .. list-table::
    :header-rows: 1
@@ -116,13 +115,31 @@ unless the entry says otherwise.
      - high
      - Row 1 is judged without mismatch, so a part whose ss_cold f(63)
        sits just above 915 MHz misses the carrier at any code once the
-       tail mirror spreads.
-     - To be filled in.
-     - To be filled in.
+       tail mirror spreads. The case holds for the plan. On the schematic
+       of the design point, 20 fixed-seed samples spread f(63) at ss_cold
+       by 7.3 MHz (0.66 %) and f(0) at ff_hot by 16.3 MHz (1.6 %) at one
+       sigma (``signoff sim signoff/pill_uplink.toml tune --schematic``).
+       The spread at ff_hot is the larger because the tail sets most of
+       the period there.
+     - Row 1 is judged again at 3 sigma of 20 samples, f(63) at ss_cold
+       and f(0) at ff_hot, on the extracted top. The sizer must keep this
+       spread inside its margin.
+     - Row tune_low_mismatch of the project's configuration gates every
+       sign-off run. Row tune_high_mismatch runs beside it as a stretch row
+       while tune_high is open, because the open list can carry no row of
+       the project's own (brelo:check:tune-high-mismatch). The sizer's rule
+       waits for brelo size (brelo:cmd:size-ro).
    * - C2
      - high
      - A sizing that keeps only 15 % of the ss_cold period in the tail
        cannot trim to within 26 MHz at ff_hot, because one unit then moves
-       the carrier by about 34 MHz there.
-     - To be filled in.
-     - To be filled in.
+       the carrier by about 34 MHz there. The case holds for the plan,
+       whose widest ring is too slow at ss_cold to leave room for both
+       the range and the step.
+     - The hand-chosen point uses a faster unstarved ring than the plan's
+       widest one and B = 24. A hand run of its extracted ring at ff_hot,
+       which is not kept, put one code near 915 MHz at about 21 MHz. The
+       sizer must hold the step within 26 MHz less its model margin at
+       every corner.
+     - Not yet covered. Row T waits for the ook bench (brelo:bench:ook)
+       and the sizer's rule for brelo size (brelo:cmd:size-ro).

@@ -5,6 +5,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pill_idac.tcl
 # Writes build/gds/pill_idac.gds.
 
+source layout/common.tcl
 set design [source sizes/pill_uplink.tcl]
 set idac   [dict get $design idac]
 set unit   [dict get $idac unit]
@@ -138,15 +139,6 @@ dict for {group count} $wanted {
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
 proc square {layer x y size} {
     set half [expr {$size / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -163,7 +155,7 @@ proc fet {device w l args} {
 # Kit generator device
 proc generate {name x y device} {
     lassign $device kind params
-    box [um $x] [um $y] [um $x] [um $y]
+    area $x $y $x $y
     magic::gencell sky130::sky130_fd_pr__$kind $name {*}$params
     select cell $name
     set bounds [lmap value [box values] {expr {$value * [cif scale out]}}]
@@ -212,13 +204,6 @@ proc track {x y1 y2} {
 proc stub {x1 x2 y} {
     global stub_height
     rect metal1 $x1 [expr {$y - $stub_height / 2}] $x2 [expr {$y + $stub_height / 2}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    global pin_index
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make [incr pin_index]
 }
 
 # ----------------------------------------------------------------------------
@@ -506,7 +491,6 @@ foreach side $sides {
 # Pins
 # ----------------------------------------------------------------------------
 
-set pin_index 0
 pin vdd  metal1 0 [lindex $vdd_strap 0] $x_top [lindex $vdd_strap 1]
 pin vss  metal1 0 [lindex $ring_inner 1] $x_top $y_top
 pin iref metal2 [expr {$iref_x - $track_width / 2}] 0 [expr {$iref_x + $track_width / 2}] $pin_depth

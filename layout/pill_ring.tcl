@@ -4,6 +4,7 @@
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pill_ring.tcl
 
+source layout/common.tcl
 set design [source sizes/pill_uplink.tcl]
 set ring   [dict get $design ring]
 
@@ -13,15 +14,6 @@ load pill_ring
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-proc area {x0 y0 x1 y1} {
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    area $x0 $y0 $x1 $y1
-    paint $layer
-}
-
 proc via1 {x0 y0 x1 y1} {
     area $x0 $y0 $x1 $y1
     sky130::via1_draw
@@ -30,12 +22,6 @@ proc via1 {x0 y0 x1 y1} {
 proc via2 {x0 y0 x1 y1} {
     area $x0 $y0 $x1 $y1
     sky130::via2_draw
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    area $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make
 }
 
 proc range {from to {step 1}} {

@@ -2,6 +2,8 @@
 # pill_uplink.tcl    Magic layout of the uplink top cell
 # ============================================================================
 
+source layout/common.tcl
+
 # ----------------------------------------------------------------------------
 # Floorplan (um)
 # ----------------------------------------------------------------------------
@@ -15,15 +17,6 @@ set via_inset    0.10
 # ----------------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------------
-
-proc area {x0 y0 x1 y1} {
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    area $x0 $y0 $x1 $y1
-    paint $layer
-}
 
 # Kit via across a band
 proc via {kind height x0 y0 x1 y1} {
@@ -42,11 +35,11 @@ proc via_stack {x0 y0 x1 y1} {
     via via3 0.32 $x0 $y0 $x1 $y1
 }
 
-proc pin {name layer x0 y0 x1 y1} {
+# Painted pin, numbered in the schematic's port order
+proc top_pin {name layer x0 y0 x1 y1} {
     global ports
     rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make [expr {[lsearch -exact $ports $name] + 1}]
+    pin $name $layer $x0 $y0 $x1 $y1 [expr {[lsearch -exact $ports $name] + 1}]
 }
 
 # ----------------------------------------------------------------------------
@@ -195,13 +188,13 @@ via_stack   $strap_x0 $ring_vdd_y0 $strap_x1 $ring_vdd_y1
 # Schematic order
 set ports {vdd vss en code0 code1 code2 code3 code4 code5 iref tx fb}
 
-pin vdd metal4 {*}$vdd_strap
-pin vss metal1 {*}$vss_bridge
+top_pin vdd metal4 {*}$vdd_strap
+top_pin vss metal1 {*}$vss_bridge
 foreach name {en fb tx} {
-    pin $name {*}[dict get $pins ring_$name]
+    top_pin $name {*}[dict get $pins ring_$name]
 }
 foreach name {iref code0 code1 code2 code3 code4 code5} {
-    pin $name {*}[dict get $pins idac_$name]
+    top_pin $name {*}[dict get $pins idac_$name]
 }
 
 # ----------------------------------------------------------------------------

@@ -7,12 +7,11 @@
 * it will in the prbs bench; only tx, en and the supply current are saved.
 
 .include ../build/budget/header.spice
-.include ../build/signoff/pill_uplink/netlists/pill_ring.spice
-.include ../build/signoff/pill_uplink/netlists/pill_idac.spice
 .include ../build/signoff/pill_uplink/netlists/pill_uplink.spice
 .include ../benches/loop.inc
 .include ../netlist/design.inc
 
+.options klu
 .param vdd=1.2
 .param bit=30.303n
 
@@ -23,8 +22,9 @@ Vdd   vdd   0 {vdd}
 Vss   vss   0 0
 Iref  vdd   iref {iref}
 Ven   en    0 pulse(0 {vdd} {2n + bit} 100p 100p {bit - 100p} {2 * bit})
+* code 18, near the carrier at tt
 Vc0   code0 0 0
-Vc1   code1 0 0
+Vc1   code1 0 {vdd}
 Vc2   code2 0 0
 Vc3   code3 0 0
 Vc4   code4 0 {vdd}
@@ -33,7 +33,7 @@ Vc5   code5 0 0
 .control
 save v(tx) v(en) i(vdd)
 tran 100p 3.85u
-meas tran idd_ua avg i(vdd) from=0.5u to=3.85u
+meas tran idd avg i(vdd) from=0.5u to=3.85u
 .endc
 
 .end
