@@ -5,9 +5,9 @@
 Design Review of pill_uplink
 ============================
 
-The plan of the first release was reviewed before any design work, and a
-second review of the plan and the specification followed. Both worked by
-reading and hand calculation. This table keeps each finding with the case
+The plan of the first release went through a design review before any
+design work, and a second review of the plan and the specification
+followed. Both worked by reading and hand calculation. This table keeps each finding with the case
 that fails, its severity, the fix taken into the design and the test or run
 of this project that covers it. A finding that no test or run covers yet
 says so.

@@ -92,4 +92,9 @@ test tune-no-tx {a deck without tx fails with an ngspice error} -body {
     dict get $figures errors
 } -result 1
 
+test tune-garbled {a tx source that cannot be read fails with an ngspice error} -body {
+    set figures [tune_run tune_garbled]
+    dict get $figures errors
+} -result 1
+
 cleanupTests

@@ -17,8 +17,12 @@ commands below do all set-up from a fresh clone.
 
 | Command | Does |
 |---|---|
-| `make` | Writes the netlists from `sizes/pill_uplink.tcl`, draws the three cells into `build/gds/`, runs `signoff run signoff/pill_uplink.toml` once, whole, and prints the open items |
+| `make` | Draws the three cells from `sizes/pill_uplink.tcl` into `build/gds/`, runs `signoff run signoff/pill_uplink.toml` once, whole, and prints the open items |
 | `make test` | Runs the tcltest suites, `signoff lock` and then the same whole sign-off run |
+
+After a change of `sizes/pill_uplink.tcl`, `make netlist` writes the
+committed netlists again. The sign-off run holds them to a fresh copy, so a
+stale netlist fails it.
 
 The verdict is the last line that `signoff` prints. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in

@@ -58,9 +58,10 @@ metal3 wire, and carries the supply straps and every port.
 ## 3. Sign-Off Results
 
 The table below holds the figures of the whole sign-off run that CI made
-on commit ef81afb (`make test` on 2 cores). Every figure is measured on
-the netlist that Magic extracted with resistance and capacitance, with the
-loop model attached.
+on commit ef81afb (`make test` on 2 cores, ngspice's default solver). Every
+figure is measured on the netlist that Magic extracted with resistance and
+capacitance, with the loop model attached. The run of commit dbb8e00 with
+KLU gave the same figures within 0.2 %.
 
 | Row | Figure | tt | ss_cold | ff_hot | sf | fs | Limit | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -68,10 +69,15 @@ loop model attached.
 | 1 | f at code 63 (MHz) | 1185.3 | 861.7 | 1578.5 | 1093.8 | 1206.5 | at least 915 | missed at ss_cold |
 | 5 | area of pill_uplink (um2) | | | | | | at most 3000 | 2420.7, met |
 
+Under mismatch, in the run of commit dbb8e00, 20 fixed-seed samples gave
+899.7 MHz for the mean plus 3 sigma of f(0) at ff_hot, which meets row 1,
+and 842.2 MHz for the mean less 3 sigma of f(63) at ss_cold, which misses
+it together with the typical part.
+
 The same bench on the schematic (`signoff sim signoff/pill_uplink.toml tune
---schematic`) gives 1102.1 MHz at code 63 at ss_cold and 992.2 MHz at
-code 0 at ff_hot. The wiring of the drawn ring therefore costs about 22 %
-of the frequency at code 63 at ss_cold and about 14 % at code 0 at ff_hot.
+--schematic`, with KLU) gives 1102.2 MHz at code 63 at ss_cold and
+998.9 MHz at code 0 at ff_hot. The wiring of the drawn ring therefore costs about 22 %
+of the frequency at code 63 at ss_cold and about 15 % at code 0 at ff_hot.
 At code 63 at ss_cold the tail sets only a small part of the period, so
 more IDAC current cannot recover the loss there, and a wider range of
 codes would make the trim step at ff_hot too coarse. The unstarved path of
