@@ -38,7 +38,12 @@ proc tune_run {case} {
     puts $file [join $kept \n]
     close $file
 
-    set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b [file join $folder deck.sp] 2>@1} output]
+    # ngspice writes model warnings into its working folder, so it runs in
+    # the scratch folder and leaves the tree clean.
+    set here [pwd]
+    cd $folder
+    catch {exec env OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} output
+    cd $here
     set figures [dict create errors [regexp -line -nocase {^\s*error} $output]]
     foreach name {f_low_mhz f_high_mhz} {
         if {[regexp -line "^$name = (\\S+)\$" $output -> value] && [string is double -strict $value]} {
