@@ -48,7 +48,7 @@ set devices [dict create]
 # share one diffusion 0.36 um apart, each column with its own contacts. The
 # generator calls even columns drains; even and odd set the metal1 share of
 # each column, anchored at the bottom (+) or at the top (-).
-proc place {name device finger l nf x0 y0 {even 100} {odd 100} {blocks 1}} {
+proc place {name device finger l nf x0 y0 {even 100} {odd 100} {blocks 1} {extra {}}} {
     global devices
     set pitch [expr {max($l, 0.19) + 0.29}]
     set block [expr {$nf / $blocks}]
@@ -56,7 +56,7 @@ proc place {name device finger l nf x0 y0 {even 100} {odd 100} {blocks 1}} {
 
     set parameters [sky130::sky130_fd_pr__${device}_defaults]
     set parameters [dict replace $parameters w $finger l $l nf $block guard 0 viagate 0 \
-        viadrn $even viasrc $odd]
+        viadrn $even viasrc $odd {*}$extra]
     # The well is drawn once for the whole row; the generator's own well
     # would reach into the nfet row, which sits closer than it allows.
     if {[string match p* $device]} { dict set parameters dev_sub_type "" }
@@ -224,7 +224,7 @@ proc gate_row {name x1 n_top strap} {
 # Sizes
 # ----------------------------------------------------------------------------
 
-foreach name {nand_n nand_p stage2_n stage2_p stage3_n stage3_p tail tail_diode} {
+foreach name {nand_n nand_p stage2_n stage2_p stage3_n stage3_p tail tail_diode steer reservoir} {
     set spec($name)          [dict get $ring $name]
     set finger_height($name) [finger_width $spec($name)]
     set finger_count($name)  [dict get $spec($name) nf]
@@ -482,6 +482,80 @@ set pbias_y [expr {$mirror_bottom - 0.32}]
 via1 [expr {$pbias_x - 0.13}] [expr {$pbias_y - 0.13}] [expr {$pbias_x + 0.13}] [expr {$pbias_y + 0.13}]
 via2 [expr {$pbias_x - 0.14}] [expr {$pbias_y - 0.14}] [expr {$pbias_x + 0.14}] [expr {$pbias_y + 0.14}]
 rect metal3 [expr {$pbias_x - 0.2}] 0 [expr {$pbias_x + 0.2}] [expr {$pbias_y + 0.165}]
+
+# ----------------------------------------------------------------------------
+# Tail reservoir and steer
+# ----------------------------------------------------------------------------
+# Both sit in an n-well island under the mirror. The reservoir is a pfet
+# whose inverted channel holds the tail node against vss, so the stage-2
+# edges draw their charge from it. The steer carries the tail current into
+# vss while en is low, so the reservoir and the tail stay near their running
+# state and the carrier starts in band. Gate contacts of both are at the
+# bottom; the tail bar above them meets the tail strap through metal2.
+
+set island_x0   [expr {[device_value stage3_n x0] + [span $finger_count(stage3_n) $blocks(stage3_n)] + 0.505 + 0.6}]
+set island_low  1.25
+set reservoir_y [expr {$rail + 0.8}]
+set steer_y     2.0
+set tail_bar    [list [expr {$mirror_bottom - 0.905}] [expr {$mirror_bottom - 0.605}]]
+foreach name {steer reservoir} {
+    if {[dict get $spec($name) nf] != [expr {$name eq "steer" ? 1 : $finger_count($name)}]} { error "$name: finger count" }
+}
+if {$reservoir_y + $finger_height(reservoir) > [lindex $tail_bar 0] - 0.1} { error "reservoir fingers reach the tail bar" }
+if {$steer_y + $finger_height(steer) > [lindex $tail_bar 0] - 0.1} { error "steer fingers reach the tail bar" }
+
+rect nwell $island_x0 $island_low $width $well_edge
+
+# Reservoir, gates on vss through a contact strip under the fingers
+set reservoir_x0 [expr {$mirror_x0 + 0.5}]
+set reservoir_l  [dict get $spec(reservoir) l]
+place reservoir [dict get $spec(reservoir) device] $finger_height(reservoir) $reservoir_l \
+    $finger_count(reservoir) $reservoir_x0 $reservoir_y 100 100 1 {topc 0 botc 0}
+set first_gate [expr {[finger reservoir 0] - $reservoir_l / 2.0}]
+set last_gate  [expr {[finger reservoir [expr {$finger_count(reservoir) - 1}]] + $reservoir_l / 2.0}]
+set gate_pads {}
+for {set k 0} {$k < $finger_count(reservoir)} {incr k} {
+    set left [expr {[finger reservoir $k] - $reservoir_l / 2.0}]
+    lappend gate_pads [list $left [expr {$left + $reservoir_l}]]
+    rect poly $left [expr {$reservoir_y - 0.52}] [expr {$left + $reservoir_l}] [expr {$reservoir_y - 0.13}]
+}
+rect locali $first_gate [expr {$reservoir_y - 0.78}] $last_gate [expr {$reservoir_y - 0.27}]
+foreach pad $gate_pads {
+    lassign $pad left right
+    rect polycont [expr {$left + 0.08}] [expr {$reservoir_y - 0.44}] [expr {$right - 0.08}] [expr {$reservoir_y - 0.27}]
+    rect mcon     [expr {$left + 0.08}] [expr {$reservoir_y - 0.78}] [expr {$right - 0.08}] [expr {$reservoir_y - 0.61}]
+}
+rect metal1 $first_gate $rail $last_gate [expr {$reservoir_y - 0.55}]
+extend reservoir [range 0 $finger_count(reservoir)] [lindex $tail_bar 0]
+
+# Steer: tail on the west column, vss on the east one, gate from the en line
+set reservoir_end [column reservoir $finger_count(reservoir)]
+set steer_x0 [expr {$reservoir_end + 1.0}]
+place steer [dict get $spec(steer) device] $finger_height(steer) [dict get $spec(steer) l] 1 \
+    $steer_x0 $steer_y 100 100 1 {topc 0 botc 0}
+set steer_gate [finger steer 0]
+set steer_vss  [column steer 1]
+extend steer {0} [lindex $tail_bar 0]
+rect metal1 [expr {$steer_vss - 0.115}] $steer_y [expr {$steer_vss + 0.6}] [expr {$steer_y + 0.3}]
+rect metal1 [expr {$steer_vss + 0.3}]   $rail    [expr {$steer_vss + 0.6}] [expr {$steer_y + 0.3}]
+set en_y [expr {$steer_y - 0.515}]
+rect poly     [expr {$steer_gate - 0.165}] [expr {$steer_y - 0.485}] [expr {$steer_gate + 0.165}] [expr {$steer_y - 0.1}]
+rect locali   [expr {$steer_gate - 0.165}] [expr {$steer_y - 0.6}]   [expr {$steer_gate + 0.165}] [expr {$steer_y - 0.235}]
+rect polycont [expr {$steer_gate - 0.085}] [expr {$steer_y - 0.405}] [expr {$steer_gate + 0.085}] [expr {$steer_y - 0.235}]
+rect mcon     [expr {$steer_gate - 0.085}] [expr {$en_y - 0.085}]   [expr {$steer_gate + 0.085}] [expr {$en_y + 0.085}]
+via1 [expr {$steer_gate - 0.16}] [expr {$en_y - 0.16}] [expr {$steer_gate + 0.16}] [expr {$en_y + 0.16}]
+
+# Tail bar and its drop from the tail strap, over the pbias bar
+set drop_x [column mirror [lindex $tail_cols 0]]
+rect metal1 [expr {$reservoir_x0 - 0.115}] [lindex $tail_bar 0] [expr {[column steer 0] + 0.115}] [lindex $tail_bar 1]
+via1 [expr {$drop_x - 0.13}] [lindex $tail_bar 0] [expr {$drop_x + 0.13}] [lindex $tail_bar 1]
+rect metal2 [expr {$drop_x - 0.15}] [lindex $tail_bar 0] [expr {$drop_x + 0.15}] [lindex $tail_strap 1]
+
+# en line on metal2 from the port
+set en_pin [list 0.1 [expr {$n_bottom - 0.42}] 0.45 [expr {$n_bottom - 0.13}]]
+via1 {*}$en_pin
+rect metal2 0.1 [expr {$en_y - 0.15}] [expr {$steer_gate + 0.16}] [expr {$en_y + 0.15}]
+rect metal2 0.1 [expr {$en_y - 0.15}] 0.45 [lindex $en_pin 3]
 
 # ----------------------------------------------------------------------------
 # Ports

@@ -1,43 +1,108 @@
 #!/usr/bin/env tclsh
 # ============================================================================
-# netlist.tcl    writes the cell netlists from the design point
+# netlist.tcl    cell netlists from the design point, finger by finger
 # ============================================================================
 # Usage: tclsh netlist/netlist.tcl [sizes/pill_uplink.tcl] [outdir]
-# Writes pill_ring.spice, pill_idac.spice, pill_uplink.spice and the bench
-# parameters design.inc. The files are generated and committed; run `make
-# netlist` after a change of sizes.
 
 set root   [file dirname [file dirname [file normalize [info script]]]]
 set sizes  [expr {[llength $argv] > 0 ? [lindex $argv 0] : "$root/sizes/pill_uplink.tcl"}]
 set outdir [expr {[llength $argv] > 1 ? [lindex $argv 1] : "$root/netlist"}]
 set design [source $sizes]
+source [file join $root layout idac_plan.tcl]
 
 # ----------------------------------------------------------------------------
-# Device lines
+# Finger strips
 # ----------------------------------------------------------------------------
-# Diffusion areas follow the kit's xschem symbols: 0.29 um of diffusion at
-# each contact, shared between adjacent fingers. The finger count goes into
-# the areas only: with nf on the instance the kit picks its bin by the total
-# width and computes by the finger width, which gives a negative pclm for an
-# nfet_01v8_lvt of 4 um in 2 fingers at ff.
+# Every finger is its own instance at the finger width, because the kit's
+# models carry width terms. A strip lists the diffusion regions of one row
+# and the gates between them, west to east, as the layout draws it. A region
+# is {net length gates}: its length runs from gate edge to gate edge or to
+# the diffusion end, and its area and full perimeter are split equally among
+# the gates it borders, which is how Magic assigns them. A gate is
+# {instance gate_net}.
 
 proc fmt {value} {
     return [string trimright [string trimright [format %.4f $value] 0] .]
 }
 
-proc device {name d g s b spec {w {}}} {
+proc strip {spec items} {
     set kind [dict get $spec device]
-    if {$w eq ""} { set w [dict get $spec w] }
-    set l  [dict get $spec l]
-    set nf [expr {[dict exists $spec nf] ? [dict get $spec nf] : 1}]
-    set wf [expr {double($w) / $nf}]
-    set ad [expr {int(($nf + 1) / 2) * $wf * 0.29}]
-    set as [expr {int(($nf + 2) / 2) * $wf * 0.29}]
-    set pd [expr {2 * int(($nf + 1) / 2) * ($wf + 0.29)}]
-    set ps [expr {2 * int(($nf + 2) / 2) * ($wf + 0.29)}]
-    return [format "X%s %s %s %s %s sky130_fd_pr__%s w=%s l=%s ad=%s as=%s pd=%s ps=%s" \
-        $name $d $g $s $b $kind [fmt $w] [fmt $l] [fmt $ad] [fmt $as] [fmt $pd] [fmt $ps]]
+    set l    [dict get $spec l]
+    set w    [expr {double([dict get $spec w]) / [dict get $spec nf]}]
+    set lines {}
+    for {set k 1} {$k < [llength $items] - 1} {incr k 2} {
+        lassign [lindex $items $k] name gate
+        set sides {}
+        foreach region [list [lindex $items [expr {$k - 1}]] [lindex $items [expr {$k + 1}]]] {
+            lassign $region net length shares
+            lappend sides $net [expr {$length * $w / $shares}] [expr {2 * ($length + $w) / $shares}]
+        }
+        lassign $sides drain ad pd source as ps
+        if {$drain eq $source} { set as 0 ; set ps 0 }
+        lappend lines [format "X%s %s %s %s %s sky130_fd_pr__%s w=%s l=%s ad=%s as=%s pd=%s ps=%s" \
+            $name $drain $gate $source [expr {[string match n* $kind] ? "vss" : "vdd"}] $kind \
+            [fmt $w] [fmt $l] [fmt $ad] [fmt $as] [fmt $pd] [fmt $ps]]
+    }
+    return $lines
 }
+
+# ----------------------------------------------------------------------------
+# Ring geometry
+# ----------------------------------------------------------------------------
+# Region lengths of layout/pill_ring.tcl. A gate under 0.185 um is spaced as
+# if it were 0.19 um long. An apron widens an end source 0.445 um past its
+# column with 0.06 um of diffusion beyond, a joint fills 0.36 um between two
+# blocks, the stage-2 and stage-3 pull-downs share one vss region, and a
+# bare end is one contact column, 0.29 um.
+
+set ring [dict get $design ring]
+foreach name [dict keys $ring] { set spec($name) [dict get $ring $name] }
+
+proc inner {name} {
+    global spec
+    set l [dict get $spec($name) l]
+    return [expr {max($l, 0.19) + 0.29 - $l}]
+}
+proc apron {name} { return [expr {[inner $name] / 2 + 0.505}] }
+proc joint {name} { return [expr {[inner $name] + 0.36}] }
+proc bare  {name} { return 0.29 }
+proc pitch {name} {
+    global spec
+    return [expr {max([dict get $spec($name) l], 0.19) + 0.29}]
+}
+proc blocks {name} {
+    global spec
+    set nf [dict get $spec($name) nf]
+    return [expr {$nf % 2 ? 1 : $nf / 2}]
+}
+proc span {name} {
+    global spec
+    return [expr {[dict get $spec($name) nf] * [pitch $name] + ([blocks $name] - 1) * 0.36}]
+}
+
+# Fingers of a row of blocks: columns alternate the two nets, a joint between blocks
+proc block_row {name gate first second west east} {
+    global spec
+    set nf    [dict get $spec($name) nf]
+    set block [expr {$nf / [blocks $name]}]
+    set items [list [list $first {*}$west]]
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend items [list ${name}_$k $gate]
+        set net [expr {($k % $block) % 2 ? $first : $second}]
+        if {$k == $nf - 1} {
+            lappend items [list $net {*}$east]
+        } elseif {($k + 1) % $block == 0} {
+            lappend items [list $net [joint $name] 2]
+        } else {
+            lappend items [list $net [inner $name] 2]
+        }
+    }
+    return $items
+}
+
+# ----------------------------------------------------------------------------
+# pill_ring
+# ----------------------------------------------------------------------------
 
 proc header {name ports} {
     return [list \
@@ -53,74 +118,140 @@ proc write_cell {outdir name lines} {
     close $file
 }
 
-# ----------------------------------------------------------------------------
-# pill_ring
-# ----------------------------------------------------------------------------
-set ring [dict get $design ring]
 set lines [header pill_ring "vdd vss en fb tx pbias"]
+
+# Stage 1: nfet gates en fb fb en, pfet gates fb en fb en ...
+if {[dict get $spec(nand_n) nf] != 2} { error "nand_n: the series stack is drawn for two fingers a device" }
 lappend lines "* stage 1, NAND2 of en and fb"
-lappend lines [device nand_fb n1 fb nand_x vss [dict get $ring nand_n]]
-lappend lines [device nand_en nand_x en vss vss [dict get $ring nand_n]]
-lappend lines [device nand_pfb n1 fb vdd vdd [dict get $ring nand_p]]
-lappend lines [device nand_pen n1 en vdd vdd [dict get $ring nand_p]]
+set in [inner nand_n]
+lappend lines {*}[strip $spec(nand_n) [list \
+    [list vss [apron nand_n] 1] {nand_en_0 en} [list nand_x $in 2] {nand_fb_0 fb} [list n1 $in 2] \
+    {nand_fb_1 fb} [list nand_x $in 2] {nand_en_1 en} [list vss [apron nand_n] 1]]]
+set pairs [dict get $spec(nand_p) nf]
+set items [list [list vdd [apron nand_p] 1]]
+for {set k 0} {$k < $pairs} {incr k} {
+    lappend items [list nand_pfb_$k fb] [list n1 [inner nand_p] 2] [list nand_pen_$k en]
+    lappend items [list vdd [expr {$k == $pairs - 1 ? [apron nand_p] : [inner nand_p]}] [expr {$k == $pairs - 1 ? 1 : 2}]]
+}
+set nand_p_spec [dict replace $spec(nand_p) w [expr {2 * [dict get $spec(nand_p) w]}] nf [expr {2 * $pairs}]]
+lappend lines {*}[strip $nand_p_spec $items]
+
+# Stages 2 and 3: the pull-downs share one vss region when their fingers match
+set share [expr {[dict get $spec(stage2_n) nf] % 2 == 0
+    && [dict get $spec(stage2_n) w] / double([dict get $spec(stage2_n) nf])
+       == [dict get $spec(stage3_n) w] / double([dict get $spec(stage3_n) nf])}]
+set gap [expr {[span stage2_p] + 1.3 - [span stage2_n] + [inner stage2_n]}]
+set stage2_east [expr {$share ? [list $gap 2] : [list [apron stage2_n] 1]}]
+set stage3_west [expr {$share ? [list $gap 2] : [list [apron stage3_n] 1]}]
+
 lappend lines "* stage 2, pull-up starved by the tail"
-lappend lines [device stage2_n n2 n1 vss vss [dict get $ring stage2_n]]
-lappend lines [device stage2_p n2 n1 tail vdd [dict get $ring stage2_p]]
-lappend lines [device tail tail pbias vdd vdd [dict get $ring tail]]
-lappend lines [device tail_diode pbias pbias vdd vdd [dict get $ring tail_diode]]
+lappend lines {*}[strip $spec(stage2_n) [block_row stage2_n n1 vss n2 [list [apron stage2_n] 1] $stage2_east]]
+lappend lines {*}[strip $spec(stage2_p) [block_row stage2_p n1 tail n2 [list [apron stage2_p] 1] [list [apron stage2_p] 1]]]
+
+# Tail and diode in one diffusion, vss on even columns, diode last
+set tail_nf  [dict get $spec(tail) nf]
+set diode_nf [dict get $spec(tail_diode) nf]
+set mirror_spec [dict replace $spec(tail) w [expr {[dict get $spec(tail) w] + [dict get $spec(tail_diode) w]}] \
+    nf [expr {$tail_nf + $diode_nf}]]
+set first [expr {$tail_nf % 2}]
+set items {}
+for {set k 0} {$k < $tail_nf + $diode_nf} {incr k} {
+    set column [expr {$k < $tail_nf ? (($k + $first) % 2 ? "tail" : "vdd") : (($k - $tail_nf) % 2 ? "pbias" : "vdd")}]
+    lappend items [list $column [expr {$k == 0 ? [bare tail] : [inner tail]}] [expr {$k == 0 ? 1 : 2}]]
+    lappend items [expr {$k < $tail_nf ? [list tail_$k pbias] : [list tail_diode_[expr {$k - $tail_nf}] pbias]}]
+}
+lappend items [list [expr {$diode_nf % 2 ? "pbias" : "vdd"}] [bare tail] 1]
+lappend lines {*}[strip $mirror_spec $items]
+
 lappend lines "* stage 3, drives tx and the loop"
-lappend lines [device stage3_n tx n2 vss vss [dict get $ring stage3_n]]
-lappend lines [device stage3_p tx n2 vdd vdd [dict get $ring stage3_p]]
+lappend lines {*}[strip $spec(stage3_n) [block_row stage3_n n2 vss tx $stage3_west [list [apron stage3_n] 1]]]
+lappend lines {*}[strip $spec(stage3_p) [block_row stage3_p n2 vdd tx [list [apron stage3_p] 1] [list [apron stage3_p] 1]]]
+
+# Key-on: the steer carries the tail current while en is low, and the
+# reservoir holds the tail node for the edges of stage 2
+lappend lines "* tail steer and reservoir"
+if {[dict get $spec(steer) nf] != 1} { error "steer: drawn as one finger" }
+lappend lines {*}[strip $spec(steer) [list [list tail [bare steer] 1] {steer en} [list vss [bare steer] 1]]]
+set items [list [list tail [bare reservoir] 1]]
+set nf [dict get $spec(reservoir) nf]
+for {set k 0} {$k < $nf} {incr k} {
+    lappend items [list reservoir_$k vss] [list tail [expr {$k == $nf - 1 ? [bare reservoir] : [inner reservoir]}] [expr {$k == $nf - 1 ? 1 : 2}]]
+}
+lappend lines {*}[strip $spec(reservoir) $items]
 lappend lines ".ends pill_ring"
 write_cell $outdir pill_ring $lines
 
 # ----------------------------------------------------------------------------
 # pill_idac
 # ----------------------------------------------------------------------------
-# Unit groups: B always-on units, then 2^k units for code bit k. Every unit
-# and every diode cell is its own instance.
+# The units follow the row plan of layout/idac_plan.tcl. A contact column
+# is 0.29 um wide: shared between two cells inside a row and whole at a
+# row end. Shorted dummies carry the area of their west column only, as
+# Magic writes them, and LVS drops them.
 
 set idac   [dict get $design idac]
 set unit   [dict get $idac unit]
 set switch [dict get $idac switch]
-set codes  [lmap k [lrange {0 1 2 3 4 5 6 7} 0 [expr {[dict get $design bits] - 1}]] {string cat code$k}]
+set bits   [dict get $design bits]
+set codes  [lmap k [lrange {0 1 2 3 4 5 6 7} 0 [expr {$bits - 1}]] {string cat code$k}]
 set lines  [header pill_idac "vdd vss iref [join $codes] iout"]
+set rows   [idac_plan::rows $design]
+set series [dict get $idac diode series]
+set unit_w [dict get $unit w]
 
-lappend lines "* reference diode, strings of series cells"
-set strings [dict get $idac diode strings]
-set series  [dict get $idac diode series]
-for {set string 0} {$string < $strings} {incr string} {
-    set top iref
+proc column_area {row column} {
+    global series unit_w
+    set shares [expr {$column == 0 || $column == $series ? 1 : 2}]
+    return [list [expr {0.29 * $unit_w / $shares}] [expr {2 * (0.29 + $unit_w) / $shares}]]
+}
+
+set units {}
+set count [dict create]
+set string 0
+foreach row $rows index [lsearch -all $rows *] {
+    if {[lindex $row 0] eq "iref"} {
+        for {set cell 0} {$cell < $series} {incr cell} {
+            set top    [expr {$cell == 0 ? "iref" : "diode${string}_[expr {$cell - 1}]"}]
+            set bottom [expr {$cell == $series - 1 ? "vss" : "diode${string}_$cell"}]
+            lappend units [list diode${string}_$cell $top $bottom $index $cell]
+        }
+        incr string
+        continue
+    }
     for {set cell 0} {$cell < $series} {incr cell} {
-        set bottom [expr {$cell == $series - 1 ? "vss" : "diode${string}_$cell"}]
-        lappend lines [device diode${string}_$cell $top iref $bottom vss $unit]
-        set top $bottom
+        lassign [lrange $row $cell [expr {$cell + 1}]] west east
+        if {$west eq "vss" && $east eq "vss"} {
+            set group dummy
+        } else {
+            set group [string map {drain_ ""} [expr {$west eq "vss" ? $east : $west}]]
+        }
+        set n [expr {[dict exists $count $group] ? [dict get $count $group] : 0}]
+        dict set count $group [expr {$n + 1}]
+        lappend units [list [expr {$group eq "dummy" ? "dummy_$n" : "unit_${group}_$n"}] $west $east $index $cell]
     }
 }
 
-set groups [list base [dict get $design B]]
-for {set bit 0} {$bit < [dict get $design bits]} {incr bit} {
-    lappend groups $bit [expr {1 << $bit}]
-}
-foreach {group count} $groups {
-    lappend lines "* units of [expr {$group eq "base" ? "the base current" : "code bit $group"}]"
-    for {set n 0} {$n < $count} {incr n} {
-        lappend lines [device unit_${group}_$n drain_$group iref vss vss $unit]
-    }
+lappend lines "* reference diode strings and units, row by row"
+foreach entry $units {
+    lassign $entry name west east index cell
+    lassign [column_area $index $cell] aw pw
+    lassign [column_area $index [expr {$cell + 1}]] ae pe
+    if {$west eq "vss" && $east eq "vss"} { set ae 0 ; set pe 0 }
+    lappend lines [format "X%s %s iref %s vss sky130_fd_pr__%s w=%s l=%s ad=%s as=%s pd=%s ps=%s" \
+        $name $west $east [dict get $unit device] [fmt $unit_w] [fmt [dict get $unit l]] \
+        [fmt $aw] [fmt $ae] [fmt $pw] [fmt $pe]]
 }
 
+# Switches, one finger each with its own diffusion
+set groups [list base]
+for {set bit 0} {$bit < $bits} {incr bit} { lappend groups $bit }
 lappend lines "* switches"
-set on [dict create base vdd]
-for {set bit 0} {$bit < [dict get $design bits]} {incr bit} { dict set on $bit code$bit }
-foreach {group count} $groups {
-    lappend lines [device switch_$group iout [dict get $on $group] drain_$group vss \
-        $switch [dict get $switch w $group]]
-}
-
-lappend lines "* dummy cells, drain and source on vss"
-set dummies [expr {4 * [dict get $idac dummy_rows] + [dict get $idac spare]}]
-for {set n 0} {$n < $dummies} {incr n} {
-    lappend lines [device dummy_$n vss iref vss vss $unit]
+foreach group $groups {
+    set gate [expr {$group eq "base" ? "vdd" : "code$group"}]
+    set w    [dict get $switch w $group]
+    lappend lines [format "Xswitch_%s iout %s drain_%s vss sky130_fd_pr__%s w=%s l=%s ad=%s as=%s pd=%s ps=%s" \
+        $group $gate $group [dict get $switch device] [fmt $w] [fmt [dict get $switch l]] \
+        [fmt [expr {0.29 * $w}]] [fmt [expr {0.29 * $w}]] [fmt [expr {2 * (0.29 + $w)}]] [fmt [expr {2 * (0.29 + $w)}]]]
 }
 lappend lines ".ends pill_idac"
 write_cell $outdir pill_idac $lines
