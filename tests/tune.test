@@ -13,27 +13,37 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 # The deck is benches/tune.sp as signoff runs it, less the cell and the loop;
 # the case file drives tx instead.
 
-proc tune_run {case} {
+proc tune_run {case {deck tune}} {
     global root
-    set deck [open [file join $root benches tune.sp]]
-    set text [read $deck]
-    close $deck
+    set file [open [file join $root benches $deck.sp]]
+    set text [read $file]
+    close $file
     set stimulus [open [file join $root tests cases $case.sp]]
     set lines [split [read $stimulus] \n]
     close $stimulus
 
+    # The body of the deck is inlined, so that its cell can be left out
     set kept {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(xdut|xloop)\s} $line]} continue
-        if {[regexp -nocase {^\.include\s+(\S+)} $line -> name]} {
-            set line ".include [file join $root benches $name]"
+        if {[regexp {^\.include\s+(tune\.inc)} $line -> name]} {
+            set file [open [file join $root benches $name]]
+            set body [split [read $file] \n]
+            close $file
+        } else {
+            set body [list $line]
         }
-        lappend kept $line
+        foreach line $body {
+            if {[regexp -nocase {^\s*(xdut|xloop)\s} $line]} continue
+            if {[regexp -nocase {^\.include\s+(\S+)} $line -> name]} {
+                set line ".include [file join $root benches $name]"
+            }
+            lappend kept $line
+        }
     }
     set at [lsearch -regexp $kept {^\.control}]
     set kept [linsert $kept $at {*}$lines]
 
-    set folder [makeDirectory tune_$case]
+    set folder [makeDirectory ${deck}_$case]
     set file [open [file join $folder deck.sp] w]
     puts $file [join $kept \n]
     close $file
@@ -96,6 +106,16 @@ test tune-no-tx {a deck without tx fails with an ngspice error} -body {
     set figures [tune_run tune_no_tx]
     dict get $figures errors
 } -result 1
+
+test tune-high-alone {the code-63 deck runs code 63 alone} -body {
+    set figures [tune_run tune_square tune_high]
+    list [dict exists $figures f_low_mhz] [near [dict get $figures f_high_mhz] 1000 0.001] [dict get $figures errors]
+} -result {0 1 0}
+
+test tune-low-alone {the code-0 deck runs code 0 alone} -body {
+    set figures [tune_run tune_square tune_low]
+    list [near [dict get $figures f_low_mhz] 500 0.001] [dict exists $figures f_high_mhz] [dict get $figures errors]
+} -result {1 0 0}
 
 test tune-garbled {a tx source that cannot be read fails with an ngspice error} -body {
     set figures [tune_run tune_garbled]

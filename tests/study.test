@@ -1,0 +1,257 @@
+# ============================================================================
+# study.test    study runner and the carrier study's figures
+# ============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root study run.tcl]
+
+# ----------------------------------------------------------------------------
+# Study deck with stubs in place of the cells
+# ----------------------------------------------------------------------------
+# The deck is the committed one less its header, cells and the instances
+# that drop names; the case file stands in for them.
+
+proc study_run {deck case {drop {dut|loop|ring|idac}} {header {.param vdd=1.2}}} {
+    global root cases
+    set file [open [file join $root study $deck]]
+    set text [read $file]
+    close $file
+    set file [open [file join $cases $case.spice]]
+    set stub [split [read $file] \n]
+    close $file
+
+    set kept {}
+    foreach line [split $text \n] {
+        if {$drop ne "" && [regexp -nocase "^\\s*x($drop)\\s" $line]} continue
+        if {[regexp {^\.include (header|cells)\.spice} $line]} continue
+        lappend kept $line
+    }
+    set at [lsearch -regexp $kept {^\.control}]
+    set kept [linsert $kept $at {*}[split $header \n] {*}$stub]
+
+    set folder [makeDirectory ${deck}_$case]
+    file copy -force [file join $root benches loop.inc] [file join $root netlist design.inc] $folder
+    set file [open [file join $folder deck.sp] w]
+    puts $file [join $kept \n]
+    close $file
+
+    set here [pwd]
+    cd $folder
+    catch {exec env OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} log
+    cd $here
+    return [study::figures $log [dict get [study::deck_settings [file join $root study $deck]] figures]]
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+# The stub's phase is fc t + A s (1 - exp(-(t - ton) / s)), and tx rises
+# through vdd/2 where the phase is a whole number. Crossings are found by
+# bisection, so the figures are worked out apart from the deck.
+proc stub_phase {fc excess settle ton t} {
+    expr {$fc * $t + ($t > $ton ? $excess * $settle * (1 - exp(-($t - $ton) / $settle)) : 0)}
+}
+
+proc stub_crossing {fc excess settle ton n} {
+    set low 0.0
+    set high 1e-6
+    for {set k 0} {$k < 80} {incr k} {
+        set middle [expr {($low + $high) / 2}]
+        if {[stub_phase $fc $excess $settle $ton $middle] < $n} { set low $middle } else { set high $middle }
+    }
+    return $low
+}
+
+# Trim frequency in MHz: 8 periods from the fifth crossing, en rising at 0.5 ns
+proc stub_trim {fc} {
+    expr {8e-6 / ([stub_crossing $fc 40e6 2e-9 0.5e-9 13] - [stub_crossing $fc 40e6 2e-9 0.5e-9 5])}
+}
+
+proc stub_band {fc excess settle ton window} {
+    set t_en [expr {$ton + 0.05e-9}]
+    set times {}
+    for {set n [expr {int(ceil([stub_phase $fc $excess $settle $ton $t_en]))}]} {1} {incr n} {
+        set low $t_en
+        set high [expr {$ton + $window}]
+        if {[stub_phase $fc $excess $settle $ton $high] < $n} break
+        for {set k 0} {$k < 60} {incr k} {
+            set middle [expr {($low + $high) / 2}]
+            if {[stub_phase $fc $excess $settle $ton $middle] < $n} { set low $middle } else { set high $middle }
+        }
+        lappend times $low
+    }
+    set bad -1
+    for {set j 0} {$j < [llength $times] - 1} {incr j} {
+        set f [expr {1.0 / ([lindex $times [expr {$j + 1}]] - [lindex $times $j])}]
+        if {$f < 902e6 || $f > 928e6} { set bad $j }
+    }
+    set first [expr {1e-6 / ([lindex $times 1] - [lindex $times 0])}]
+    return [list [expr {([lindex $times [expr {$bad + 1}]] - $t_en) * 1e9}] $first]
+}
+
+# ----------------------------------------------------------------------------
+# Runner
+# ----------------------------------------------------------------------------
+
+test study-corners {corners are read from the limits file, other tables aside} -body {
+    set corners [study::corners [file join $cases study_limits.toml]]
+    list [dict keys $corners] [dict get $corners ss_cold process] [dict get $corners ss_cold temp]
+} -result {{tt ss_cold} ss 0}
+
+test study-corners-garbled {a corner temperature that is no number fails} -body {
+    study::corners [file join $cases study_garbled.toml]
+} -returnCodes error -match glob -result {*ss_cold has temp 'cold'}
+
+test study-corners-missing {a missing limits file fails} -body {
+    study::corners [file join $cases study_none.toml]
+} -returnCodes error -match glob -result {*no such limits file}
+
+test study-figures {figures are read as name = number} -body {
+    study::figures "x = 1\nf_mhz = 915.5\nother text\nidd_ua = 3e2" {f_mhz idd_ua}
+} -result {f_mhz 915.5 idd_ua 3e2}
+
+test study-figures-missing {a figure that was not printed fails} -body {
+    study::figures "f_mhz = 915.5" {f_mhz idd_ua}
+} -returnCodes error -match glob -result {*idd_ua was not printed}
+
+test study-figures-garbled {a figure that is no number fails} -body {
+    study::figures "f_mhz = \nidd_ua = 1" {f_mhz idd_ua}
+} -returnCodes error -match glob -result {*}
+
+test study-figures-error {an ngspice error line fails} -body {
+    study::figures "Error: unknown parameter\nf_mhz = 1" {f_mhz}
+} -returnCodes error -match glob -result {ngspice: Error*}
+
+# ----------------------------------------------------------------------------
+# Carrier study
+# ----------------------------------------------------------------------------
+# The stub runs at 803 MHz + 10 MHz a code, so 915 MHz lies between codes
+# 11 (913 MHz) and 12 (923 MHz) and the lower one is nearer. With a base of
+# 807 MHz the upper one (917 MHz) is nearer.
+
+test carrier-trim-lower {the nearer code below 915 MHz is chosen, with its step} -body {
+    set figures [study_run carrier.sp carrier_stub]
+    set f11 [stub_trim 913e6]
+    set f10 [stub_trim 903e6]
+    list [dict get $figures code] [near [dict get $figures f_trim_mhz] $f11 0.1] \
+        [near [dict get $figures step_mhz] [expr {$f11 - $f10}] 0.1]
+} -result {11 1 1}
+
+test carrier-trim-upper {the nearer code above 915 MHz is chosen, with its step} -body {
+    set figures [study_run carrier.sp carrier_stub_upper]
+    set f11 [stub_trim 917e6]
+    set f10 [stub_trim 907e6]
+    list [dict get $figures code] [near [dict get $figures f_trim_mhz] $f11 0.1] \
+        [near [dict get $figures step_mhz] [expr {$f11 - $f10}] 0.1]
+} -result {11 1 1}
+
+test carrier-band {band time, first period and supply against the phase worked out here} -body {
+    set figures [study_run carrier.sp carrier_stub]
+    lassign [stub_band 913e6 40e6 2e-9 20e-9 45e-9] band first
+    list [near [dict get $figures t_band_ns] $band 0.03] [near [dict get $figures f_first_mhz] $first 1.0] \
+        [near [dict get $figures f_mhz] 913 0.2] [near [dict get $figures idd_ua] 120.94 0.05]
+} -result {1 1 1 1}
+
+test carrier-high {a carrier just above the band never enters it} -body {
+    set figures [study_run carrier.sp carrier_high]
+    list [dict get $figures code] [dict get $figures t_band_ns] [near [dict get $figures step_mhz] 928.5 0.5]
+} -result {0 45 1}
+
+test carrier-inside {a carrier just inside the band is in band from its first period} -body {
+    set figures [study_run carrier.sp carrier_inside]
+    expr {[dict get $figures t_band_ns] < 1.1}
+} -result 1
+
+test carrier-flat {a ring that never starts reads 0 and the whole window} -body {
+    set figures [study_run carrier.sp carrier_flat]
+    list [dict get $figures f_mhz] [dict get $figures t_band_ns]
+} -result {0 45}
+
+test carrier-garbled {a stimulus that ngspice cannot read fails} -body {
+    study_run carrier.sp carrier_garbled
+} -returnCodes error -match glob -result {*}
+
+# ----------------------------------------------------------------------------
+# Tail edge study
+# ----------------------------------------------------------------------------
+# The stub's tail drain sits 0.10 V and 0.15 V below vdd in the edges and
+# 0.30 V below outside them. The replica's Vdsat is held against an
+# operating point of the same finger.
+
+set models ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.2"
+
+proc replica_vdsat {} {
+    global models
+    set folder [makeDirectory replica_vdsat]
+    set file [open [file join $folder deck.sp] w]
+    puts $file "* replica finger at a gate 0.6 V below vdd\n$models"
+    puts $file "Xrep d g s s sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=1.16 as=1.16 pd=16.29 ps=16.29"
+    puts $file "Vd d 0 0.3\nVg g 0 0.6\nVs s 0 1.2\n.control\nop\nlet vdsat = abs(@m.xrep.msky130_fd_pr__pfet_01v8_lvt\[vdsat\])"
+    puts $file "echo \"vdsat = \$&vdsat\"\n.endc\n.end"
+    close $file
+    set here [pwd]
+    cd $folder
+    catch {exec env OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} log
+    cd $here
+    return [dict get [study::figures $log vdsat] vdsat]
+}
+
+foreach {name case} {tail-edge tail_stub tail-edge-swapped tail_swapped} {
+    test $name "least and greatest tail voltage inside the edges only ($case)" -body {
+        set figures [study_run tail_edge.sp $case loop $models]
+        list [near [dict get $figures vsd_min_v] 0.10 0.002] [near [dict get $figures vsd_max_v] 0.15 0.002] \
+            [near [dict get $figures margin_v] [expr {[dict get $figures vsd_min_v] - [dict get $figures vdsat_v]}] 0.001] \
+            [near [dict get $figures f_mhz] 1000 1] [near [dict get $figures pbias_v] 0.6 0.001]
+    } -result {1 1 1 1 1}
+}
+
+test tail-edge-vdsat {the replica's Vdsat agrees with an operating point of the finger} -body {
+    set figures [study_run tail_edge.sp tail_stub loop $models]
+    near [dict get $figures vdsat_v] [replica_vdsat] 0.002
+} -result 1
+
+test tail-edge-garbled {a tail source that ngspice cannot read fails} -body {
+    study_run tail_edge.sp tail_garbled loop $models
+} -returnCodes error -match glob -result {*}
+
+# ----------------------------------------------------------------------------
+# IDAC plateau study
+# ----------------------------------------------------------------------------
+# The stub IDAC sinks 40 uA (1 + 0.1 (V - 0.6)) tanh(V / 0.08) through
+# 20 kohm from the supply. The operating point is solved here.
+
+proc stub_dac {v} {
+    expr {40e-6 * (1 + 0.1 * ($v - 0.6)) * tanh($v / 0.08)}
+}
+
+proc stub_operating {supply} {
+    set low 0.0
+    set high $supply
+    for {set k 0} {$k < 60} {incr k} {
+        set middle [expr {($low + $high) / 2}]
+        if {($supply - $middle) / 20e3 > [stub_dac $middle]} { set low $middle } else { set high $middle }
+    }
+    return $low
+}
+
+test plateau-stub {loss against the plateau line and drop against 1.4 V, worked out here} -body {
+    set figures [study_run idac_plateau.sp plateau_stub {}]
+    set v   [stub_operating 1.05]
+    set i   [stub_dac $v]
+    set line [expr {40e-6 * (1 + 0.1 * ($v - 0.6))}]
+    set i14 [stub_dac [stub_operating 1.4]]
+    list [near [dict get $figures pbias_v] $v 1e-4] [near [dict get $figures i_full_ua] [expr {$i * 1e6}] 1e-3] \
+        [near [dict get $figures loss_pct] [expr {100 * ($i / $line - 1)}] 0.01] \
+        [near [dict get $figures drop_14_pct] [expr {100 * ($i / $i14 - 1)}] 0.01]
+} -result {1 1 1 1}
+
+test plateau-garbled {an IDAC source that ngspice cannot read fails} -body {
+    study_run idac_plateau.sp plateau_garbled {}
+} -returnCodes error -match glob -result {*}
+
+cleanupTests
