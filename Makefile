@@ -11,7 +11,7 @@ CORE    := 0
 NETLIST := $(CELLS:%=netlist/%.spice) netlist/design.inc
 GDS     := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlist layout signoff lock unit test pending budget clean
+.PHONY: all netlist layout signoff lock unit test pending budget study clean
 
 all: signoff
 
@@ -67,7 +67,8 @@ lock:
 # Tests
 # ----------------------------------------------------------------------------
 
-unit:
+# The area test extracts the drawn cells, so the layout comes first.
+unit: layout
 	tclsh tests/all.tcl
 
 test: unit lock signoff
@@ -85,6 +86,18 @@ budget:
 	    ngspice -b ci_budget.sp >../build/budget/run.out 2>../build/budget/time.txt
 	cat build/budget/time.txt
 	grep -E "^(idd|No. of Data Rows)" build/budget/run.out
+
+# ----------------------------------------------------------------------------
+# Studies
+# ----------------------------------------------------------------------------
+# Outside CI: the headroom, key-on and supply studies of doc/design.md, on
+# the cells that signoff extract writes from the layout.
+
+study: build/netlist/stamp layout
+	signoff extract $(CONFIG) >/dev/null
+	tclsh study/run.tcl study/idac_plateau.sp tt ss_cold ff_hot sf fs
+	tclsh study/run.tcl study/tail_edge.sp ss_cold tt ff_hot
+	tclsh study/run.tcl study/carrier.sp tt ss_cold ff_hot
 
 clean:
 	rm -rf build
