@@ -96,6 +96,7 @@ budget:
 study: build/netlist/stamp layout
 	signoff extract $(CONFIG) >/dev/null
 	tclsh study/run.tcl study/idac_plateau.sp tt ss_cold ff_hot sf fs
+	tclsh study/run.tcl study/idac_sigma.sp tt
 	tclsh study/run.tcl study/tail_edge.sp ss_cold tt ff_hot
 	tclsh study/run.tcl study/carrier.sp tt ss_cold ff_hot
 

@@ -159,9 +159,10 @@ proc study::run {root deck names} {
 
 proc study::print {table} {
     set names [dict keys [dict get $table [lindex [dict keys $table] 0]]]
-    puts [format "%-10s %s" corner [join [lmap name $names {format %14s $name}] ""]]
+    set widths [lmap name $names {expr {max(14, [string length $name] + 2)}}]
+    puts [format "%-10s %s" corner [join [lmap name $names width $widths {format %${width}s $name}] ""]]
     dict for {corner figures} $table {
-        puts [format "%-10s %s" $corner [join [lmap name $names {format %14s [dict get $figures $name]}] ""]]
+        puts [format "%-10s %s" $corner [join [lmap name $names width $widths {format %${width}s [dict get $figures $name]}] ""]]
     }
 }
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# study.test    study runner and the carrier study's figures
+# study.test    study runner and the figures of the study decks
 # ============================================================================
 
 package require tcltest
@@ -252,6 +252,29 @@ test plateau-stub {loss against the plateau line and drop against 1.4 V, worked 
 
 test plateau-garbled {an IDAC source that ngspice cannot read fails} -body {
     study_run idac_plateau.sp plateau_garbled {}
+} -returnCodes error -match glob -result {*}
+
+# IDAC mismatch study
+# ----------------------------------------------------------------------------
+# The stubs draw their currents with agauss, so the sample sigma of 200
+# draws lies within 15 % of the drawn spread, which still tells a factor of
+# 2 or a sigma taken of the unit for the full scale.
+
+test sigma-stub {mean and sigma of 200 draws against the drawn spread} -body {
+    set figures [study_run idac_sigma.sp sigma_stub {idac|idac_unit}]
+    list [dict get $figures samples] [near [dict get $figures i_full_ua] 40 0.1] \
+        [near [dict get $figures sigma_full_ua] 0.4 0.06] \
+        [near [dict get $figures sigma_full_lsb] [expr {0.4 / 0.47}] 0.13] \
+        [near [dict get $figures i_unit_ua] 0.5 0.005] [near [dict get $figures sigma_unit_pct] 2 0.3]
+} -result {200 1 1 1 1 1}
+
+test sigma-fixed {a part without spread reads a sigma of 0} -body {
+    set figures [study_run idac_sigma.sp sigma_fixed {idac|idac_unit}]
+    list [near [dict get $figures sigma_full_lsb] 0 1e-9] [near [dict get $figures sigma_unit_pct] 0 1e-9]
+} -result {1 1}
+
+test sigma-garbled {an IDAC source that ngspice cannot read fails} -body {
+    study_run idac_sigma.sp sigma_garbled {idac|idac_unit}
 } -returnCodes error -match glob -result {*}
 
 cleanupTests
