@@ -6,11 +6,12 @@ Design Review of pill_uplink
 ============================
 
 The plan of the first release went through a design review before any
-design work, and a second review of the plan and the specification
-followed. Both worked by reading and hand calculation. This table keeps each finding with the case
-that fails, its severity, the fix taken into the design and the test or run
-of this project that covers it. A finding that no test or run covers yet
-says so.
+design work and a second review of the plan and the specification, both
+by reading and hand calculation. The first cut was then reviewed on its
+extracted top, and the revised plan once more. The tables below keep each
+finding with the case that fails, its severity, the fix taken into the
+design and the test or run of this project that covers it. A finding that
+no test or run covers yet says so.
 
 1. First Review
 ---------------
@@ -124,11 +125,9 @@ specification. Each entry says which simulation was run on it.
      - Row 1 is judged again at 3 sigma of 20 samples, f(63) at ss_cold
        and f(0) at ff_hot, on the extracted top. The sizer must keep this
        spread inside its margin.
-     - Row tune_low_mismatch of the project's configuration gates every
-       sign-off run. Row tune_high_mismatch runs beside it as a stretch row
-       while tune_high is open, because the open list can carry no row of
-       the project's own (brelo:check:tune-high-mismatch). The sizer's rule
-       waits for brelo size (brelo:cmd:size-ro).
+     - Rows tune_high_mismatch and tune_low_mismatch of the project's
+       configuration gate every sign-off run. The sizer's rule waits for
+       brelo size (brelo:cmd:size-ro).
    * - C2
      - high
      - A sizing that keeps only 15 % of the ss_cold period in the tail
@@ -136,10 +135,134 @@ specification. Each entry says which simulation was run on it.
        the carrier by about 34 MHz there. The case holds for the plan,
        whose widest ring is too slow at ss_cold to leave room for both
        the range and the step.
-     - The hand-chosen point uses a faster unstarved ring than the plan's
-       widest one and B = 24. A hand run of its extracted ring at ff_hot,
-       which is not kept, put one code near 915 MHz at about 21 MHz. The
-       sizer must hold the step within 26 MHz less its model margin at
-       every corner.
-     - Not yet covered. Row T waits for the ook bench (brelo:bench:ook)
-       and the sizer's rule for brelo size (brelo:cmd:size-ro).
+     - The hand-chosen point sets the step at ff_hot with the LSB
+       (0.47 uA) and places f(0) there with B = 20. The sizer must hold the
+       step within 26 MHz less its model margin at every corner.
+     - Partly. study/carrier.sp (``make study``) gives the step from the
+       trimmed code to the code below at tt, ss_cold and ff_hot. Row T
+       waits for the ook bench (brelo:bench:ook) and the sizer's rule for
+       brelo size (brelo:cmd:size-ro).
+
+3. Review of the First Cut
+--------------------------
+
+The first cut (commit 66802c0) was reviewed by running short decks on its
+extracted top. The findings and their coverage in this project are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - high
+     - At ss_cold and code 63 the tail diode ran at about 0.27 V of
+       overdrive, so the tail saw at most 0.14 V against a Vdsat of 0.24 V
+       and the stage-2 switch set the current. Row 1 missed at 861.8 MHz.
+     - The tail and its diode are four times as wide at L = 0.5 um, and a
+       reservoir on the tail node supplies the stage-2 edges.
+     - Partly. Row 1 (tune_high) and tune_high_mismatch are met at
+       ss_cold in every sign-off run. study/tail_edge.sp (``make study``)
+       puts the tail at the edge of saturation through the edge at code 63
+       and ss_cold, with a least margin of -24 mV against -230 mV on the
+       first cut; the open item brelo:design:tail-saturation holds it.
+   * - F2
+     - high
+     - The IDAC output sat at 0.338 V at ss_cold and 1.2 V and 0.214 V at
+       1.05 V, and the full-scale current fell 2.5 % and 21 % below its
+       value at 1.4 V.
+     - The wider tail diode lifts pbias, which keeps the unit array
+       saturated at 1.05 V.
+     - study/idac_plateau.sp (``make study``) at all five corners: the
+       full-scale current at 1.05 V lies within 0.25 % of its saturation
+       plateau. The sizer's saturation rule waits for brelo size
+       (brelo:cmd:size-ro).
+   * - F3
+     - high
+     - At tt and code 19 the carrier moved from 655.7 MHz at 1.05 V to
+       1135.5 MHz at 1.4 V, and no code reached 915 MHz at 1.05 V.
+     - Follows mostly from F1 and F2. The pushing and low-battery rows stay
+       stretch rows.
+     - Not yet covered. The push bench and the low-battery target are not
+       built (brelo:bench:push, brelo:bench:lowbat); the stretch rows of
+       row 1 at 1.05 V run in every sign-off run.
+   * - F4
+     - medium
+     - At key-on the tail drain fell from vdd and coupled into pbias, so
+       the carrier started at 954.6 MHz and took about 8 ns to settle near
+       920 MHz.
+     - A steer carries the tail current into vss while en is low, so the
+       tail node and its reservoir stay near their running state.
+     - study/carrier.sp (``make study``) at tt, ss_cold and ff_hot, at the
+       code nearest 915 MHz. The ook bench's band row is not built
+       (brelo:bench:ook).
+   * - F5
+     - medium
+     - The schematic wrote one 24 um device where the layout draws eight
+       3 um fingers, and the kit's width terms moved f(63) at ss_cold from
+       1102.3 to 1072.0 MHz.
+     - Every device is written as its drawn fingers.
+     - netlist/netlist.tcl, held to the committed netlists by the sign-off
+       run, and tests/areas.test.
+
+4. Review of the Revised Plan
+----------------------------
+
+The revised plan was reviewed once more by reading and short schematic
+runs. The findings and their coverage are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - high
+     - Resistance alone cannot bring the extracted ring within 10 % of
+       the schematic: with every wiring resistor shorted the first cut
+       still reached only 939.7 MHz.
+     - Capacitance rules for the ring layout and a study that attributes
+       R and C by net.
+     - Not yet covered. The extraction-loss study and the ring redraw are
+       later work (issue 11).
+   * - P2
+     - high
+     - Anything that speeds the ring also raises f(0) at ff_hot, where
+       tune_low_mismatch was met by only 15.3 MHz.
+     - B and K are re-chosen with every speed-up, and row T is checked by
+       hand.
+     - tune_low_mismatch gates every sign-off run. study/carrier.sp gives
+       the step from the trimmed code to the code below at tt, ss_cold and
+       ff_hot until the ook bench judges row T (brelo:bench:ook).
+   * - P3
+     - high
+     - The locked open list did not name tune_high_mismatch or
+       tune_low_mismatch.
+     - Both are named in the locked list.
+     - ``signoff lock`` in every CI run. Both rows are binding rows of the
+       project's configuration and are met.
+   * - P4
+     - high
+     - A finger written with the default areas of an xschem symbol gets
+       isolated diffusion, 7.6 % slower at ss_cold and code 63.
+     - Each finger carries its drawn, shared junction areas.
+     - tests/areas.test, which holds every finger of pill_ring and
+       pill_idac to the netlist that signoff extract writes.
+   * - P5
+     - medium
+     - The CI projection left out the fault runs, and its speed-up probe
+       merged the ring's own supply.
+     - The 40-minute target counts the faults, and the mismatch rows
+       simulate only the code they judge.
+     - Partly. tune_low.sp and tune_high.sp run one code for the mismatch
+       rows; doc/ci_budget.md gives the measured CI run. The fault runs and
+       the static-net redraw wait for their issues.

@@ -22,7 +22,8 @@ commands below do all set-up from a fresh clone.
 
 After a change of `sizes/pill_uplink.tcl`, `make netlist` writes the
 committed netlists again. The sign-off run holds them to a fresh copy, so a
-stale netlist fails it.
+stale netlist fails it. `make study` runs the headroom, key-on and supply
+studies of `doc/design.md` outside CI.
 
 The verdict is the last line that `signoff` prints. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -36,10 +37,11 @@ The sources of the block are listed below.
 | Path | Contents |
 |---|---|
 | `sizes/pill_uplink.tcl` | The design point, a Tcl dict of every width, length, ratio and current |
-| `netlist/netlist.tcl` | Writes the cell netlists and `benches/design.inc` from the design point |
+| `netlist/netlist.tcl` | Writes the cell netlists, finger by finger, and `netlist/design.inc` from the design point |
 | `netlist/*.spice` | Generated schematic netlists of pill_ring, pill_idac and pill_uplink |
-| `layout/*.tcl` | Magic scripts that draw each cell with the kit's device generators |
+| `layout/*.tcl` | Magic scripts that draw each cell with the kit's device generators, and the IDAC row plan |
 | `benches/` | ngspice decks of the specification and the loop model |
+| `study/` | Study decks outside CI and the runner that takes them over the corners |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |
 | `tests/` | tcltest suites, with their inputs in `tests/cases` |
 | `doc/` | Design notes, the CI budget and the design review table |
