@@ -233,7 +233,7 @@ runs. The findings and their coverage are listed below.
      - Capacitance rules for the ring layout and a study that attributes
        R and C by net.
      - Not yet covered. The extraction-loss study and the ring redraw are
-       later work (issue 11).
+       later work, the repair of the ring layout.
    * - P2
      - high
      - Anything that speeds the ring also raises f(0) at ff_hot, where

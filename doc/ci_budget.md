@@ -31,17 +31,27 @@ was stopped after 290 ns. KLU gives the same figures within 0.2 % (f(0) at
 ff_hot 855.5 against 853.8 MHz, f(63) at ss_cold 861.66 against
 861.69 MHz), so the sign-off configuration sets it for every simulation.
 
-## 2. This Change in CI
+## 2. Sign-Off Run in CI
 
-The sign-off run of this change simulates only the tune bench. The table
-below is taken from `.ci/run` on a clean clone of commit dbb8e00, held to
-2 cores with taskset, which took 24 min 26 s in all.
+The sign-off run simulates the tune bench at every corner and the two
+mismatch rows of row 1, whose samples run only the code that they judge.
+The table below is taken from `.ci/run` on a clean clone of commit
+735baf8, held to 2 cores with taskset, which took 30 min 34 s in all. The
+wall time of a run is the age of its log when ngspice finished.
 
-| Step | Runs | CPU each | Wall on 2 cores |
+| Step | Runs | Wall each | Wall on 2 cores |
 |---|---|---|---|
 | Install, tests, layout, DRC, LVS, extraction | | | about 1 min |
-| tune, 5 corners and 5 at 1.05 V, and 20 mismatch samples at ss_cold and at ff_hot | 50 | about 58 s | 24 min 19 s |
-| Total | | | 24 min 26 s |
+| tune, 5 corners at 1.2 V and 5 at 1.05 V, codes 0 and 63 | 10 | about 130 s | |
+| tune_high, 20 mismatch samples at ss_cold, code 63 | 20 | about 63 s | |
+| tune_low, 20 mismatch samples at ff_hot, code 0 | 20 | about 39 s | |
+| All of the spec check | 50 | | 29 min 29 s |
+| Total | | | 30 min 34 s |
+
+The extracted top of this design point simulates about twice as slowly as
+that of the first cut (58 s for a tune run). The wider tail, the
+reservoir and the steering device bring the extracted top to 212 devices,
+4174 resistors and 736 capacitors, against 183, 3748 and 699.
 
 ## 3. Projection for the Release
 

@@ -1,86 +1,206 @@
-# pill_uplink First Cut
+# pill_uplink Design Note
 
 pill_uplink is the 915 MHz on-off-keyed carrier of the insertable smart
 pill. A three-stage ring drives the on-chip loop directly: a NAND of `en`
 and the loop return `fb`, an inverter whose pull-up is starved by a
 p-channel tail, and an output inverter on `tx`. A 6-bit binary IDAC sinks
 (B + code) unit currents from the tail diode, and the tail mirrors that
-current into stage 2 with the ratio K. This note gives the hand-chosen
-design point of the first cut and what the sign-off run measured on it.
+current into stage 2 with the ratio K. A MOS reservoir on the tail drain
+gives stage 2 the charge of its rising edge, and a steering device keeps
+the tail current flowing while `en` is low. This note gives the
+hand-chosen design point of the second cut, the studies that chose it and
+what the sign-off run measured on it.
 
 ## 1. Design Point
 
-The design point is held in the design point file of the project and is
-summarised below. Widths and lengths are in um; every device of the ring
-other than the tail and its diode has L = 0.15 um.
+The design point is held in `sizes/pill_uplink.tcl` and is summarised in
+the table below. Widths are the total of all fingers and, like lengths,
+are in um. `netlist/netlist.tcl` writes every finger as its own instance
+with the junction areas and perimeters that the layout draws, and
+`tests/areas.test` holds them to the extracted netlist.
 
-| Item | Device | Size |
-|---|---|---|
-| NAND pull-downs, each | nfet_01v8_lvt | W 8 |
-| NAND pull-ups, each | pfet_01v8 | W 10 |
-| Stage 2 pull-down | nfet_01v8_lvt | W 6 |
-| Stage 2 switch | pfet_01v8 | W 16 |
-| Tail | pfet_01v8_lvt | W 60, L 1 |
-| Tail diode | pfet_01v8_lvt | W 20, L 1, so K = 3 |
-| Stage 3 | nfet_01v8_lvt, pfet_01v8 | W 12, W 24 |
-| IDAC unit | nfet_01v8_lvt | W 0.5, L 12, 0.57 uA |
-| Reference diode | 8 strings of 4 units in series | iref = 2 LSB = 1.14 uA |
-| Base current | B = 24 units | always on |
+| Item | Device | W | L | Fingers |
+|---|---|---|---|---|
+| NAND pull-downs, each | nfet_01v8_lvt | 8 | 0.15 | 2 |
+| NAND pull-ups, each | pfet_01v8 | 10 | 0.15 | 4 |
+| Stage 2 pull-down | nfet_01v8_lvt | 6 | 0.15 | 2 |
+| Stage 2 switch | pfet_01v8 | 16 | 0.15 | 4 |
+| Tail | pfet_01v8_lvt | 240 | 0.5 | 30 |
+| Tail diode | pfet_01v8_lvt | 80 | 0.5 | 10 |
+| Stage 3 pull-down | nfet_01v8_lvt | 12 | 0.15 | 4 |
+| Stage 3 pull-up | pfet_01v8 | 24 | 0.15 | 8 |
+| Steer, tail drain to vss, gate `en` | pfet_01v8 | 3.5 | 0.15 | 1 |
+| Reservoir, gate on vss, source and drain on the tail drain | pfet_01v8 | 32 | 3 | 8 |
+| IDAC unit | nfet_01v8_lvt | 0.5 | 12 | 1 |
 
-The stage sizes were chosen from schematic ring runs with the loop model
-at ss_cold, tt and ff_hot and with an estimate of the wiring of each node.
-These runs were made by hand and are not kept in the project. The stage-3
-size is a balance, because a larger output stage drives the loop faster
-but loads stage 2 and draws more current at tt. In those runs 12/24 um
-was nearly as fast at ss_cold as 16/32 um and cheaper at tt, and 20/40 um
-was slower than both. The NAND and the stage-2 switch were then widened
-for speed at ss_cold.
+The currents and ratios of the design point are listed below.
 
-The IDAC unit is long because the full-scale current of 87 units must
-match to about 0.3 % with the reference diode counted. A unit at 0.57 uA
-and L = 12 um runs at about 0.3 V of overdrive, so its mismatch follows
-mostly from its area. The reference diode is made of 32 units in series
-strings, which gives it an area comparable with the units while iref stays
-at 2 LSB. Series strings keep the diode cells identical to the unit cells,
-because a single wider diode would sit in another width bin of the model.
+| Item | Value |
+|---|---|
+| Mirror ratio K, tail to tail diode | 3 |
+| LSB current | 0.47 uA |
+| Base current B, always on | 20 units |
+| Full scale at code 63 | 83 units, 39.0 uA |
+| Reference current iref | 0.94 uA, 2 LSB |
+| Reference diode | 8 strings of 4 units in series |
 
-## 2. Layout
+The tail and its diode are wide and at L = 0.5 um so that the tail's
+Vdsat stays small at the current of code 63. On the first cut the tail
+(W 60, L 1) left stage 2 too little of the supply at ss_cold, and the
+stage-2 switch rather than the IDAC set the current at code 63. The
+reservoir keeps the tail drain close to vdd through the rising edge of
+stage 2, because the edge draws its charge from the reservoir and the tail
+only has to refill it over the period. B and the LSB were lowered with the
+faster ring so that f(0) at ff_hot stays below 915 MHz with its mismatch
+spread.
 
-The ring is drawn in one row of 45.0 x 12.6 um, NAND, stage 2, stage 3 and
-the tail mirror from west to east. The IDAC is an array of 30 rows of 4
-unit cells at a row pitch of 0.77 um, so that the gates of a column form
-one poly plate, with a dummy row above and below, a dummy device at each
-side and a closed p+ guard ring on vss. Each group of units is placed in
-row pairs symmetric about the centre of the array. The top cell stacks the
-ring above the IDAC, joins the tail diode to the IDAC output with a short
-metal3 wire, and carries the supply straps and every port.
+The steering device conducts while `en` is low and takes the tail current
+to vss, so pbias and the IDAC stay at their operating point between bits.
+It costs the tail current during the off bits and one small device. A
+decoupling capacitor on pbias, the other way to hold it at key-on, was not
+drawn or simulated.
 
-## 3. Sign-Off Results
+## 2. Headroom at 1.05 V and at Code 63
 
-The table below holds the figures of the whole sign-off run that CI made
-on commit ef81afb (`make test` on 2 cores, ngspice's default solver). Every
-figure is measured on the netlist that Magic extracted with resistance and
-capacitance, with the loop model attached. The run of commit dbb8e00 with
-KLU gave the same figures within 0.2 %.
+Two study decks in `study/` measure the headroom of the design point
+outside CI, and `make study` runs them with the other studies. The runs
+below were made with `tclsh study/run.tcl` on the design point of commit
+fc8e473, which later commits have not changed.
+
+`study/tail_edge.sp` runs the extracted ring and IDAC at code 63 and
+compares the tail's source-drain voltage through every rising edge of
+stage 2 with the Vdsat of a replica finger on the same pbias. The ring
+runs slightly faster here than on the extracted top, because the deck
+leaves out the wiring of the top cell. The figures are listed below.
+
+| Corner | pbias (V) | Vdsat (V) | Vsd over the edges (V) | Least margin (V) | f (MHz) |
+|---|---|---|---|---|---|
+| ss_cold | 0.589 | 0.087 | 0.062 to 0.094 | -0.024 | 952.2 |
+| tt | 0.725 | 0.104 | 0.108 to 0.144 | +0.005 | 1308.3 |
+| ff_hot | 0.885 | 0.129 | 0.169 to 0.211 | +0.041 | 1756.6 |
+
+At ss_cold the tail enters triode by 24 mV at the deepest point of each
+edge, against 0.23 V on the first cut (Vsd 0.01 to 0.14 V, Vdsat 0.24 V).
+The tail no longer limits code 63: f(63) at ss_cold meets row 1 on the
+extracted top (section 6). The criterion of saturation with margin is not
+met, and the item is open in `signoff/pending` (brelo:design:tail-saturation).
+The tail's Vdsat of 87 mV is already below 4 kT/q (94 mV at 0 C), near
+its floor in weak inversion, and the reservoir that gives code 63 its reach
+holds the tail drain within 0.1 V of vdd, so a wider tail alone cannot
+restore the margin.
+
+`study/idac_plateau.sp` runs the schematic at 1.05 V with en low and the
+IDAC at code 63 sinking its full scale from the tail diode. It compares
+that current with the plateau line through two copies of the IDAC held at
+0.6 V and 0.9 V, and with the same block at 1.4 V. The figures are listed
+below.
+
+| Corner | pbias (V) | Full scale (uA) | Against the plateau | Against 1.4 V |
+|---|---|---|---|---|
+| tt | 0.577 | 39.34 | -0.01 % | -2.7 % |
+| ss_cold | 0.443 | 37.64 | -0.25 % | -5.6 % |
+| ff_hot | 0.737 | 40.54 | +0.02 % | -1.7 % |
+| sf | 0.439 | 39.72 | -0.25 % | -2.1 % |
+| fs | 0.720 | 38.24 | +0.06 % | -5.0 % |
+
+The full scale stays within 1 % of its plateau at every corner. The drop
+against 1.4 V is the units' output conductance over 0.8 V or more of drain
+voltage, and is not lost headroom.
+
+## 3. IDAC Matching
+
+The unit is unchanged from the first cut at 0.5 x 12 um, 6 um2 a unit,
+and now runs at 0.47 uA. `study/idac_sigma.sp` draws 200 mismatched parts
+of the schematic IDAC at tt with the kit's mismatch models and a fixed
+seed, in a run on commit 03d3d91. The IDAC at code 63 drives 0.6 V, and
+one more unit stands beside it on the same gate. The figures of that run are listed below.
+
+| Figure | Value |
+|---|---|
+| Samples | 200 |
+| Mean full scale | 40.02 uA |
+| Sigma of the full scale | 0.117 uA, 0.249 LSB |
+| Mean of one unit | 0.486 uA |
+| Sigma of one unit, the diode's error included | 1.36 % |
+
+Scaled by Pelgrom's law, a unit of its own sigma s and a diode of
+32 units give a full scale of 83 s / 83^0.5 against a common diode
+error of 83 s / 32^0.5. With s = 1.34 %, which the unit's 1.36 % leaves
+once the diode's share is removed, this is 0.23 LSB, against 0.249 LSB
+drawn. Both lie under the sizing target of 0.26 LSB and the limit of row 4
+(0.3333 LSB). The idac bench of row 4 is not built yet, so the row is open.
+
+## 4. Carrier at Key-On and Supply Current
+
+`study/carrier.sp` runs the extracted top with the loop at the code
+nearest 915 MHz, found by bisection over the codes. It then keys the
+carrier on after 20 ns with `en` low and measures the mean supply current
+over the last 20 periods, iref counted. The band time runs from `en` at
+vdd/2 to the start of the first period after which every period lies
+within 902 to 928 MHz. The step is the frequency of the trimmed code less
+that of the code below it. The run of commit 0a5d3a9 gave the figures
+below.
+
+| Corner | Code | f at the trim (MHz) | Step to the code below (MHz) | f settled after key-on (MHz) | First period (MHz) | Band time (ns) | Supply current (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 22 | 920.5 | 14.2 | 919.7 | 945.9 | 3.16 | 300.9 |
+| ss_cold | 55 | 916.5 | 3.7 | 917.1 | 908.2 | 1.07 | 320.8 |
+| ff_hot | 4 | 913.1 | 23.9 | 912.2 | 929.5 | 2.16 | 268.5 |
+
+The carrier now enters the band within about 3 periods of `en`, against
+about 8 ns on the first cut. Its first period is 2.8 % fast at tt and
+1.9 % fast at ff_hot, and 1.0 % slow at ss_cold. The pbias dip itself was
+not measured in this run. The ook bench will judge the band time as a row
+later, and the step (row T, at most 26 MHz) stands in `signoff/pending`
+with these figures until then. At ss_cold f(code) flattens towards
+code 63, so the step near code 55 is only 3.7 MHz, against 23.9 MHz near
+code 4 at ff_hot.
+
+The supply current at tt, 300.9 uA at 919.7 MHz, stands beside row 1 as
+the probe of what row 2 (at most 330 uA) pays. On the first cut the same
+figure was 306.1 uA at 918.4 MHz (tt, code 19). The supply bench of row 2 is not
+built yet.
+
+## 5. Layout
+
+The ring is drawn in one row of 49.0 x 16.6 um: NAND, stage 2, stage 3
+and the tail mirror from west to east, with the reservoir and the steering
+device in an n-well island under the mirror. The IDAC is an array of 31
+rows of 4 unit cells, a dummy row at the top and bottom included, so that
+the gates of a column form one poly plate, with a dummy device at each
+side and a closed p+ guard ring on vss. The groups of units are placed in
+row pairs spread evenly about the centre of the array
+(`layout/idac_plan.tcl`). The IDAC measures 53.5 x 31.4 um. The top cell
+stacks the ring above the IDAC, joins the tail diode to the IDAC output
+with a short metal3 wire, and carries the supply straps and every port.
+
+## 6. Sign-Off Results
+
+The table below holds the figures of the whole sign-off run that `.ci/run`
+made on a clean clone of commit 735baf8, held to 2 cores, which took
+30 min 34 s. Every figure is measured on the netlist that Magic extracted
+with resistance and capacitance, with the loop model attached.
 
 | Row | Figure | tt | ss_cold | ff_hot | sf | fs | Limit | Status |
 |---|---|---|---|---|---|---|---|---|
-| 1 | f at code 0 (MHz) | 670.0 | 538.4 | 853.8 | 659.1 | 661.4 | at most 915 | met |
-| 1 | f at code 63 (MHz) | 1185.3 | 861.7 | 1578.5 | 1093.8 | 1206.5 | at least 915 | missed at ss_cold |
-| 5 | area of pill_uplink (um2) | | | | | | at most 3000 | 2420.7, met |
+| 1 | f at code 0 (MHz) | 548.7 | 403.7 | 819.4 | 494.0 | 630.1 | at most 915 | met |
+| 1 | f at code 63 (MHz) | 1295.4 | 939.9 | 1742.8 | 1160.2 | 1386.1 | at least 915 | met |
+| 5 | area of pill_uplink (um2) | | | | | | at most 3000 | 2593.6, met |
 
-Under mismatch, in the run of commit dbb8e00, 20 fixed-seed samples gave
-899.7 MHz for the mean plus 3 sigma of f(0) at ff_hot, which meets row 1,
-and 842.2 MHz for the mean less 3 sigma of f(63) at ss_cold, which misses
-it together with the typical part.
+Row 1 under mismatch is judged on 20 fixed-seed samples at its binding
+corner each, as listed below.
 
-The same bench on the schematic (`signoff sim signoff/pill_uplink.toml tune
---schematic`, with KLU) gives 1102.2 MHz at code 63 at ss_cold and
-998.9 MHz at code 0 at ff_hot. The wiring of the drawn ring therefore costs about 22 %
-of the frequency at code 63 at ss_cold and about 15 % at code 0 at ff_hot.
-At code 63 at ss_cold the tail sets only a small part of the period, so
-more IDAC current cannot recover the loss there, and a wider range of
-codes would make the trim step at ff_hot too coarse. The unstarved path of
-the ring must become faster after extraction, which costs supply current
-at tt. Row 2 is not measured yet, so this trade is left open, with row 1
-at ss_cold in the open list.
+| Row | Corner and code | Mean (MHz) | Sigma (MHz) | Judged figure (MHz) | Limit | Status |
+|---|---|---|---|---|---|---|
+| tune_high_mismatch | ss_cold, code 63 | 938.3 | 6.50 | 918.8, mean less 3 sigma | at least 915 | met |
+| tune_low_mismatch | ff_hot, code 0 | 818.2 | 13.59 | 859.0, mean plus 3 sigma | at most 915 | met |
+
+On the first cut the same rows read 842.2 MHz and 899.7 MHz, and f(63) at
+ss_cold was 861.7 MHz. The margin of tune_high_mismatch is 3.8 MHz, so a
+change that slows code 63 at ss_cold by 0.4 % misses it.
+
+At 1.05 V (the stretch rows of the low-battery target) code 0 stays below
+915 MHz at every corner, at most 720.1 MHz at ff_hot. Code 63 reaches only
+480.8 MHz at ss_cold, 688.9 MHz at sf and 853.2 MHz at tt, and meets
+915 MHz only at ff_hot and fs. lowbat_tune_high is a stretch row and is
+printed as missed.
