@@ -147,7 +147,7 @@ specification. Each entry says which simulation was run on it.
 --------------------------
 
 The first cut (commit 66802c0) was reviewed by running short decks on its
-extracted top. The findings and their coverage in this project are listed
+extracted top (Design Review of the First Release, section 3). The findings and their coverage in this project are listed
 below.
 
 .. list-table::
@@ -214,7 +214,7 @@ below.
 ----------------------------
 
 The revised plan was reviewed once more by reading and short schematic
-runs. The findings and their coverage are listed below.
+runs (Design Review of the First Release, section 4). The findings and their coverage are listed below.
 
 .. list-table::
    :header-rows: 1

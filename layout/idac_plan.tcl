@@ -22,6 +22,13 @@ proc idac_plan::group_row {group series} {
     return $row
 }
 
+# Group of the unit cell between two contact columns; both on vss is a dummy
+proc idac_plan::group {row cell} {
+    lassign [lrange $row $cell [expr {$cell + 1}]] west east
+    if {$west eq "vss" && $east eq "vss"} { return dummy }
+    return [string map {drain_ ""} [expr {$west eq "vss" ? $east : $west}]]
+}
+
 # Pair order
 proc idac_plan::spread {pairs} {
     set total [::tcl::mathop::+ {*}[dict values $pairs]]
@@ -70,10 +77,7 @@ proc idac_plan::rows {design} {
     set held [dict create]
     foreach row $rows {
         if {[lindex $row 0] eq "iref"} { dict incr held diode ; continue }
-        for {set cell 0} {$cell < $series} {incr cell} {
-            set ends [lsort [lrange $row $cell [expr {$cell + 1}]]]
-            dict incr held [expr {$ends eq "vss vss" ? "dummy" : [string map {drain_ ""} [lindex $ends 0]]}]
-        }
+        for {set cell 0} {$cell < $series} {incr cell} { dict incr held [idac_plan::group $row $cell] }
     }
     set wanted [dict create \
         diode [dict get $idac diode strings] \

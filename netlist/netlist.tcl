@@ -25,6 +25,11 @@ proc fmt {value} {
     return [string trimright [string trimright [format %.4f $value] 0] .]
 }
 
+proc instance {name drain gate source body kind w l ad as pd ps} {
+    return [format "X%s %s %s %s %s sky130_fd_pr__%s w=%s l=%s ad=%s as=%s pd=%s ps=%s" \
+        $name $drain $gate $source $body $kind [fmt $w] [fmt $l] [fmt $ad] [fmt $as] [fmt $pd] [fmt $ps]]
+}
+
 proc strip {spec items} {
     set kind [dict get $spec device]
     set l    [dict get $spec l]
@@ -39,9 +44,8 @@ proc strip {spec items} {
         }
         lassign $sides drain ad pd source as ps
         if {$drain eq $source} { set as 0 ; set ps 0 }
-        lappend lines [format "X%s %s %s %s %s sky130_fd_pr__%s w=%s l=%s ad=%s as=%s pd=%s ps=%s" \
-            $name $drain $gate $source [expr {[string match n* $kind] ? "vss" : "vdd"}] $kind \
-            [fmt $w] [fmt $l] [fmt $ad] [fmt $as] [fmt $pd] [fmt $ps]]
+        lappend lines [instance $name $drain $gate $source [expr {[string match n* $kind] ? "vss" : "vdd"}] \
+            $kind $w $l $ad $as $pd $ps]
     }
     return $lines
 }
@@ -199,7 +203,7 @@ set rows   [idac_plan::rows $design]
 set series [dict get $idac diode series]
 set unit_w [dict get $unit w]
 
-proc column_area {row column} {
+proc column_area {column} {
     global series unit_w
     set shares [expr {$column == 0 || $column == $series ? 1 : 2}]
     return [list [expr {0.29 * $unit_w / $shares}] [expr {2 * (0.29 + $unit_w) / $shares}]]
@@ -220,11 +224,7 @@ foreach row $rows index [lsearch -all $rows *] {
     }
     for {set cell 0} {$cell < $series} {incr cell} {
         lassign [lrange $row $cell [expr {$cell + 1}]] west east
-        if {$west eq "vss" && $east eq "vss"} {
-            set group dummy
-        } else {
-            set group [string map {drain_ ""} [expr {$west eq "vss" ? $east : $west}]]
-        }
+        set group [idac_plan::group $row $cell]
         set n [expr {[dict exists $count $group] ? [dict get $count $group] : 0}]
         dict set count $group [expr {$n + 1}]
         lappend units [list [expr {$group eq "dummy" ? "dummy_$n" : "unit_${group}_$n"}] $west $east $index $cell]
@@ -234,12 +234,10 @@ foreach row $rows index [lsearch -all $rows *] {
 lappend lines "* reference diode strings and units, row by row"
 foreach entry $units {
     lassign $entry name west east index cell
-    lassign [column_area $index $cell] aw pw
-    lassign [column_area $index [expr {$cell + 1}]] ae pe
+    lassign [column_area $cell] aw pw
+    lassign [column_area [expr {$cell + 1}]] ae pe
     if {$west eq "vss" && $east eq "vss"} { set ae 0 ; set pe 0 }
-    lappend lines [format "X%s %s iref %s vss sky130_fd_pr__%s w=%s l=%s ad=%s as=%s pd=%s ps=%s" \
-        $name $west $east [dict get $unit device] [fmt $unit_w] [fmt [dict get $unit l]] \
-        [fmt $aw] [fmt $ae] [fmt $pw] [fmt $pe]]
+    lappend lines [instance $name $west iref $east vss [dict get $unit device] $unit_w [dict get $unit l] $aw $ae $pw $pe]
 }
 
 # Switches, one finger each with its own diffusion
@@ -249,9 +247,10 @@ lappend lines "* switches"
 foreach group $groups {
     set gate [expr {$group eq "base" ? "vdd" : "code$group"}]
     set w    [dict get $switch w $group]
-    lappend lines [format "Xswitch_%s iout %s drain_%s vss sky130_fd_pr__%s w=%s l=%s ad=%s as=%s pd=%s ps=%s" \
-        $group $gate $group [dict get $switch device] [fmt $w] [fmt [dict get $switch l]] \
-        [fmt [expr {0.29 * $w}]] [fmt [expr {0.29 * $w}]] [fmt [expr {2 * (0.29 + $w)}]] [fmt [expr {2 * (0.29 + $w)}]]]
+    set area      [expr {0.29 * $w}]
+    set perimeter [expr {2 * (0.29 + $w)}]
+    lappend lines [instance switch_$group iout $gate drain_$group vss [dict get $switch device] \
+        $w [dict get $switch l] $area $area $perimeter $perimeter]
 }
 lappend lines ".ends pill_idac"
 write_cell $outdir pill_idac $lines

@@ -1,10 +1,11 @@
 # ============================================================================
 # pill_uplink.tcl    hand-chosen design point of the uplink
 # ============================================================================
-# Chosen by hand from ring runs with the loop model (doc/design.md); `brelo
-# size` will generate this file once it exists. The file returns one dict,
-# so a Tcl reader takes it with [source FILE]. Widths and lengths are in um,
-# currents in uA, and w is the total width of nf fingers of equal width.
+# Chosen by hand from ring runs with the loop model (design note, section
+# 1); `brelo size` will generate this file once it exists. The file returns
+# one dict, so a Tcl reader takes it with [source FILE]. Widths and lengths
+# are in um, currents in uA, and w is the total width of nf fingers of equal
+# width.
 
 dict create \
     target pill_uplink \
