@@ -11,7 +11,7 @@ CORE    := 0
 NETLIST := $(CELLS:%=netlist/%.spice) netlist/design.inc
 GDS     := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlist layout signoff lock unit test pending budget study clean
+.PHONY: all netlist layout signoff lock unit test pending budget study speed clean
 
 all: signoff
 
@@ -97,8 +97,24 @@ study: build/netlist/stamp layout
 	signoff extract $(CONFIG) >/dev/null
 	tclsh study/run.tcl study/idac_plateau.sp tt ss_cold ff_hot sf fs
 	tclsh study/run.tcl study/idac_sigma.sp tt
+	tclsh study/run.tcl study/stripes.sp tt ss_cold ff_hot sf fs
 	tclsh study/run.tcl study/tail_edge.sp ss_cold tt ff_hot
 	tclsh study/run.tcl study/carrier.sp tt ss_cold ff_hot
+
+# The extraction of commit BASE is built from its own sources in
+# build/speed/base. Both netlists run the same frozen tune transient at
+# once on cores CORES, then again on the swapped cores.
+BASE  := 66802c0
+CORES := 0 1
+
+speed: build/netlist/stamp layout
+	signoff extract $(CONFIG) >/dev/null
+	rm -rf build/speed/base
+	mkdir -p build/speed/base
+	git archive $(BASE) | tar -x -C build/speed/base
+	$(MAKE) -C build/speed/base layout >/dev/null
+	cd build/speed/base && signoff extract $(CONFIG) >/dev/null
+	tclsh study/speed.tcl build/speed/base/build/extracted build/extracted $(CORES)
 
 clean:
 	rm -rf build

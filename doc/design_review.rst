@@ -209,6 +209,21 @@ below.
      - Every device is written as its drawn fingers.
      - netlist/netlist.tcl, held to the committed netlists by the sign-off
        run, and tests/areas.test.
+   * - F6
+     - high
+     - One 70 ns tune transient at ss_cold took 62.8 s on one core, 37.8 s
+       of it in factorisation. vss held 2309 of the 4186 resistors, up to
+       5.6e12 ohm, and merging the static nets took the run to 17.1 s.
+     - None in the layout. Magic chains every substrate and well contact
+       along x, and only fewer tap contacts shrink the reduced vss and
+       vdd, which raises the tie resistance. The tune bench stops at its
+       last measured crossing.
+     - Partly. ``make speed`` (study/speed.tcl) times commit 66802c0
+       against this commit on the same frozen transient: 106.4 s and
+       98.3 s of CPU, run of the CI-time repair. A probe with every static
+       net merged was 2.4 times faster, so the 3 times asked for is out of
+       reach of the static nets and brelo:ci:speed stays open (design
+       note, section 7).
 
 4. Review of the Revised Plan
 ----------------------------
@@ -264,5 +279,6 @@ runs (Design Review of the First Release, section 4). The findings and their cov
      - The 40-minute target counts the faults, and the mismatch rows
        simulate only the code they judge.
      - Partly. tune_low.sp and tune_high.sp run one code for the mismatch
-       rows; doc/ci_budget.md gives the measured CI run. The fault runs and
-       the static-net redraw wait for their issues.
+       rows, and doc/ci_budget.md counts the fault runs in its projection.
+       The static-net redraw was tried and not taken (F6), so the
+       projection stays above 40 minutes and brelo:ci:budget is open.

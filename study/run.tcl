@@ -91,8 +91,16 @@ proc study::figures {log wanted} {
 # ----------------------------------------------------------------------------
 
 proc study::prepare {root deck corner netlist} {
-    global env
     set folder [file join $root build study [file rootname [file tail $deck]] [dict get $corner name]]
+    set source [expr {$netlist eq "extracted" ? [file join $root build extracted] : [file join $root netlist]}]
+    study::stage $root $folder $deck $corner $source
+    return $folder
+}
+
+# Run folder of one corner: header, cells of SOURCE, loop, parameters, deck
+proc study::stage {root folder deck corner source} {
+    global env
+    if {![info exists env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
     file delete -force $folder
     file mkdir $folder
     set header [open [file join $folder header.spice] w]
@@ -101,7 +109,6 @@ proc study::prepare {root deck corner netlist} {
     puts $header ".temp [dict get $corner temp]"
     puts $header ".param vdd=[dict get $corner vdd]"
     close $header
-    set source [expr {$netlist eq "extracted" ? [file join $root build extracted] : [file join $root netlist]}]
     set out [open [file join $folder cells.spice] w]
     foreach cell {pill_ring pill_idac pill_uplink} {
         set path [file join $source $cell.spice]
@@ -113,7 +120,6 @@ proc study::prepare {root deck corner netlist} {
     close $out
     file copy [file join $root benches loop.inc] [file join $root netlist design.inc] $folder
     file copy $deck [file join $folder deck.sp]
-    return $folder
 }
 
 proc study::run {root deck names} {

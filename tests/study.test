@@ -277,4 +277,24 @@ test sigma-garbled {an IDAC source that ngspice cannot read fails} -body {
     study_run idac_sigma.sp sigma_garbled {idac|idac_unit}
 } -returnCodes error -match glob -result {*}
 
+# Stripe width study
+# ----------------------------------------------------------------------------
+# The deck runs kit devices alone, so the header loads the typical models.
+# The drawn diode has W/L 8 x 0.5 / (4 x 12) and a unit 0.5 / 12, so by hand
+# a unit carries half of iref, 0.47 uA. The unit sits at 0.6 V against the
+# diode's own gate, which the 10 % allows. Stripes of the drawn width would
+# keep the ratio, so the shifts are set against the figures they divide.
+
+test stripes-hand {unit current against half of iref, and the shifts} -body {
+    global env
+    set header ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.2"
+    set figures [study_run stripes.sp stripes_kit {} $header]
+    list [near [dict get $figures unit_ua] 0.47 0.047] \
+        [near [dict get $figures diode_shift_pct] \
+            [expr {100 * ([dict get $figures unit_wide_diode_ua] / [dict get $figures unit_ua] - 1)}] 1e-3] \
+        [near [dict get $figures base_shift_pct] \
+            [expr {100 * ([dict get $figures base_stripe_ua] / [dict get $figures base_units_ua] - 1)}] 1e-3] \
+        [near [dict get $figures base_units_ua] [expr {4 * [dict get $figures unit_ua]}] 0.01]
+} -result {1 1 1 1}
+
 cleanupTests

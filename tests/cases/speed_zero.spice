@@ -1,0 +1,6 @@
+* speed_zero.spice    a resistor of 0 ohm, written here
+.subckt cell vdd vss
+R1 vss vss__a 1
+R2 vss__a vss__b 0
+X1 vss__a vss__b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends cell

@@ -1,0 +1,1 @@
+* stripes_kit.spice    no stub: the stripes deck draws kit devices only, written here

@@ -22,8 +22,10 @@ commands below do all set-up from a fresh clone.
 
 After a change of `sizes/pill_uplink.tcl`, `make netlist` writes the
 committed netlists again. The sign-off run holds them to a fresh copy, so a
-stale netlist fails it. `make study` runs the headroom, key-on and supply
-studies of `doc/design.md` outside CI.
+stale netlist fails it. `make study` runs the headroom, key-on, supply and
+stripe-width studies of `doc/design.md` outside CI. `make speed` times the
+frozen tune transient on the extraction of commit 66802c0 and on this one,
+side by side on cores 0 and 1, while nothing else simulates.
 
 The verdict is the last line that `signoff` prints. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in

@@ -204,3 +204,117 @@ At 1.05 V (the stretch rows of the low-battery target) code 0 stays below
 480.8 MHz at ss_cold, 688.9 MHz at sf and 853.2 MHz at tt, and meets
 915 MHz only at ff_hot and fs. lowbat_tune_high is a stretch row and is
 printed as missed.
+
+## 7. Cost of the Extracted Top
+
+The extracted top is what every sign-off bench simulates, so its cost per
+simulated nanosecond sets the length of CI. The extraction of this commit
+holds 212 devices and 4174 resistors. vss alone has 2318 resistors, 699 of
+them above 1 Mohm, vdd has 904, pbias 311 and iref 167.
+
+### 7.1 Cause
+
+Magic extracts each net as a network with a node on every layer at every
+contact cut. It also takes the substrate as one conductor whose contacts,
+every substrate cut of a tap and the body of every n-channel device, are
+chained in order of x, so the body of an IDAC switch near the bottom edge
+is joined to a tap cut of the ring's vss rail 30 um above it. The
+continuous contact rows of the IDAC guard ring, of the two ring rails and
+under the vss bridge therefore tie the vss metal to that chain at several
+hundred points; Magic writes 6656 resistors for vss. The sign-off tool
+then reduces each net to the device terminals. Where a reduced node sat
+among rungs of that kind, its elimination links distant terminals to each
+other, which gives the dense vss network and its resistors of up to
+about 1e13 ohm. The n-well and vdd behave alike.
+
+### 7.2 Redraw Attempts
+
+The redraws below were tried on scratch copies of layout/pill_idac.tcl and
+layout/pill_ring.tcl, extracted with `signoff extract`, and are not
+committed. The counts are those of pill_uplink.
+
+| Variant | vss | vdd | All nets |
+|---|---|---|---|
+| This commit | 2318 | 904 | 4174 |
+| IDAC vss straps as a tree, dummy columns contacted at their middle | 1900 | 904 | 3756 |
+| Tap cuts in groups of two every 10 um, guard ring and both rails | 1253 | 390 | 2595 |
+| Both of the above | 952 | 390 | 2294 |
+| Rail tap cuts and rail vias in groups every 3 um | 2163 | 682 | 3797 |
+| vss bridge cut to a 2 um neck at the middle | 3482 | 904 | 5338 |
+
+The count does not fall steadily with the number of cuts or joints: the
+reduction keeps or drops nodes by how densely they link terminals, so a
+narrower bridge or sparser cuts in one place often gave more resistors.
+Only tap cuts grouped 6 um apart or more lowered it in every variant
+tried. The third and
+fourth variants raise real resistance: the body terminals of vss sit on
+average 496 ohm from the port instead of 272 ohm, those of vdd 208 ohm
+instead of 86 ohm, and the shorted dummies' own source and drain 98 ohm
+instead of 5 ohm. The current-carrying terminals moved by less than
+1.5 ohm of about 200 ohm. The redraw was therefore not taken, since the
+guard ring and the rails are drawn to tie the substrate and the well.
+
+The runs below were made by `tclsh study/speed.tcl` on the frozen tune
+transient at ss_cold and code 63 (study/speed.sp). Each pair ran at the
+same time on two cores, in three rounds that swapped the cores, and the
+table gives the mean ngspice CPU time. Three such studies ran at once on
+the 8-core machine. The factor time of one netlist moved by a factor of 2
+between runs with the same time points, so only the means are compared.
+
+| Pair | Before (s) | After (s) | Ratio |
+|---|---|---|---|
+| Commit 66802c0 against this commit (`make speed`) | 106.40 | 98.25 | 1.08 |
+| This commit against the redraw with both changes above | 104.16 | 79.25 | 1.31 |
+| This commit against a probe with vss, vdd, iref and the IDAC's inner nets each merged into one node | 109.30 | 45.85 | 2.38 |
+
+The probe is no design. It also merges the ring's own supply, whose
+resistance the design keeps, and runs the ring at 977.5 MHz instead of
+941.4 MHz. Even so it is only 2.4 times faster than this commit, and
+about 2.3 times faster than commit 66802c0 was in the first pair. The
+devices and the ring's own nets set the rest. A redraw of the static nets alone cannot make the tune transient
+3 times faster than on commit 66802c0, and brelo:ci:speed stays open with
+the figure of `make speed`.
+
+### 7.3 Fewer Stripes
+
+Wider stripes of the same gate area would cut the IDAC's 124 unit
+devices, but the kit's narrow-width effect at W = 0.5 um is strong at this
+low overdrive. study/stripes.sp (`make study`) sets the drawn units
+against stripes of the same area, with the results below.
+
+| Corner | Unit current (uA) | Diode as 2 strings of 2 um: unit current shift | 4 base units as one 2 um stripe: current shift |
+|---|---|---|---|
+| tt | 0.486 | -14.3 % | +17.9 % |
+| ss_cold | 0.481 | -23.4 % | +31.5 % |
+| ff_hot | 0.494 | -5.3 % | +6.4 % |
+| sf | 0.487 | -11.6 % | +14.5 % |
+| fs | 0.485 | -17.0 % | +21.3 % |
+
+A wider diode would change the LSB, and a wider base stripe the current at
+code 0, each by a different amount at every corner, which no iref or B can
+take back. The diode and the base keep the unit's width, so the predicted
+change of the row 4 sigma is none. The diode strings cannot be drawn as
+single devices either, because the kit's nfet_01v8_lvt model ends at
+L = 20.2 um and a string is 48 um long.
+
+### 7.4 Solver Tolerance and the Tune Window
+
+A looser tolerance was tried on the tune body at the ten corner points on
+the extraction of this commit, each run once. `reltol=0.002` halved the
+time points but moved f(code 0) by 3.1 % at fs and 1.2 V, 1.9 % at tt and
+1.2 V and 1.1 % at ff_hot and 1.05 V. At ss_cold and code 63,
+`reltol=0.003` moved f by -0.22 % and `method=gear` by -0.38 %. No option
+stays within 0.2 %, so the sign-off keeps ngspice's defaults with KLU.
+
+The window of 10 settling and 20 measured periods stays. On the waveforms
+of the current bench at the ten points, every window that ends before the
+31st rising crossing moved f(code 0) by at least 0.12 % at one point or
+more, because single periods at code 0 and 1.2 V scatter by 0.25 to
+1.6 % rms. At code 63 the first period after key-on is 1.2 to 1.5 % long,
+within 0.2 % by the fifth period at tt and ss_cold and within 0.1 % by the
+tenth at ff_hot. The bench now
+stops at the 31st crossing instead of at 70 ns. It pauses after a count
+of time points predicted from the last period, counts the new crossings
+and resumes, so the time steps are those of the full run. Both bodies gave
+the same f at code 0 and code 63 at all ten points, with 0.63 times the
+Newton iterations.
