@@ -1,82 +1,88 @@
 # CI Budget
 
-CI must end within 60 minutes on a 2-core machine. Almost all of that time
-goes into transients of the extracted top, pill_uplink with the loop model,
-whose netlist holds 183 devices, 3748 resistors and 699 capacitors (the
-extraction of commit ef81afb). This note gives the measured cost of one
-long transient and what it projects for the whole sign-off run.
+CI must end within 60 minutes on a 2-core machine, and the whole sign-off
+run of the release has 40 of them. Almost all of that time goes into
+transients of the extracted top, pill_uplink with the loop model, whose
+netlist holds 212 devices and 4174 resistors on this commit (design note,
+section 7). This note gives the measured cost of every bench that exists,
+the projected cost of those that do not and of the fault runs, and the
+projection of the release.
 
-## 1. Measured Run
-
-The run below is one 3.85 us transient, the length of a PRBS-7 pattern at
-33 Mb/s, of the extracted top with the loop attached. It was made with
-`make budget CORE=2` on commit ef81afb with the deck of this change (the
-same deck with KLU), on one core with one ngspice thread, while other
-simulations ran on the remaining cores. `en` toggles at 33 Mb/s with
-100 ps edges, the code is 18, the corner is tt, and only tx, en and the
-supply current are saved.
-
-| Item | Value |
-|---|---|
-| Simulated time | 3.85 us |
-| Solver | KLU (`.options klu`) |
-| Wall time | 873.8 s |
-| CPU time | 860.2 s |
-| Accepted time points | 116444 |
-| Mean supply current, 0.5 to 3.85 us | 166.0 uA |
-
-The same deck with ngspice's default sparse solver ran at about 1.2 s of
-CPU per simulated ns, so it would have needed about 75 minutes; that run
-was stopped after 290 ns. KLU gives the same figures within 0.2 % (f(0) at
-ff_hot 855.5 against 853.8 MHz, f(63) at ss_cold 861.66 against
-861.69 MHz), so the sign-off configuration sets it for every simulation.
-
-## 2. Sign-Off Run in CI
+## 1. Sign-Off Run in CI
 
 The sign-off run simulates the tune bench at every corner and the two
 mismatch rows of row 1, whose samples run only the code that they judge.
-The table below is taken from `.ci/run` on a clean clone of commit
-735baf8, held to 2 cores with taskset, which took 30 min 34 s in all. The
-wall time of a run is the age of its log when ngspice finished.
+Every tune transient now ends at its 31st rising crossing of tx instead of
+at 70 ns (design note, section 7.4). The table below is taken from
+`.ci/run` on a clean clone of commit 2ad3522, held to 2 cores with taskset
+while nothing else simulated, which took 16 min 15 s in all. The wall time of
+a run is the age of its log when ngspice finished.
 
 | Step | Runs | Wall each | Wall on 2 cores |
 |---|---|---|---|
 | Install, tests, layout, DRC, LVS, extraction | | | about 1 min |
-| tune, 5 corners at 1.2 V and 5 at 1.05 V, codes 0 and 63 | 10 | about 130 s | |
-| tune_high, 20 mismatch samples at ss_cold, code 63 | 20 | about 63 s | |
-| tune_low, 20 mismatch samples at ff_hot, code 0 | 20 | about 39 s | |
-| All of the spec check | 50 | | 29 min 29 s |
-| Total | | | 30 min 34 s |
+| tune, 5 corners at 1.2 V and 5 at 1.05 V, codes 0 and 63 | 10 | 46 to 90 s, mean 66 s | |
+| tune_high, 20 mismatch samples at ss_cold, code 63 | 20 | 28 to 41 s, mean 34 s | |
+| tune_low, 20 mismatch samples at ff_hot, code 0 | 20 | 19 to 32 s, mean 23 s | |
+| All of the spec check | 50 | | 15 min 13 s |
+| Total | | | 16 min 15 s |
 
-The extracted top of this design point simulates about twice as slowly as
-that of the first cut (58 s for a tune run). The wider tail, the
-reservoir and the steering device bring the extracted top to 212 devices,
-4174 resistors and 736 capacitors, against 183, 3748 and 699.
+The same check took 29 min 29 s on commit 735baf8, with 130, 63 and 39 s
+for the three kinds of run. The early stop cuts a run to about 0.63 of
+the Newton iterations of the full one (design note, section 7.4). The rest
+of the drop is the load of this shared machine, on which the time of one
+run moved by up to 1.7 times between repeats.
+
+## 2. Measured Transients
+
+The runs below give the cost of one simulated nanosecond of the extracted
+top, which the projection scales. Each ran on one core with one ngspice
+thread.
+
+| Run | Simulated | CPU | CPU per simulated ns |
+|---|---|---|---|
+| Keyed run, PRBS-7 length at 33 Mb/s, tt, code 18 (`make budget`, study/ci_budget.sp) | 3.85 us | 1816 s | 0.47 s |
+| tune at tt, codes 0 and 63, section 1 | about 85 ns | 46 s (wall) | 0.54 s |
+| tune at ss_cold, codes 0 and 63, section 1 | about 105 ns | 69 s (wall) | 0.66 s |
+
+The keyed run was made on commit 2ad3522 with nothing else simulating.
+Its mean supply current from 0.5 to 3.85 us was 172.6 uA. The length of a
+tune run follows from its two frequencies and the stop at the 31st
+crossing. A running ring is taken at 0.6 s per simulated ns.
 
 ## 3. Projection for the Release
 
-The projection below scales the measured costs to the benches of the
-release: 0.22 s of CPU per simulated ns of the keyed top, and about 58 s
-for a tune run of two 70 ns transients. The trim searches are taken at 8
-codes of about 10 ns each, starting from the predicted code.
+The projection below takes the measured costs of section 1 for the tune
+benches and scales the others from section 2: the keyed run for the prbs
+and ook benches, whose ring runs only while a bit is high, and the running
+ring for the benches that hold it on. The trim searches are taken at 8
+codes of about 10 ns each, starting from the predicted code. Each fault
+runs its own layout and extraction and then its row at all of that row's
+corners.
 
-| Bench | Runs | Simulated per run | CPU in all |
+| Item | Runs | Simulated per run | CPU in all |
 |---|---|---|---|
-| tune, with its mismatch rows | 50 | 140 ns | 48 min |
-| prbs, 3 corners at 1.2 V and 3 at 1.05 V | 6 | 3.85 us and a trim | 90 min |
-| ook, 5 corners at 1.2 V and 5 at 1.05 V | 10 | about 300 ns | 15 min |
-| supply, tt at 1.2 V and 1.05 V | 2 | about 120 ns | 1 min |
-| predict, 5 codes at 5 corners | 5 | 175 ns | 5 min |
-| push and jitter, tt | 2 | about 100 ns and 350 ns | 3 min |
+| tune, with its mismatch rows (measured) | 50 | to the 31st crossing | 30 min |
+| prbs, 3 corners at 1.2 V and 3 at 1.05 V | 6 | 3.85 us keyed and a trim of 80 ns | 186 min |
+| ook, 5 corners at 1.2 V and 5 at 1.05 V | 10 | about 300 ns | 30 min |
+| supply, tt at 1.2 V and 1.05 V | 2 | about 120 ns | 2.4 min |
+| predict, 5 codes at 5 corners | 5 | 175 ns | 8.8 min |
+| push and jitter, tt | 2 | about 100 ns and 350 ns | 4.5 min |
 | idac, 40 samples of an operating point | 40 | none | 1 min |
-| Checks of the drawn cells | | | 1 min |
-| Total | | | about 164 min of CPU |
+| Checks of the drawn cells (measured) | | | 0.5 min |
+| Faults tail-width, stage2-short and coil-cp-dropped: layout, extraction, tune at 5 corners | 3 | to the 31st crossing | 16 min |
+| Fault guard-ring-removed: layout, extraction, guard-ring check, idac | 1 | none | 1.5 min |
+| Install and tests (measured) | | | 2 min |
+| Total | | | about 283 min of CPU |
 
 On 2 cores the whole sign-off run of the release would take about
-82 minutes, which exceeds both its 40-minute slot and the 60 minutes of CI.
-The six PRBS runs alone take 90 minutes of CPU. The run therefore has to
-get cheaper before the prbs bench lands: the extracted top must simulate
-faster per ns, for example with fewer resistors on the static nets of the
-IDAC (2309 of the 3748 resistors sit on vss), and the mismatch rows of
-row 1 must keep to the fewest samples that still judge 3 sigma. The
-projection is repeated with the measured cost of each bench as it lands.
+142 minutes, against its 40-minute slot and the 60 minutes of CI. The six
+prbs runs alone take 186 minutes of CPU, and the release without them
+would still take about 49 minutes. The redraw of the static nets that
+was tried saves about a quarter of a tune run and raises the tie
+resistance of the substrate and the well, and even the probe with every
+static net merged was only 2.4 times faster (design note, section 7.2). So
+the release cannot be signed off in CI with the extracted top as it is,
+and brelo:ci:budget holds the projection open. The prbs bench needs the
+extracted top to simulate several times faster per keyed nanosecond, or
+a way to judge row 3 that does not cost six full PRBS-7 transients.

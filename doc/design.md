@@ -177,8 +177,10 @@ with a short metal3 wire, and carries the supply straps and every port.
 ## 6. Sign-Off Results
 
 The table below holds the figures of the whole sign-off run that `.ci/run`
-made on a clean clone of commit 735baf8, held to 2 cores, which took
-30 min 34 s. Every figure is measured on the netlist that Magic extracted
+made on a clean clone of commit 2ad3522, held to 2 cores, which took
+16 min 15 s. The figures are those of commit 735baf8 to the last digit
+printed, so the tune bench that stops at its last crossing measures as the
+one that ran to 70 ns. Every figure is measured on the netlist that Magic extracted
 with resistance and capacitance, with the loop model attached.
 
 | Row | Figure | tt | ss_cold | ff_hot | sf | fs | Limit | Status |
@@ -246,19 +248,18 @@ The count does not fall steadily with the number of cuts or joints: the
 reduction keeps or drops nodes by how densely they link terminals, so a
 narrower bridge or sparser cuts in one place often gave more resistors.
 Only tap cuts grouped 6 um apart or more lowered it in every variant
-tried. The third and
-fourth variants raise real resistance: the body terminals of vss sit on
-average 496 ohm from the port instead of 272 ohm, those of vdd 208 ohm
-instead of 86 ohm, and the shorted dummies' own source and drain 98 ohm
-instead of 5 ohm. The current-carrying terminals moved by less than
+tried. The third and fourth variants raise real resistance: the body
+terminals of vss sit on average 496 ohm from the port instead of 272 ohm,
+those of vdd 208 ohm instead of 86 ohm, and the shorted dummies' own source
+and drain 98 ohm instead of 5 ohm. The current-carrying terminals moved by less than
 1.5 ohm of about 200 ohm. The redraw was therefore not taken, since the
 guard ring and the rails are drawn to tie the substrate and the well.
 
 The runs below were made by `tclsh study/speed.tcl` on the frozen tune
 transient at ss_cold and code 63 (study/speed.sp). Each pair ran at the
 same time on two cores, in three rounds that swapped the cores, and the
-table gives the mean ngspice CPU time. Three such studies ran at once on
-the 8-core machine. The factor time of one netlist moved by a factor of 2
+table gives the mean ngspice CPU time. Three such studies ran at once,
+with up to eight ngspice runs on the 8-core machine. The factor time of one netlist moved by a factor of 2
 between runs with the same time points, so only the means are compared.
 
 | Pair | Before (s) | After (s) | Ratio |
@@ -271,9 +272,9 @@ The probe is no design. It also merges the ring's own supply, whose
 resistance the design keeps, and runs the ring at 977.5 MHz instead of
 941.4 MHz. Even so it is only 2.4 times faster than this commit, and
 about 2.3 times faster than commit 66802c0 was in the first pair. The
-devices and the ring's own nets set the rest. A redraw of the static nets alone cannot make the tune transient
-3 times faster than on commit 66802c0, and brelo:ci:speed stays open with
-the figure of `make speed`.
+devices and the ring's own nets set the rest. A redraw of the static nets
+alone cannot make the tune transient 3 times faster than on commit
+66802c0, and brelo:ci:speed stays open with the figure of `make speed`.
 
 ### 7.3 Fewer Stripes
 
@@ -312,8 +313,8 @@ of the current bench at the ten points, every window that ends before the
 more, because single periods at code 0 and 1.2 V scatter by 0.25 to
 1.6 % rms. At code 63 the first period after key-on is 1.2 to 1.5 % long,
 within 0.2 % by the fifth period at tt and ss_cold and within 0.1 % by the
-tenth at ff_hot. The bench now
-stops at the 31st crossing instead of at 70 ns. It pauses after a count
+tenth at ff_hot. The bench now stops at the 31st crossing instead of at
+70 ns. It pauses after a count
 of time points predicted from the last period, counts the new crossings
 and resumes, so the time steps are those of the full run. Both bodies gave
 the same f at code 0 and code 63 at all ten points, with 0.63 times the
