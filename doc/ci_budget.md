@@ -14,9 +14,9 @@ The sign-off run simulates the tune bench at every corner and the two
 mismatch rows of row 1, whose samples run only the code that they judge.
 Every tune transient now ends at its 31st rising crossing of tx instead of
 at 70 ns (design note, section 7.4). The table below is taken from
-`.ci/run` on a clean clone of commit 2ad3522, held to 2 cores with taskset
-while nothing else simulated, which took 16 min 15 s in all. The wall time of
-a run is the age of its log when ngspice finished.
+`.ci/run` on a clean clone of commit 2ad3522, held to 2 cores with
+taskset while nothing else simulated, which took 16 min 15 s in all. The
+wall time of a run is the age of its log when ngspice finished.
 
 | Step | Runs | Wall each | Wall on 2 cores |
 |---|---|---|---|
@@ -54,8 +54,8 @@ crossing. A running ring is taken at 0.6 s per simulated ns.
 
 The projection below takes the measured costs of section 1 for the tune
 benches and scales the others from section 2: the keyed run for the prbs
-and ook benches, whose ring runs only while a bit is high, and the running
-ring for the benches that hold it on. The trim searches are taken at 8
+bench, whose ring runs only while a bit is high, and the running ring for
+the rest. The trim searches are taken at 8
 codes of about 10 ns each, starting from the predicted code. Each fault
 runs its own layout and extraction and then its row at all of that row's
 corners.
