@@ -122,6 +122,30 @@ proc study::stage {root folder deck corner source} {
     file copy $deck [file join $folder deck.sp]
 }
 
+# One ngspice run in FOLDER with one thread, in the background. WRAPPER,
+# such as taskset, goes before ngspice. The run leaves run.log and status.
+proc study::launch {folder {wrapper {}}} {
+    file delete -force [file join $folder status]
+    exec sh -c "cd '$folder' && OMP_NUM_THREADS=1 $wrapper ngspice -b deck.sp >run.log 2>&1; echo \$? >status" &
+}
+
+proc study::finished {folder} {
+    set status [file join $folder status]
+    return [expr {[file exists $status] && [file size $status] > 0}]
+}
+
+# Log of a finished run; a run that ngspice failed fails
+proc study::log {folder} {
+    set file [open [file join $folder status]]
+    set status [string trim [read $file]]
+    close $file
+    if {$status ne "0"} { error "ngspice exited with $status (see $folder/run.log)" }
+    set file [open [file join $folder run.log]]
+    set log [read $file]
+    close $file
+    return $log
+}
+
 proc study::run {root deck names} {
     set settings [study::deck_settings $deck]
     set corners  [study::corners [file join $root signoff pill_uplink.limits.toml]]
@@ -131,32 +155,26 @@ proc study::run {root deck names} {
         lappend folders $name [study::prepare $root $deck [dict get $corners $name] [dict get $settings netlist]]
     }
 
-    # One ngspice thread a run, as many runs as cores
+    # As many runs as cores
     set slots [expr {max(1, [exec nproc])}]
     set pending $folders
     set running 0
     while {[llength $pending] > 0 || $running > 0} {
         while {$running < $slots && [llength $pending] > 0} {
             set pending [lassign $pending name folder]
-            exec sh -c "cd '$folder' && OMP_NUM_THREADS=1 ngspice -b deck.sp >run.log 2>&1; echo \$? >status" &
+            study::launch $folder
             incr running
         }
         after 500
         set running 0
         foreach {name folder} $folders {
-            if {[lsearch -exact $pending $folder] < 0 && ![file exists [file join $folder status]]} { incr running }
+            if {[lsearch -exact $pending $folder] < 0 && ![study::finished $folder]} { incr running }
         }
     }
 
     set table [dict create]
     foreach {name folder} $folders {
-        set file [open [file join $folder status]]
-        set status [string trim [read $file]]
-        close $file
-        set file [open [file join $folder run.log]]
-        set log [read $file]
-        close $file
-        if {$status ne "0"} { error "$name: ngspice exited with $status (see $folder/run.log)" }
+        if {[catch {study::log $folder} log]} { error "$name: $log" }
         if {[catch {study::figures $log [dict get $settings figures]} figures]} { error "$name: $figures" }
         dict set table $name $figures
     }

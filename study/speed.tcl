@@ -7,8 +7,8 @@
 # BEFORE and AFTER each hold the three extracted cells. Both run the same
 # code 63 transient at ss_cold, each on one core with one thread, at the
 # same time, in three rounds, and the table sets their wiring beside the
-# mean of their runs. The wiring figures are those of
-# pill_uplink, the flat cell that the deck simulates.
+# mean of their runs. The wiring figures are those of pill_uplink, the flat
+# cell that the deck simulates.
 
 namespace eval speed {}
 
@@ -225,27 +225,11 @@ proc speed::figures {source} {
     return $figures
 }
 
-# Both netlists run at once, one on each core, so that the load of the
-# machine weighs on both alike, in three rounds that swap the cores. The
-# factor time of one netlist was seen to move by a factor of 2 between runs
-# with the same time points, so one run tells little.
-proc speed::start {folder core} {
-    file delete -force [file join $folder status]
-    exec sh -c "cd '$folder' && taskset -c $core env OMP_NUM_THREADS=1 /usr/bin/time -f 'cpu_s = %U' ngspice -b deck.sp >run.log 2>&1; echo \$? >status" &
-}
-
+# Log of one run, once it has finished
 proc speed::finish {folder} {
-    set status [file join $folder status]
-    while {![file exists $status] || [file size $status] == 0} { after 500 }
-    set file [open $status]
-    set code [string trim [read $file]]
-    close $file
-    set log [file join $folder run.log]
-    if {$code ne "0"} { error "ngspice failed with status $code, see $log" }
-    set file [open $log]
-    set text [read $file]
-    close $file
-    if {[catch {speed::timing $text} timing]} { error "$timing, see $log" }
+    while {![study::finished $folder]} { after 500 }
+    set log [study::log $folder]
+    if {[catch {speed::timing $log} timing]} { error "$timing, see [file join $folder run.log]" }
     return $timing
 }
 
@@ -343,12 +327,16 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
             if {[catch {speed::figures $source} figures]} { error "$side: $figures" }
             dict set results $side $figures
         }
+        # Both netlists run at once, one on each core, so that the load of
+        # the machine weighs on both alike, in three rounds that swap the
+        # cores. The factor time of one netlist was seen to move by a factor
+        # of 2 between runs with the same time points.
         set timings [dict create before {} after {}]
         foreach round {1 2 3} cores [list [list $first $second] [list $second $first] [list $first $second]] {
             foreach side {before after} core $cores {
                 set folder [file join $root build study speed ${side}_$round]
                 study::stage $root $folder [file join $root study speed.sp] [dict get $corners ss_cold] [dict get $sources $side]
-                speed::start $folder $core
+                study::launch $folder "taskset -c $core /usr/bin/time -f 'cpu_s = %U'"
             }
             foreach side {before after} {
                 set folder [file join $root build study speed ${side}_$round]
