@@ -76,22 +76,20 @@ test: unit lock signoff
 # ----------------------------------------------------------------------------
 # CI budget
 # ----------------------------------------------------------------------------
-# One 3.85 us transient of the top extracted by the last sign-off run, on
-# one core with one ngspice thread; the wall time goes into doc/ci_budget.md.
+# One 3.85 us keyed transient of the extracted top on core CORE, through
+# the study runner and its ngspice start-up; the CPU and wall seconds go
+# into doc/ci_budget.md beside a sign-off run made on the same machine.
 
-budget:
-	mkdir -p build/budget
-	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" >build/budget/header.spice
-	cd study && OMP_NUM_THREADS=1 taskset -c $(CORE) /usr/bin/time -f "wall %e s, cpu %U s" \
-	    ngspice -b ci_budget.sp >../build/budget/run.out 2>../build/budget/time.txt
-	cat build/budget/time.txt
-	grep -E "^(idd|No. of Data Rows)" build/budget/run.out
+budget: build/netlist/stamp layout
+	signoff extract $(CONFIG) >/dev/null
+	tclsh study/run.tcl -core $(CORE) study/ci_budget.sp tt
 
 # ----------------------------------------------------------------------------
 # Studies
 # ----------------------------------------------------------------------------
 # Outside CI: the headroom, key-on and supply studies of doc/design.md, on
-# the cells that signoff extract writes from the layout.
+# the cells that signoff extract writes from the layout. Every run starts
+# from benches/spiceinit, as the sign-off's runs do.
 
 study: build/netlist/stamp layout
 	signoff extract $(CONFIG) >/dev/null

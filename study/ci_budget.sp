@@ -2,17 +2,18 @@
 * ============================================================================
 * ci_budget.sp    timing run of the extracted top, 3.85 us
 * ============================================================================
-* Run by `make budget` on one core with one ngspice thread. en toggles at
+* netlist: extracted
+* figures: idd_ua
+*
+* Run by `make budget` through the study runner on one core. en toggles at
 * 33 Mb/s with 100 ps edges for 127 bits, so the ring keys on and off as
 * it will in the prbs bench; only tx, en and the supply current are saved.
 
-.include ../build/budget/header.spice
-.include ../build/signoff/pill_uplink/netlists/pill_uplink.spice
-.include ../benches/loop.inc
-.include ../netlist/design.inc
+.include header.spice
+.include cells.spice
+.include loop.inc
+.include design.inc
 
-.options klu
-.param vdd=1.2
 .param bit=30.303n
 
 Xdut  vdd vss en code0 code1 code2 code3 code4 code5 iref tx fb pill_uplink
@@ -34,6 +35,8 @@ Vc5   code5 0 0
 save v(tx) v(en) i(vdd)
 tran 100p 3.85u
 meas tran idd avg i(vdd) from=0.5u to=3.85u
+let idd_ua = -idd * 1e6
+echo "idd_ua = $&idd_ua"
 .endc
 
 .end

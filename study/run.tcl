@@ -2,15 +2,18 @@
 # ============================================================================
 # run.tcl    runs a study deck at the specification's corners
 # ============================================================================
-# Usage: tclsh study/run.tcl DECK CORNER ...
+# Usage: tclsh study/run.tcl [-core N] DECK CORNER ...
 #
 # A deck names its netlists and the figures it must print in two comment
 # lines, "* netlist: extracted" (the cells that signoff extract wrote) or
 # "* netlist: schematic" (the committed netlists), and
-# "* figures: NAME ...". Each corner runs in build/study/DECK/CORNER with
-# one ngspice thread, beside copies of the corner header, the cells, the
-# loop model and the bench parameters. A run that fails, prints an error or
-# leaves a figure out fails the study.
+# "* figures: NAME ...". Each corner runs in build/study/DECK/CORNER beside
+# the start-up file benches/spiceinit, the corner header, the cells, the
+# loop model and the bench parameters. The header is written as the
+# sign-off writes it. A run that fails, prints an error, runs without the
+# kit's compatibility mode or leaves a figure out fails the study. With
+# -core, the runs go one after another on that core and print their CPU
+# and wall seconds as cpu_s and wall_s.
 
 namespace eval study {}
 
@@ -48,11 +51,101 @@ proc study::add_corner {var corner path} {
     foreach key {name process vdd temp} {
         if {![dict exists $corner $key]} { error "$path: a corner has no $key" }
     }
+    set name [dict get $corner name]
     foreach key {vdd temp} {
-        if {![string is double -strict [dict get $corner $key]]} { error "$path: corner [dict get $corner name] has $key '[dict get $corner $key]'" }
+        if {![string is double -strict [dict get $corner $key]]} { error "$path: corner $name has $key '[dict get $corner $key]'" }
     }
-    if {[dict get $corner process] ni {tt ss ff sf fs}} { error "$path: corner [dict get $corner name] has process '[dict get $corner process]'" }
-    dict set corners [dict get $corner name] $corner
+    if {[dict get $corner process] ni {tt ss ff sf fs}} { error "$path: corner $name has process '[dict get $corner process]'" }
+
+    # The kit moves its resistors and capacitors together
+    foreach key {res cap} {
+        if {![dict exists $corner $key]} { dict set corner $key typ }
+        if {[dict get $corner $key] ni {typ low high}} { error "$path: corner $name has $key '[dict get $corner $key]'" }
+    }
+    if {([dict get $corner res] eq "typ") != ([dict get $corner cap] eq "typ")} {
+        error "$path: corner $name sets one of res and cap alone"
+    }
+    dict set corners $name $corner
+}
+
+# ----------------------------------------------------------------------------
+# Corner header and start-up
+# ----------------------------------------------------------------------------
+
+# Simulator options of the sign-off configuration, from its [spice] table
+proc study::options {path} {
+    if {![file readable $path]} { error "$path: no such configuration" }
+    set file [open $path]
+    set lines [split [read $file] \n]
+    close $file
+    set inside 0
+    set options ""
+    foreach line $lines {
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {[regexp {^\[\[?([a-z_.]+)\]\]?$} $line -> table]} {
+            set inside [expr {$table eq "spice"}]
+            continue
+        }
+        if {!$inside || ![regexp {^([a-z_]+)\s*=\s*(.*)$} $line -> key value]} continue
+        if {$key ne "options"} continue
+        if {![regexp {^"([^"]*)"$} $value -> options]} { error "$path: unread spice options '$value'" }
+    }
+    return $options
+}
+
+# Cards of one section of the kit's combined library, whole paths, the
+# sections that it calls written out
+proc study::section {library name} {
+    if {![file readable $library]} { error "$library: no such model library" }
+    set file [open $library]
+    set text [read $file]
+    close $file
+    if {![regexp -line -indices "^\\.lib $name\[ \t\]*\$" $text found]} { error "$library: no section $name" }
+    set body [string range $text [lindex $found 1]+1 end]
+    set end [string first "\n.endl" $body]
+    if {$end < 0} { error "$library: section $name has no .endl" }
+    set cards {}
+    foreach line [split [string range $body 0 $end] \n] {
+        set words [lmap word [regexp -all -inline {\S+} $line] {string trim $word "\"'"}]
+        if {[string match ".lib *" $line]} {
+            lappend cards {*}[study::section [file join [file dirname $library] [lindex $words 1]] [lindex $words 2]]
+        } elseif {[string match ".include *" $line]} {
+            lappend cards ".include [file join [file dirname $library] [lindex $words 1]]"
+        } elseif {[string match ".*" $line]} {
+            lappend cards [string trimright $line]
+        }
+    }
+    return $cards
+}
+
+# Models, options, temperature and supply of a corner, as the sign-off
+# writes them. The kit pairs its passive corners with typical transistors
+# only, so they are swapped into the process section.
+proc study::header {corner options} {
+    global env
+    if {![info exists env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set cards [study::section $library [dict get $corner process]]
+    set res [dict get $corner res]
+    set cap [dict get $corner cap]
+    if {$res ne "typ"} {
+        set text [join $cards \n]
+        if {[string first res_nom $text] < 0} { error "$library: section [dict get $corner process] names no passive corner" }
+        set cards [split [string map [list res_nom res_$res cap_nom cap_$cap \
+            res_typical__cap_typical res_${res}__cap_$cap] $text] \n]
+    }
+    set passive [expr {$res eq "typ" ? "" : ", res $res, cap $cap"}]
+    set lines [list "* [dict get $corner name]: [dict get $corner process], [dict get $corner vdd] V, [dict get $corner temp] C$passive"]
+    lappend lines {*}$cards
+    lappend lines [string trimright ".option seed=1 $options"] ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    return [join $lines \n]\n
+}
+
+# The project's ngspice start-up, as .spiceinit of a run folder
+proc study::startup {root folder} {
+    set path [file join $root benches spiceinit]
+    if {![file readable $path]} { error "$path: no ngspice start-up file" }
+    file copy -force $path [file join $folder .spiceinit]
 }
 
 # ----------------------------------------------------------------------------
@@ -72,6 +165,7 @@ proc study::deck_settings {path} {
 # Figures printed as "name = number"; an error line or a missing or
 # unreadable figure fails
 proc study::figures {log wanted} {
+    if {[string match "*No compatibility mode selected*" $log]} { error "ngspice ran without the start-up file" }
     set found [dict create]
     foreach line [split $log \n] {
         if {[regexp -nocase {^\s*error\y} $line]} { error "ngspice: [string trim $line]" }
@@ -97,17 +191,15 @@ proc study::prepare {root deck corner netlist} {
     return $folder
 }
 
-# Run folder of one corner: header, cells of SOURCE, loop, parameters, deck
+# Run folder of one corner: start-up, header, cells of SOURCE, loop,
+# parameters, deck
 proc study::stage {root folder deck corner source} {
-    global env
-    if {![info exists env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+    set text [study::header $corner [study::options [file join $root signoff pill_uplink.toml]]]
     file delete -force $folder
     file mkdir $folder
+    study::startup $root $folder
     set header [open [file join $folder header.spice] w]
-    puts $header "* [dict get $corner name]: [dict get $corner process], [dict get $corner vdd] V, [dict get $corner temp] C"
-    puts $header ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $corner process]"
-    puts $header ".temp [dict get $corner temp]"
-    puts $header ".param vdd=[dict get $corner vdd]"
+    puts -nonewline $header $text
     close $header
     set out [open [file join $folder cells.spice] w]
     foreach cell {pill_ring pill_idac pill_uplink} {
@@ -119,12 +211,27 @@ proc study::stage {root folder deck corner source} {
     }
     close $out
     file copy [file join $root benches loop.inc] [file join $root netlist design.inc] $folder
-    file copy $deck [file join $folder deck.sp]
+
+    # Other relative includes keep pointing where the deck lies
+    set staged {header.spice cells.spice loop.inc design.inc}
+    set file [open $deck]
+    set lines [split [read $file] \n]
+    close $file
+    set out [open [file join $folder deck.sp] w]
+    foreach line $lines {
+        if {[regexp {^\.include\s+"?([^"\s]+)"?\s*$} $line -> name]
+                && $name ni $staged && [file pathtype $name] eq "relative"} {
+            set line ".include [file normalize [file join [file dirname $deck] $name]]"
+        }
+        puts $out $line
+    }
+    close $out
 }
 
 # One ngspice run in FOLDER with one thread, in the background. WRAPPER,
 # such as taskset, goes before ngspice. The run leaves run.log and status.
 proc study::launch {folder {wrapper {}}} {
+    if {![file exists [file join $folder .spiceinit]]} { error "$folder: no .spiceinit" }
     file delete -force [file join $folder status]
     exec sh -c "cd '$folder' && OMP_NUM_THREADS=1 $wrapper ngspice -b deck.sp >run.log 2>&1; echo \$? >status" &
 }
@@ -146,8 +253,16 @@ proc study::log {folder} {
     return $log
 }
 
-proc study::run {root deck names} {
+proc study::run {root deck names {core {}}} {
     set settings [study::deck_settings $deck]
+    set wrapper {}
+    set slots [expr {max(1, [exec nproc])}]
+    if {$core ne ""} {
+        if {![string is integer -strict $core] || $core < 0} { error "core '$core' is no core number" }
+        set wrapper "taskset -c $core /usr/bin/time -f 'cpu_s = %U\nwall_s = %e'"
+        set slots 1
+        dict lappend settings figures cpu_s wall_s
+    }
     set corners  [study::corners [file join $root signoff pill_uplink.limits.toml]]
     set folders {}
     foreach name $names {
@@ -155,14 +270,13 @@ proc study::run {root deck names} {
         lappend folders $name [study::prepare $root $deck [dict get $corners $name] [dict get $settings netlist]]
     }
 
-    # As many runs as cores
-    set slots [expr {max(1, [exec nproc])}]
+    # As many runs as cores, or one at a time on the given core
     set pending $folders
     set running 0
     while {[llength $pending] > 0 || $running > 0} {
         while {$running < $slots && [llength $pending] > 0} {
             set pending [lassign $pending name folder]
-            study::launch $folder
+            study::launch $folder $wrapper
             incr running
         }
         after 500
@@ -195,12 +309,17 @@ proc study::print {table} {
 # ----------------------------------------------------------------------------
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
+    set core {}
+    if {[lindex $argv 0] eq "-core"} {
+        set core [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
     if {[llength $argv] < 2} {
-        puts stderr "usage: tclsh study/run.tcl DECK CORNER ..."
+        puts stderr "usage: tclsh study/run.tcl \[-core N\] DECK CORNER ..."
         exit 2
     }
     set root [file dirname [file dirname [file normalize [info script]]]]
-    if {[catch {study::run $root [file normalize [lindex $argv 0]] [lrange $argv 1 end]} table]} {
+    if {[catch {study::run $root [file normalize [lindex $argv 0]] [lrange $argv 1 end] $core} table]} {
         puts stderr "study: $table"
         exit 1
     }

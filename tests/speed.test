@@ -7,6 +7,7 @@ namespace import ::tcltest::*
 
 set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
+source [file join $root study run.tcl]
 source [file join $root study speed.tcl]
 
 proc case {name} {
@@ -47,6 +48,7 @@ proc speed_run {stub} {
     set kept [linsert $kept $at {.param vdd=1.2} {*}$lines]
 
     set folder [makeDirectory speed_$stub]
+    study::startup $root $folder
     file copy -force [file join $root benches loop.inc] [file join $root netlist design.inc] $folder
     set file [open [file join $folder deck.sp] w]
     puts $file [join $kept \n]

@@ -34,6 +34,7 @@ proc study_run {deck case {drop {dut|loop|ring|idac}} {header {.param vdd=1.2}}}
     set kept [linsert $kept $at {*}[split $header \n] {*}$stub]
 
     set folder [makeDirectory ${deck}_$case]
+    study::startup $root $folder
     file copy -force [file join $root benches loop.inc] [file join $root netlist design.inc] $folder
     set file [open [file join $folder deck.sp] w]
     puts $file [join $kept \n]
@@ -100,8 +101,17 @@ proc stub_band {fc excess settle ton window} {
 
 test study-corners {corners are read from the limits file, other tables aside} -body {
     set corners [study::corners [file join $cases study_limits.toml]]
-    list [dict keys $corners] [dict get $corners ss_cold process] [dict get $corners ss_cold temp]
-} -result {{tt ss_cold} ss 0}
+    list [dict keys $corners] [dict get $corners ss_cold process] [dict get $corners ss_cold temp] \
+        [dict get $corners ss_cold res] [dict get $corners ss_cold cap] [dict get $corners tt res] [dict get $corners tt cap]
+} -result {{tt ss_cold} ss 0 high high typ typ}
+
+test study-corners-rescap {a corner that moves its resistors alone fails} -body {
+    study::corners [file join $cases study_rescap.toml]
+} -returnCodes error -match glob -result {*ss_cold sets one of res and cap alone}
+
+test study-corners-passive {a passive corner that the kit does not have fails} -body {
+    study::corners [file join $cases study_passive.toml]
+} -returnCodes error -match glob -result {*ss_cold has res 'nominal'}
 
 test study-corners-garbled {a corner temperature that is no number fails} -body {
     study::corners [file join $cases study_garbled.toml]
@@ -126,6 +136,108 @@ test study-figures-garbled {a figure that is no number fails} -body {
 test study-figures-error {an ngspice error line fails} -body {
     study::figures "Error: unknown parameter\nf_mhz = 1" {f_mhz}
 } -returnCodes error -match glob -result {ngspice: Error*}
+
+test study-figures-nocompat {a run without the kit's compatibility mode fails} -body {
+    study::figures "Note: No compatibility mode selected!\nf_mhz = 1" {f_mhz}
+} -returnCodes error -result {ngspice ran without the start-up file}
+
+# ----------------------------------------------------------------------------
+# Start-up and corner header
+# ----------------------------------------------------------------------------
+
+test study-options {simulator options come from the [spice] table alone} -body {
+    list [study::options [file join $cases study_spice.toml]] [study::options [file join $root signoff pill_uplink.toml]]
+} -result {{klu reltol=1e-3} klu}
+
+test study-options-garbled {options without quotes fail} -body {
+    study::options [file join $cases study_spice_garbled.toml]
+} -returnCodes error -match glob -result {*unread spice options 'klu'}
+
+test study-options-missing {a missing configuration fails} -body {
+    study::options [file join $cases study_none.toml]
+} -returnCodes error -match glob -result {*no such configuration}
+
+proc header_of {name} {
+    global root
+    set corners [study::corners [file join $root signoff pill_uplink.limits.toml]]
+    return [split [study::header [dict get $corners $name] klu] \n]
+}
+
+test study-header-typical {a typical corner keeps the nominal passives} -body {
+    set lines [header_of tt]
+    list [llength [lsearch -all -glob $lines {.include */continuous/parameters_fet_tt.spice}]] \
+        [llength [lsearch -all -glob $lines {.include */parameters_res_nom.spice}]] \
+        [llength [lsearch -all -glob $lines {.include */rescap/res_typical__cap_typical.spice}]] \
+        [lrange $lines end-3 end]
+} -result {1 1 1 {{.option seed=1 klu} {.temp 27} {.param vdd=1.2} {}}}
+
+test study-header-passive {ss_cold carries high resistors and capacitors} -body {
+    set lines [header_of ss_cold]
+    list [lindex $lines 0] \
+        [llength [lsearch -all -glob $lines {.include */continuous/parameters_fet_ss.spice}]] \
+        [llength [lsearch -all -glob $lines {.include */parameters_res_high.spice}]] \
+        [llength [lsearch -all -glob $lines {.include */parameters_cap_high.spice}]] \
+        [llength [lsearch -all -glob $lines {.include */rescap/res_high__cap_high.spice}]] \
+        [llength [lsearch -all -regexp $lines {nom|typical}]] [lindex $lines end-2]
+} -result {{* ss_cold: ss, 1.2 V, 0 C, res high, cap high} 1 1 1 1 0 {.temp 0}}
+
+test study-header-low {ff_hot carries low resistors and capacitors} -body {
+    set lines [header_of ff_hot]
+    list [llength [lsearch -all -glob $lines {.include */rescap/res_low__cap_low__lin.spice}]] \
+        [llength [lsearch -all -regexp $lines {nom|typical|high}]]
+} -result {1 0}
+
+test study-section-missing {a process section that the kit does not have fails} -body {
+    study::header [dict create name x process nokit vdd 1.2 temp 27 res typ cap typ] klu
+} -returnCodes error -match glob -result {*no section nokit}
+
+test study-startup {a staged run folder starts from benches/spiceinit} -body {
+    set corners [study::corners [file join $root signoff pill_uplink.limits.toml]]
+    set folder [makeDirectory staged]
+    study::stage $root $folder [file join $cases study_timed.sp] [dict get $corners tt] [file join $root netlist]
+    set file [open [file join $folder .spiceinit]]
+    set lines [split [read $file] \n]
+    close $file
+    list [expr {"set ngbehavior=hsa" in $lines}] [expr {"set ng_nomodcheck" in $lines}] \
+        [expr {"set num_threads=1" in $lines}]
+} -result {1 1 1}
+
+test study-startup-missing {a project without the start-up file fails} -body {
+    study::startup [makeDirectory noproject] [makeDirectory nostartup]
+} -returnCodes error -match glob -result {*benches/spiceinit: no ngspice start-up file}
+
+test study-launch-bare {a run folder without .spiceinit is not launched} -body {
+    study::launch [makeDirectory bare]
+} -returnCodes error -match glob -result {*: no .spiceinit}
+
+test study-timed {a run on one core prints its CPU and wall seconds} -body {
+    set table [study::run $root [file join $cases study_timed.sp] tt 0]
+    set figures [dict get $table tt]
+    list [lsort [dict keys $figures]] [expr {[dict get $figures cpu_s] >= 0}] [expr {[dict get $figures wall_s] >= 0}] \
+        [expr {[dict get $figures idd_ua] > 0}]
+} -result {{cpu_s idd_ua wall_s} 1 1 1}
+
+test study-timed-core {a core that is no number fails} -body {
+    study::run $root [file join $cases study_timed.sp] tt first
+} -returnCodes error -result {core 'first' is no core number}
+
+# The same bench at the same corner through the study runner and through
+# the sign-off command must print the same frequency to the digits that
+# `signoff sim` prints (one decimal in MHz, 0.01 % at 1.17 GHz, against the
+# 0.19 % that a run without the kit's compatibility mode moves). The nominal
+# run (no samples) is the one that a study makes.
+test study-signoff {the code 63 study at ss_cold reads as signoff sim of tune_high} -body {
+    set study [dict get [study::run $root [file join $root study tune_high.sp] ss_cold] ss_cold f_high_mhz]
+    set here [pwd]
+    cd $root
+    set status [catch {exec signoff sim signoff/pill_uplink.toml tune_high --corner ss_cold --schematic --samples 0 2>@1} output]
+    cd $here
+    if {$status || ![regexp -line {^tune_high ss_cold: f_high_mhz=([0-9]+)\.([0-9]+)$} $output -> whole fraction]} {
+        error "signoff sim: $output"
+    }
+    set digits [string length $fraction]
+    list [format %.*f $digits $study] $whole.$fraction [expr {$study > 0}]
+} -match regexp -result {^(\S+) \1 1$}
 
 # ----------------------------------------------------------------------------
 # Carrier study
@@ -186,8 +298,9 @@ test carrier-garbled {a stimulus that ngspice cannot read fails} -body {
 set models ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.2"
 
 proc replica_vdsat {} {
-    global models
+    global models root
     set folder [makeDirectory replica_vdsat]
+    study::startup $root $folder
     set file [open [file join $folder deck.sp] w]
     puts $file "* replica finger at a gate 0.6 V below vdd\n$models"
     puts $file "Xrep d g s s sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=1.16 as=1.16 pd=16.29 ps=16.29"

@@ -6,6 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root study run.tcl]
 
 # ----------------------------------------------------------------------------
 # Bench with a stimulus in place of the cell
@@ -44,6 +45,7 @@ proc tune_run {case {deck tune}} {
     set kept [linsert $kept $at {*}$lines]
 
     set folder [makeDirectory ${deck}_$case]
+    study::startup $root $folder
     set file [open [file join $folder deck.sp] w]
     puts $file [join $kept \n]
     close $file
@@ -54,6 +56,7 @@ proc tune_run {case {deck tune}} {
     cd $folder
     catch {exec env OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} output
     cd $here
+    if {[string match "*No compatibility mode selected*" $output]} { error "ngspice ran without the start-up file" }
     set figures [dict create errors [regexp -line -nocase {^\s*error} $output]]
     foreach name {f_low_mhz f_high_mhz} {
         if {[regexp -line "^$name = (\\S+)\$" $output -> value] && [string is double -strict $value]} {

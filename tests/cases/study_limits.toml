@@ -13,6 +13,7 @@ process = "ss"
 vdd     = 1.2
 temp    = 0
 res     = "high"
+cap     = "high"
 
 [[spec]]
 name   = "tune_low"

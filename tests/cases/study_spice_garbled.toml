@@ -1,0 +1,3 @@
+# study_spice_garbled.toml    simulator options without quotes, written here
+[spice]
+options = klu
