@@ -14,6 +14,12 @@
 # kit's compatibility mode or leaves a figure out fails the study. With
 # -core, the runs go one after another on that core and print their CPU
 # and wall seconds as cpu_s and wall_s.
+#
+# A deck with the line "* samples: N" runs N mismatched parts at each
+# corner, each in its own run as the sign-off runs a sample: the kit's
+# mismatch section and seed K for part K, in build/study/DECK/CORNER/K.
+# Each figure F is then given as its mean F, its sample sigma F_sigma and
+# its least and greatest F_least and F_greatest, beside the count samples.
 
 namespace eval study {}
 
@@ -120,24 +126,30 @@ proc study::section {library name} {
 
 # Models, options, temperature and supply of a corner, as the sign-off
 # writes them. The kit pairs its passive corners with typical transistors
-# only, so they are swapped into the process section.
-proc study::header {corner options} {
+# only, so they are swapped into the process section. With a SEED, the
+# header is that of one mismatched part: the process section with the
+# kit's mismatch switch on, and that seed.
+proc study::header {corner options {seed {}}} {
     global env
     if {![info exists env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+    if {$seed ne "" && (![string is integer -strict $seed] || $seed < 1)} { error "seed '$seed' is no whole number from 1" }
     set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set cards [study::section $library [dict get $corner process]]
+    set section [dict get $corner process][expr {$seed eq "" ? "" : "_mm"}]
+    set cards [study::section $library $section]
     set res [dict get $corner res]
     set cap [dict get $corner cap]
     if {$res ne "typ"} {
         set text [join $cards \n]
-        if {[string first res_nom $text] < 0} { error "$library: section [dict get $corner process] names no passive corner" }
+        if {[string first res_nom $text] < 0} { error "$library: section $section names no passive corner" }
         set cards [split [string map [list res_nom res_$res cap_nom cap_$cap \
             res_typical__cap_typical res_${res}__cap_$cap] $text] \n]
     }
     set passive [expr {$res eq "typ" ? "" : ", res $res, cap $cap"}]
-    set lines [list "* [dict get $corner name]: [dict get $corner process], [dict get $corner vdd] V, [dict get $corner temp] C$passive"]
+    set part [expr {$seed eq "" ? "" : ", part $seed"}]
+    set lines [list "* [dict get $corner name]: [dict get $corner process], [dict get $corner vdd] V, [dict get $corner temp] C$passive$part"]
     lappend lines {*}$cards
-    lappend lines [string trimright ".option seed=1 $options"] ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    lappend lines [string trimright ".option seed=[expr {$seed eq "" ? 1 : $seed}] $options"] \
+        ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
     return [join $lines \n]\n
 }
 
@@ -159,7 +171,12 @@ proc study::deck_settings {path} {
     close $file
     if {![regexp -line {^\* netlist: (extracted|schematic)\s*$} $text -> netlist]} { error "$path: no netlist line" }
     if {![regexp -line {^\* figures: (.+)$} $text -> figures]} { error "$path: no figures line" }
-    return [dict create netlist $netlist figures [regexp -all -inline {\S+} $figures]]
+    set samples 0
+    if {[regexp -line {^\* samples:(.*)$} $text -> count]} {
+        set samples [string trim $count]
+        if {![string is integer -strict $samples] || $samples < 2} { error "$path: samples '$samples' is no count from 2" }
+    }
+    return [dict create netlist $netlist figures [regexp -all -inline {\S+} $figures] samples $samples]
 }
 
 # Figures printed as "name = number"; an error line or a missing or
@@ -184,17 +201,27 @@ proc study::figures {log wanted} {
 # Runs
 # ----------------------------------------------------------------------------
 
-proc study::prepare {root deck corner netlist} {
+# Run folders of one corner: one, or one a mismatched part
+proc study::prepare {root deck corner netlist {samples 0}} {
     set folder [file join $root build study [file rootname [file tail $deck]] [dict get $corner name]]
     set source [expr {$netlist eq "extracted" ? [file join $root build extracted] : [file join $root netlist]}]
-    study::stage $root $folder $deck $corner $source
-    return $folder
+    if {$samples == 0} {
+        study::stage $root $folder $deck $corner $source
+        return [list $folder]
+    }
+    file delete -force $folder
+    set folders {}
+    for {set part 1} {$part <= $samples} {incr part} {
+        study::stage $root [file join $folder $part] $deck $corner $source $part
+        lappend folders [file join $folder $part]
+    }
+    return $folders
 }
 
 # Run folder of one corner: start-up, header, cells of SOURCE, loop,
 # parameters, deck
-proc study::stage {root folder deck corner source} {
-    set text [study::header $corner [study::options [file join $root signoff pill_uplink.toml]]]
+proc study::stage {root folder deck corner source {seed {}}} {
+    set text [study::header $corner [study::options [file join $root signoff pill_uplink.toml]] $seed]
     file delete -force $folder
     file mkdir $folder
     study::startup $root $folder
@@ -253,6 +280,27 @@ proc study::log {folder} {
     return $log
 }
 
+# Mean, sample sigma, least and greatest of each figure over the parts
+proc study::spread {parts wanted} {
+    if {[llength $parts] < 2} { error "[llength $parts] part(s), a spread needs 2" }
+    set table [dict create samples [llength $parts]]
+    foreach name $wanted {
+        set values [lmap part $parts {
+            if {![dict exists $part $name]} { error "a part has no figure $name" }
+            dict get $part $name
+        }]
+        set count [llength $values]
+        set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+        set squares 0.0
+        foreach value $values { set squares [expr {$squares + ($value - $mean) ** 2}] }
+        dict set table $name $mean
+        dict set table ${name}_sigma [expr {sqrt($squares / ($count - 1))}]
+        dict set table ${name}_least [tcl::mathfunc::min {*}$values]
+        dict set table ${name}_greatest [tcl::mathfunc::max {*}$values]
+    }
+    return $table
+}
+
 proc study::run {root deck names {core {}}} {
     set settings [study::deck_settings $deck]
     set wrapper {}
@@ -264,10 +312,14 @@ proc study::run {root deck names {core {}}} {
         dict lappend settings figures cpu_s wall_s
     }
     set corners  [study::corners [file join $root signoff pill_uplink.limits.toml]]
+    set samples [dict get $settings samples]
     set folders {}
+    set parts [dict create]
     foreach name $names {
         if {![dict exists $corners $name]} { error "no corner $name in the specification" }
-        lappend folders $name [study::prepare $root $deck [dict get $corners $name] [dict get $settings netlist]]
+        set staged [study::prepare $root $deck [dict get $corners $name] [dict get $settings netlist] $samples]
+        dict set parts $name $staged
+        foreach folder $staged { lappend folders $name $folder }
     }
 
     # As many runs as cores, or one at a time on the given core
@@ -287,12 +339,29 @@ proc study::run {root deck names {core {}}} {
     }
 
     set table [dict create]
-    foreach {name folder} $folders {
-        if {[catch {study::log $folder} log]} { error "$name: $log" }
-        if {[catch {study::figures $log [dict get $settings figures]} figures]} { error "$name: $figures" }
-        dict set table $name $figures
+    dict for {name staged} $parts {
+        set rows {}
+        foreach folder $staged {
+            set where [expr {$samples == 0 ? $name : "$name, part [file tail $folder]"}]
+            if {[catch {study::log $folder} log]} { error "$where: $log" }
+            if {[catch {study::figures $log [dict get $settings figures]} figures]} { error "$where: $figures" }
+            lappend rows $figures
+        }
+        if {$samples == 0} {
+            dict set table $name [lindex $rows 0]
+        } else {
+            dict set table $name [study::spread $rows [dict get $settings figures]]
+        }
     }
     return $table
+}
+
+# A figure as printed: as ngspice wrote it, or to 6 significant digits
+# where the runner worked it out
+proc study::shown {value} {
+    if {[string is integer -strict $value] || ![string is double -strict $value]} { return $value }
+    if {[string length [string trimleft $value -]] <= 11} { return $value }
+    return [format %.6g $value]
 }
 
 proc study::print {table} {
@@ -300,7 +369,9 @@ proc study::print {table} {
     set widths [lmap name $names {expr {max(14, [string length $name] + 2)}}]
     puts [format "%-10s %s" corner [join [lmap name $names width $widths {format %${width}s $name}] ""]]
     dict for {corner figures} $table {
-        puts [format "%-10s %s" $corner [join [lmap name $names width $widths {format %${width}s [dict get $figures $name]}] ""]]
+        puts [format "%-10s %s" $corner [join [lmap name $names width $widths {
+            format %${width}s [study::shown [dict get $figures $name]]
+        }] ""]]
     }
 }
 

@@ -191,6 +191,23 @@ test study-section-missing {a process section that the kit does not have fails} 
     study::header [dict create name x process nokit vdd 1.2 temp 27 res typ cap typ] klu
 } -returnCodes error -match glob -result {*no section nokit}
 
+test study-header-part {a mismatched part carries the mismatch switch and its seed} -body {
+    set corners [study::corners [file join $root signoff pill_uplink.limits.toml]]
+    set lines [split [study::header [dict get $corners ss_cold] klu 3] \n]
+    list [lindex $lines 0] [lsearch -all -inline -glob $lines {.param MC_MM_SWITCH=*}] \
+        [lsearch -all -inline -glob $lines {.option *}] \
+        [llength [lsearch -all -glob $lines {.include */rescap/res_high__cap_high.spice}]]
+} -result {{* ss_cold: ss, 1.2 V, 0 C, res high, cap high, part 3} {{.param MC_MM_SWITCH=1}} {{.option seed=3 klu}} 1}
+
+test study-header-nominal {a nominal run keeps the mismatch switch off and seed 1} -body {
+    set lines [header_of tt]
+    list [lsearch -all -inline -glob $lines {.param MC_MM_SWITCH=*}] [lsearch -all -inline -glob $lines {.option *}]
+} -result {{{.param MC_MM_SWITCH=0}} {{.option seed=1 klu}}}
+
+test study-header-seed-garbled {a part seed that is no whole number from 1 fails} -body {
+    study::header [dict create name tt process tt vdd 1.2 temp 27 res typ cap typ] klu 0
+} -returnCodes error -result {seed '0' is no whole number from 1}
+
 test study-startup {a staged run folder starts from benches/spiceinit} -body {
     set corners [study::corners [file join $root signoff pill_uplink.limits.toml]]
     set folder [makeDirectory staged]
@@ -221,6 +238,59 @@ test study-timed-core {a core that is no number fails} -body {
     study::run $root [file join $cases study_timed.sp] tt first
 } -returnCodes error -result {core 'first' is no core number}
 
+# ----------------------------------------------------------------------------
+# Mismatched parts
+# ----------------------------------------------------------------------------
+# By hand, 1, 2 and 4 have the mean 7/3, the sample sigma
+# sqrt(((4/3)^2 + (1/3)^2 + (5/3)^2) / 2) = sqrt(7/3) = 1.52753, the least 1
+# and the greatest 4, in either order of the parts.
+
+foreach {name order} {spread-hand {1 2 4} spread-reversed {4 2 1}} {
+    test $name "mean, sample sigma, least and greatest of three parts ($order)" -body {
+        set table [study::spread [lmap value $order {dict create a $value b [expr {10 * $value}]}] {a b}]
+        list [dict get $table samples] [near [dict get $table a] [expr {7 / 3.0}] 1e-12] \
+            [near [dict get $table a_sigma] [expr {sqrt(7 / 3.0)}] 1e-12] \
+            [dict get $table a_least] [dict get $table a_greatest] \
+            [near [dict get $table b_sigma] [expr {10 * sqrt(7 / 3.0)}] 1e-9] [dict get $table b_greatest]
+    } -result {3 1 1 1 4 1 40}
+}
+
+test study-shown {worked-out figures print to 6 digits, ngspice's as written} -body {
+    list [study::shown 40.029128500000010] [study::shown 0.0863886] [study::shown 200] [study::shown -0.0226605] \
+        [study::shown 1e-15] [study::shown n/a]
+} -result {40.0291 0.0863886 200 -0.0226605 1e-15 n/a}
+
+test spread-one {one part has no spread} -body {
+    study::spread [list [dict create a 1]] a
+} -returnCodes error -result {1 part(s), a spread needs 2}
+
+test spread-missing {a part without a figure fails} -body {
+    study::spread [list [dict create a 1] [dict create b 2]] a
+} -returnCodes error -result {a part has no figure a}
+
+test study-samples-read {the samples line gives the count of parts} -body {
+    list [dict get [study::deck_settings [file join $cases study_samples.sp]] samples] \
+        [dict get [study::deck_settings [file join $cases study_timed.sp]] samples]
+} -result {3 0}
+
+test study-samples-garbled {a samples line that is no count fails} -body {
+    study::deck_settings [file join $cases study_samples_garbled.sp]
+} -returnCodes error -match glob -result {*samples 'many' is no count from 2}
+
+test study-samples-one {a samples line of one part fails} -body {
+    study::deck_settings [file join $cases study_samples_one.sp]
+} -returnCodes error -match glob -result {*samples '1' is no count from 2}
+
+# Three parts of the schematic IDAC must differ: a header that fixes the
+# seed for every part, or leaves the mismatch switch off, gives a sigma of 0.
+test study-samples {three mismatched parts of the IDAC, each in its own folder} -body {
+    set figures [dict get [study::run $root [file join $cases study_samples.sp] tt] tt]
+    set folder [file join $root build study study_samples tt]
+    list [dict get $figures samples] [expr {[dict get $figures i_full_ua_sigma] > 0.01}] \
+        [expr {[dict get $figures i_full_ua_least] < [dict get $figures i_full_ua_greatest]}] \
+        [lsort [glob -tails -directory $folder *]]
+} -result {3 1 1 {1 2 3}}
+
 # The same bench at the same corner through the study runner and through
 # the sign-off command must print the same frequency to the digits that
 # `signoff sim` prints (one decimal in MHz, 0.01 % at 1.17 GHz, against the
@@ -238,6 +308,29 @@ test study-signoff {the code 63 study at ss_cold reads as signoff sim of tune_hi
     set digits [string length $fraction]
     list [format %.*f $digits $study] $whole.$fraction [expr {$study > 0}]
 } -match regexp -result {^(\S+) \1 1$}
+
+# Two mismatched parts through both: the least, the greatest and the sigma
+# agree to the digits that `signoff sim` prints, so the parts are the
+# sign-off's samples 1 and 2.
+proc printed {value text} {
+    set digits [expr {[string first . $text] < 0 ? 0 : [string length $text] - [string first . $text] - 1}]
+    return [format %.*f $digits $value]
+}
+
+test study-signoff-samples {two parts of tune_high at ss_cold read as signoff sim of two samples} -body {
+    set study [dict get [study::run $root [file join $cases study_tune_samples.sp] ss_cold] ss_cold]
+    set here [pwd]
+    cd $root
+    set status [catch {exec signoff sim signoff/pill_uplink.toml tune_high --corner ss_cold --schematic --samples 2 2>@1} output]
+    cd $here
+    set number {([0-9]+(?:\.[0-9]+)?)}
+    if {$status || ![regexp -line "^tune_high ss_cold mismatch: f_high_mhz=$number\\.\\.$number\\(sigma $number\\)\$" \
+            $output -> least greatest sigma]} {
+        error "signoff sim: $output"
+    }
+    list [printed [dict get $study f_high_mhz_least] $least] [printed [dict get $study f_high_mhz_greatest] $greatest] \
+        [printed [dict get $study f_high_mhz_sigma] $sigma] [list $least $greatest $sigma]
+} -match regexp -result {^(\S+) (\S+) (\S+) \{\1 \2 \3\}$}
 
 # ----------------------------------------------------------------------------
 # Carrier study
@@ -369,22 +462,14 @@ test plateau-garbled {an IDAC source that ngspice cannot read fails} -body {
 
 # IDAC mismatch study
 # ----------------------------------------------------------------------------
-# The stubs draw their currents with agauss, so the sample sigma of 200
-# draws lies within 15 % of the drawn spread, which still tells a factor of
-# 2 or a sigma taken of the unit for the full scale.
+# One part a run: the stub's IDAC sinks 40 uA and its unit 0.5 uA, so by
+# hand the full scale is 40 / 0.47 = 85.106 LSB of the design point.
 
-test sigma-stub {mean and sigma of 200 draws against the drawn spread} -body {
+test sigma-stub {full scale, full scale in LSB and one unit of one part} -body {
     set figures [study_run idac_sigma.sp sigma_stub {idac|idac_unit}]
-    list [dict get $figures samples] [near [dict get $figures i_full_ua] 40 0.1] \
-        [near [dict get $figures sigma_full_ua] 0.4 0.06] \
-        [near [dict get $figures sigma_full_lsb] [expr {0.4 / 0.47}] 0.13] \
-        [near [dict get $figures i_unit_ua] 0.5 0.005] [near [dict get $figures sigma_unit_pct] 2 0.3]
-} -result {200 1 1 1 1 1}
-
-test sigma-fixed {a part without spread reads a sigma of 0} -body {
-    set figures [study_run idac_sigma.sp sigma_fixed {idac|idac_unit}]
-    list [near [dict get $figures sigma_full_lsb] 0 1e-9] [near [dict get $figures sigma_unit_pct] 0 1e-9]
-} -result {1 1}
+    list [near [dict get $figures i_full_ua] 40 1e-6] [near [dict get $figures full_lsb] [expr {40 / 0.47}] 1e-4] \
+        [near [dict get $figures i_unit_ua] 0.5 1e-6]
+} -result {1 1 1}
 
 test sigma-garbled {an IDAC source that ngspice cannot read fails} -body {
     study_run idac_sigma.sp sigma_garbled {idac|idac_unit}
