@@ -23,10 +23,10 @@ Vdd   vdd   0 {vdd}
 Vss   vss   0 0
 Iref  vdd   iref {iref}
 Ven   en    0 pulse(0 {vdd} {2n + bit} 100p 100p {bit - 100p} {2 * bit})
-* code 18, near the carrier at tt
+* code 22, the trimmed code at tt (study/carrier.sp)
 Vc0   code0 0 0
 Vc1   code1 0 {vdd}
-Vc2   code2 0 0
+Vc2   code2 0 {vdd}
 Vc3   code3 0 0
 Vc4   code4 0 {vdd}
 Vc5   code5 0 0
