@@ -8,10 +8,10 @@ Design Review of pill_uplink
 The plan of the first release went through a design review before any
 design work and a second review of the plan and the specification, both
 by reading and hand calculation. The first cut was then reviewed on its
-extracted top, and the revised plan once more. The tables below keep each
-finding with the case that fails, its severity, the fix taken into the
-design and the test or run of this project that covers it. A finding that
-no test or run covers yet says so.
+extracted top, the revised plan once more, and the second cut from a
+clean clone. The tables below keep each finding with the case that fails,
+its severity, the fix taken into the design and the test or run of this
+project that covers it. A finding that no test or run covers yet says so.
 
 1. First Review
 ---------------
@@ -169,7 +169,7 @@ below.
      - Partly. Row 1 (tune_high) and tune_high_mismatch are met at
        ss_cold in every sign-off run. study/tail_edge.sp (``make study``)
        puts the tail at the edge of saturation through the edge at code 63
-       and ss_cold, with a least margin of -24 mV against -230 mV on the
+       and ss_cold, with a least margin of -23 mV against -230 mV on the
        first cut; the open item brelo:design:tail-saturation holds it.
    * - F2
      - high
@@ -219,11 +219,11 @@ below.
        vdd, which raises the tie resistance. The tune bench stops at its
        last measured crossing.
      - Partly. ``make speed`` (study/speed.tcl) times commit 66802c0
-       against this commit on the same frozen transient: 106.4 s and
-       98.3 s of CPU, run of the CI-time repair. A probe with every static
-       net merged was 2.4 times faster, so the 3 times asked for is out of
-       reach of the static nets and brelo:ci:speed stays open (design
-       note, section 7).
+       against this commit on the same frozen transient: 22.6 s and
+       23.2 s of CPU in the run of commit fec5d48 on two quiet cores. A
+       probe with every static net merged was 2.4 times faster, so the 3
+       times asked for is out of reach of the static nets and
+       brelo:ci:speed stays open (design note, section 7).
 
 4. Review of the Revised Plan
 ----------------------------
@@ -282,3 +282,76 @@ runs (Design Review of the First Release, section 4). The findings and their cov
        rows, and doc/ci_budget.md counts the fault runs in its projection.
        The static-net redraw was tried and not taken (F6), so the
        projection stays above 40 minutes and brelo:ci:budget is open.
+
+5. Review of the Second Cut
+---------------------------
+
+The second cut (commit e3e0293) was reviewed from a clean clone, with its
+sign-off run repeated and short decks run on its extracted top and its
+fingered schematic (Design Review of the First Release, section 5). The
+findings and their coverage are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - high
+     - The studies and ``make budget`` started ngspice without the kit's
+       compatibility mode, and the tune deck at ss_cold and code 63 read
+       0.19 % higher that way than as the sign-off runs it.
+     - Every ngspice run of the project outside the sign-off starts from
+       benches/spiceinit, which the study runner copies into each run
+       folder as .spiceinit. A log that shows no compatibility mode fails
+       the run.
+     - tests/study.test: study-signoff runs study/tune_high.sp at ss_cold
+       and ``signoff sim`` of the tune_high bench at the same corner and
+       holds the two frequencies equal to the digits printed, and
+       study-signoff-samples does the same for two mismatched parts.
+       study-startup, study-launch-bare and study-figures-nocompat hold
+       the start-up file and the mode check. The convergence table of
+       the design note, section 7.4, run on commit e3e0293, and the
+       studies of sections 2 to 4 and 7.3, run again on commit fec5d48.
+       Under the start-up, the IDAC mismatch study drew one part 200
+       times, because the corner header fixes the seed; it now runs one
+       part a run (study-samples).
+   * - S2
+     - medium
+     - The CI budget mixed absolute times from two machines 2.5 times
+       apart, so its projection was not what CI costs.
+     - Every cost is a ratio to the sign-off run of ``.ci/run`` made on
+       the same machine, with the minutes on 2 cores beside it.
+     - doc/ci_budget.md, from the ``.ci/run`` of commit fec5d48 held to
+       2 cores and the ``make budget`` run of commit 9375eeb on one core,
+       made one after the other on one machine while nothing else
+       simulated.
+   * - S3
+     - high
+     - The fingered schematic misses the low end of row 1 at ff_hot, and
+       the extracted top loses 20.0 % at ss_cold and code 63 to wiring.
+     - The ring layout removes most of the loss, and B and K are
+       re-chosen with it.
+     - Not yet covered. The extraction-loss study and the ring redraw are
+       later work, the repair of the ring layout. Row 1 and its mismatch
+       rows gate every sign-off run.
+   * - S4
+     - medium
+     - tune_high_mismatch is met by 3.8 MHz, so a slowdown of 0.4 % at
+       ss_cold and code 63 misses it.
+     - The ring redraw widens the margin, and every study runs in the
+       sign-off's mode (S1).
+     - Partly. tune_high_mismatch gates every sign-off run. The margin is
+       unchanged until the ring redraw.
+   * - S5
+     - low
+     - The study runner wrote a corner without its resistor and capacitor
+       corner, so a study at ss_cold was not the sign-off's ss_cold.
+     - The runner writes each corner's model section as the sign-off
+       does, with the passive corner swapped in.
+     - tests/study.test: study-header-passive and study-header-low, and
+       study-corners-rescap for a corner that moves one of the two alone.

@@ -22,10 +22,18 @@ commands below do all set-up from a fresh clone.
 
 After a change of `sizes/pill_uplink.tcl`, `make netlist` writes the
 committed netlists again. The sign-off run holds them to a fresh copy, so a
-stale netlist fails it. `make study` runs the headroom, key-on, supply and
-stripe-width studies of `doc/design.md` outside CI. `make speed` times the
-frozen tune transient on the extraction of commit 66802c0 and on this one,
-side by side on cores 0 and 1, while nothing else simulates.
+stale netlist fails it. `make study` runs the headroom, key-on, supply,
+mismatch and stripe-width studies of `doc/design.md` outside CI. `make speed`
+times the frozen tune transient on the extraction of commit 66802c0 and on
+this one, side by side on cores 0 and 1, while nothing else simulates.
+`make budget` runs the 3.85 us keyed transient of `doc/ci_budget.md` on
+core 0 (`CORE=N` moves it) and prints its CPU and wall seconds.
+
+Every ngspice run of the project outside the sign-off starts from
+`benches/spiceinit`, which holds the kit's compatibility mode and the
+sign-off's start-up lines. The study runner copies it into each run
+folder as `.spiceinit` and writes each corner's models as the sign-off
+does, so a study reads as `signoff sim` of the same bench.
 
 The verdict is the last line that `signoff` prints. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -42,7 +50,7 @@ The sources of the block are listed below.
 | `netlist/netlist.tcl` | Writes the cell netlists, finger by finger, and `netlist/design.inc` from the design point |
 | `netlist/*.spice` | Generated schematic netlists of pill_ring, pill_idac and pill_uplink |
 | `layout/*.tcl` | Magic scripts that draw each cell with the kit's device generators, and the IDAC row plan |
-| `benches/` | ngspice decks of the specification and the loop model |
+| `benches/` | ngspice decks of the specification, the loop model and the ngspice start-up file |
 | `study/` | Study decks outside CI and the runner that takes them over the corners |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |
 | `tests/` | tcltest suites, with their inputs in `tests/cases` |

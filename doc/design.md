@@ -63,9 +63,17 @@ drawn or simulated.
 ## 2. Headroom at 1.05 V and at Code 63
 
 Two study decks in `study/` measure the headroom of the design point
-outside CI, and `make study` runs them with the other studies. The runs
-below were made with `tclsh study/run.tcl` on the design point of commit
-fc8e473, which later commits have not changed.
+outside CI, and `make study` runs them with the other studies. Every
+study run starts ngspice from `benches/spiceinit`, in the kit's
+compatibility mode as the sign-off does, at the sign-off's corners with
+their resistor and capacitor corners. The figures of sections 2 to 4 and
+7.3 come from one run of `make study` on commit fec5d48, on six cores of
+one machine. Its extracted top is the netlist on which the sign-off run
+of commit e3e0293 read 939.703 MHz at ss_cold and code 63 (section 7.4).
+Run again on the other netlist, the carrier frequencies moved by 0.02 % or
+less, the step at ss_cold by 0.06 MHz and the supply current by 0.06 % or
+less, and the tail-edge figures not at all. The design point is that of
+commit fc8e473, which later commits have not changed.
 
 `study/tail_edge.sp` runs the extracted ring and IDAC at code 63 and
 compares the tail's source-drain voltage through every rising edge of
@@ -75,16 +83,16 @@ leaves out the wiring of the top cell. The figures are listed below.
 
 | Corner | pbias (V) | Vdsat (V) | Vsd over the edges (V) | Least margin (V) | f (MHz) |
 |---|---|---|---|---|---|
-| ss_cold | 0.589 | 0.087 | 0.062 to 0.094 | -0.024 | 952.2 |
+| ss_cold | 0.590 | 0.086 | 0.063 to 0.095 | -0.023 | 950.2 |
 | tt | 0.725 | 0.104 | 0.108 to 0.144 | +0.005 | 1308.3 |
-| ff_hot | 0.885 | 0.129 | 0.169 to 0.211 | +0.041 | 1756.6 |
+| ff_hot | 0.885 | 0.130 | 0.169 to 0.210 | +0.040 | 1756.2 |
 
-At ss_cold the tail enters triode by 24 mV at the deepest point of each
+At ss_cold the tail enters triode by 23 mV at the deepest point of each
 edge, against 0.23 V on the first cut (Vsd 0.01 to 0.14 V, Vdsat 0.24 V).
 The tail no longer limits code 63: f(63) at ss_cold meets row 1 on the
 extracted top (section 6). The criterion of saturation with margin is not
 met, and the item is open in `signoff/pending` (brelo:design:tail-saturation).
-The tail's Vdsat of 87 mV is already below 4 kT/q (94 mV at 0 C), near
+The tail's Vdsat of 86 mV is already below 4 kT/q (94 mV at 0 C), near
 its floor in weak inversion, and the reservoir that gives code 63 its reach
 holds the tail drain within 0.1 V of vdd, so a wider tail alone cannot
 restore the margin.
@@ -98,8 +106,8 @@ below.
 | Corner | pbias (V) | Full scale (uA) | Against the plateau | Against 1.4 V |
 |---|---|---|---|---|
 | tt | 0.577 | 39.34 | -0.01 % | -2.7 % |
-| ss_cold | 0.443 | 37.64 | -0.25 % | -5.6 % |
-| ff_hot | 0.737 | 40.54 | +0.02 % | -1.7 % |
+| ss_cold | 0.444 | 37.64 | -0.25 % | -5.6 % |
+| ff_hot | 0.736 | 40.54 | +0.02 % | -1.7 % |
 | sf | 0.439 | 39.72 | -0.25 % | -2.1 % |
 | fs | 0.720 | 38.24 | +0.06 % | -5.0 % |
 
@@ -110,25 +118,34 @@ voltage, and is not lost headroom.
 ## 3. IDAC Matching
 
 The unit is unchanged from the first cut at 0.5 x 12 um, 6 um2 a unit,
-and now runs at 0.47 uA. `study/idac_sigma.sp` draws 200 mismatched parts
-of the schematic IDAC at tt with the kit's mismatch models and a fixed
-seed, in a run on commit 03d3d91. The IDAC at code 63 drives 0.6 V, and
-one more unit stands beside it on the same gate. The figures of that run are listed below.
+and now runs at 0.47 uA. `study/idac_sigma.sp` runs 200 mismatched parts
+of the schematic IDAC at tt, each in its own run as the sign-off runs a
+sample, with the kit's mismatch models and seeds 1 to 200. The IDAC at
+code 63 drives 0.6 V, and one more unit stands beside it on the same gate.
+The figures of the study run of commit fec5d48 are listed below.
 
 | Figure | Value |
 |---|---|
-| Samples | 200 |
-| Mean full scale | 40.02 uA |
-| Sigma of the full scale | 0.117 uA, 0.249 LSB |
+| Parts | 200 |
+| Mean full scale | 40.03 uA, 39.75 to 40.29 uA |
+| Sigma of the full scale | 0.122 uA, 0.259 LSB of 0.47 uA |
 | Mean of one unit | 0.486 uA |
-| Sigma of one unit, the diode's error included | 1.36 % |
+| Sigma of one unit, the diode's error included | 0.0065 uA, 1.34 % |
 
-Scaled by Pelgrom's law, a unit of its own sigma s and a diode of
-32 units give a full scale of 83 s / 83^0.5 against a common diode
-error of 83 s / 32^0.5. With s = 1.34 %, which the unit's 1.36 % leaves
-once the diode's share is removed, this is 0.23 LSB, against 0.249 LSB
-drawn. Both lie under the sizing target of 0.26 LSB and the limit of row 4
-(0.3333 LSB). The idac bench of row 4 is not built yet, so the row is open.
+Scaled by Pelgrom's law, a unit of its own sigma s and a diode of 32
+units give a full scale whose sigma is s (83 + 83^2 / 32)^0.5 unit
+currents, 83^0.5 s from the units and 83 s / 32^0.5 from the common diode
+error. The lone unit carries s (1 + 1/32)^0.5, so its 1.34 % leaves
+s = 1.32 %, and the full scale should spread by 0.229 of a unit current.
+The run gives 0.122 / 0.486 = 0.251 of its mean unit current, 10 % above
+the hand figure. In the nominal LSB of 0.47 uA the spread is 0.259 LSB,
+under the sizing target of 0.26 LSB and the limit of row 4 (0.3333 LSB).
+The idac bench of row 4 is not built yet, so the row is open.
+
+The study ran 200 draws inside one ngspice run before commit fec5d48,
+and gave 0.249 LSB. Under the sign-off's start-up the header fixes the
+seed at every draw, so that loop drew one part 200 times, and the study
+now runs one part a run.
 
 ## 4. Carrier at Key-On and Supply Current
 
@@ -138,25 +155,31 @@ carrier on after 20 ns with `en` low and measures the mean supply current
 over the last 20 periods, iref counted. The band time runs from `en` at
 vdd/2 to the start of the first period after which every period lies
 within 902 to 928 MHz. The step is the frequency of the trimmed code less
-that of the code below it. The run of commit 0a5d3a9 gave the figures
-below.
+that of the code below it. The study run of commit fec5d48 gave the
+figures below.
 
 | Corner | Code | f at the trim (MHz) | Step to the code below (MHz) | f settled after key-on (MHz) | First period (MHz) | Band time (ns) | Supply current (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 22 | 920.5 | 14.2 | 919.7 | 945.9 | 3.16 | 300.9 |
-| ss_cold | 55 | 916.5 | 3.7 | 917.1 | 908.2 | 1.07 | 320.8 |
-| ff_hot | 4 | 913.1 | 23.9 | 912.2 | 929.5 | 2.16 | 268.5 |
+| tt | 22 | 920.4 | 14.1 | 919.7 | 945.8 | 3.16 | 300.8 |
+| ss_cold | 55 | 914.3 | 3.7 | 914.8 | 905.8 | 1.07 | 320.0 |
+| ff_hot | 4 | 909.8 | 24.1 | 908.7 | 926.3 | 1.08 | 268.1 |
 
 The carrier now enters the band within about 3 periods of `en`, against
 about 8 ns on the first cut. Its first period is 2.8 % fast at tt and
-1.9 % fast at ff_hot, and 1.0 % slow at ss_cold. The pbias dip itself was
+1.9 % fast at ff_hot, and 1.0 % slow at ss_cold. The earlier run of
+commit 0a5d3a9 was made without the kit's compatibility mode and before
+commit 0149256 reworked the netlist writer and the IDAC plan. Against it
+the trimmed frequency moved by -0.2 % at ss_cold and -0.4 % at ff_hot.
+The band time at ff_hot fell from 2.16 ns to 1.08 ns, because the first
+period (926.3 MHz) now lies inside the band, where before it lay 1.5 MHz
+above it. The pbias dip itself was
 not measured in this run. The ook bench will judge the band time as a row
 later, and the step (row T, at most 26 MHz) stands in `signoff/pending`
 with these figures until then. At ss_cold f(code) flattens towards
-code 63, so the step near code 55 is only 3.7 MHz, against 23.9 MHz near
+code 63, so the step near code 55 is only 3.7 MHz, against 24.1 MHz near
 code 4 at ff_hot.
 
-The supply current at tt, 300.9 uA at 919.7 MHz, stands beside row 1 as
+The supply current at tt, 300.8 uA at 919.7 MHz, stands beside row 1 as
 the probe of what row 2 (at most 330 uA) pays. On the first cut the same
 figure was 306.1 uA at 918.4 MHz (tt, code 19). The supply bench of row 2 is not
 built yet.
@@ -177,11 +200,14 @@ with a short metal3 wire, and carries the supply straps and every port.
 ## 6. Sign-Off Results
 
 The table below holds the figures of the whole sign-off run that `.ci/run`
-made on a clean clone of commit 2ad3522, held to 2 cores, which took
-16 min 15 s. The figures are those of commit 735baf8 to the last digit
-printed, so the tune bench that stops at its last crossing measures as the
-one that ran to 70 ns. Every figure is measured on the netlist that Magic extracted
-with resistance and capacitance, with the loop model attached.
+made on a clean clone of commit fec5d48, held to 2 cores (the reference
+run R of the CI budget, section 1). They equal those of commit 735baf8 to
+the last digit printed, so the tune bench that stops at its last crossing
+measures as the one that ran to 70 ns. Every figure is measured on the
+netlist that Magic extracted with resistance and capacitance, with the
+loop model attached. The extraction is one of the two netlists that
+`signoff extract` writes of this layout (section 7.4), and the other moves
+the figures by the amounts given there.
 
 | Row | Figure | tt | ss_cold | ff_hot | sf | fs | Limit | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -258,23 +284,32 @@ guard ring and the rails are drawn to tie the substrate and the well.
 The runs below were made by `tclsh study/speed.tcl` on the frozen tune
 transient at ss_cold and code 63 (study/speed.sp). Each pair ran at the
 same time on two cores, in three rounds that swapped the cores, and the
-table gives the mean ngspice CPU time. Three such studies ran at once,
-with up to eight ngspice runs on the 8-core machine. The factor time of one netlist moved by a factor of 2
-between runs with the same time points, so only the means are compared.
+table gives the mean ngspice CPU time. The first pair is the `make speed`
+run of commit fec5d48, made on cores 0 and 1 while nothing else simulated
+and under the sign-off's start-up. The other two pairs come from scratch
+copies that are not committed. They ran earlier, without the kit's
+compatibility mode, as three studies at once with up to eight ngspice runs
+on an 8-core machine, and were not run again. The factor time of one
+netlist moved by a factor of 2 between runs with the same time points, so
+only the means are compared, and only within a pair.
 
 | Pair | Before (s) | After (s) | Ratio |
 |---|---|---|---|
-| Commit 66802c0 against this commit (`make speed`) | 106.40 | 98.25 | 1.08 |
+| Commit 66802c0 against this commit (`make speed`, commit fec5d48) | 22.60 | 23.20 | 0.97 |
 | This commit against the redraw with both changes above | 104.16 | 79.25 | 1.31 |
 | This commit against a probe with vss, vdd, iref and the IDAC's inner nets each merged into one node | 109.30 | 45.85 | 2.38 |
 
-The probe is no design. It also merges the ring's own supply, whose
-resistance the design keeps, and runs the ring at 977.5 MHz instead of
-941.4 MHz. Even so it is only 2.4 times faster than this commit, and
-about 2.3 times faster than commit 66802c0 was in the first pair. The
-devices and the ring's own nets set the rest. A redraw of the static nets
-alone cannot make the tune transient 3 times faster than on commit
-66802c0, and brelo:ci:speed stays open with the figure of `make speed`.
+On quiet cores this commit runs the frozen transient 3 % slower than
+commit 66802c0, with 3792 accepted time points against 3979. The earlier
+run of the same pair, in an earlier session and under load, gave 98.25 s
+against 106.40 s, a ratio of 1.08 the other way, so the difference of the
+two netlists is smaller than what load moves. The probe is no design. It
+also merges the ring's own supply, whose resistance the design keeps, and
+runs the ring at 977.5 MHz instead of 941.4 MHz. Even so it was only 2.4
+times faster than this commit in its own pair. The devices and the ring's
+own nets set the rest. A redraw of the static nets alone cannot make the
+tune transient 3 times faster than on commit 66802c0, and brelo:ci:speed
+stays open with the figure of `make speed`.
 
 ### 7.3 Fewer Stripes
 
@@ -300,22 +335,71 @@ L = 20.2 um and a string is 48 um long.
 
 ### 7.4 Solver Tolerance and the Tune Window
 
-A looser tolerance was tried on the tune body at the ten corner points on
-the extraction of this commit, each run once. `reltol=0.002` halved the
-time points but moved f(code 0) by 3.1 % at fs and 1.2 V, 1.9 % at tt and
-1.2 V and 1.1 % at ff_hot and 1.05 V. At ss_cold and code 63,
-`reltol=0.003` moved f by -0.22 % and `method=gear` by -0.38 %. No option
-stays within 0.2 %, so the sign-off keeps ngspice's defaults with KLU.
+The tune deck that the sign-off run of commit e3e0293 wrote for ss_cold
+was run again at code 63 alone, on the extracted top with the loop model,
+with the options and start-ups listed below. The five runs went one after
+another on core 7 of the machine that made the `make speed` run of
+section 7.2, with ngspice's `rusage all` at the end of each, while the
+unit tests and a study ran on up to six of the other cores. The analysis
+times compare within the table only.
 
-The window of 10 settling and 20 measured periods stays. On the waveforms
-of the current bench at the ten points, every window that ends before the
-31st rising crossing moved f(code 0) by at least 0.12 % at one point or
-more, because single periods at code 0 and 1.2 V scatter by 0.25 to
-1.6 % rms. At code 63 the first period after key-on is 1.2 to 1.5 % long,
-within 0.2 % by the fifth period at tt and ss_cold and within 0.1 % by the
-tenth at ff_hot. The bench now stops at the 31st crossing instead of at
-70 ns. It pauses after a count
-of time points predicted from the last period, counts the new crossings
-and resumes, so the time steps are those of the full run. Both bodies gave
-the same f at code 0 and code 63 at all ten points, with 0.63 times the
-Newton iterations.
+| Start-up of ngspice | Options | f at code 63 (MHz) | Against reltol=1e-5 | Analysis time (s) | Accepted time points |
+|---|---|---|---|---|---|
+| benches/spiceinit, as the sign-off's | defaults, KLU | 939.703 | -0.03 % | 10.20 | 1870 |
+| The same | reltol=1e-4 | 940.325 | +0.03 % | 19.89 | 3916 |
+| The same | reltol=1e-5 | 940.012 | | 78.28 | 16465 |
+| The same | method=gear | 935.916 | -0.44 % | 9.10 | 1837 |
+| None | defaults, KLU | 941.417 | +0.15 % | 9.20 | 1879 |
+
+The defaults lie within 0.03 % of the run at reltol=1e-5 and take an
+eighth of its time, so the sign-off keeps them. Without the kit's
+compatibility mode the same deck reads 0.18 % higher, about half the
+3.8 MHz margin of tune_high_mismatch, which is why every study now starts
+from benches/spiceinit.
+
+The default row reads 939.703 MHz, where the review read 939.868 MHz from
+the same commit. The difference is the extraction, not the machine.
+`signoff extract` of one layout writes one of two netlists from run to
+run, because Magic's own extraction file of the same GDS differs between
+runs in its coupling capacitors and in the terminals that the device
+bodies join. Six extractions in a row on commit fec5d48 gave the two
+netlists four times and twice. The sign-off run of commit e3e0293 that
+wrote this deck and the `.ci/run` of commit fec5d48 below ran on one
+netlist each, and their figures are listed below.
+
+| Figure | Sign-off run of commit e3e0293 | `.ci/run` of commit fec5d48 | Difference |
+|---|---|---|---|
+| f at code 0, tt (MHz) | 554.695 | 548.678 | 1.1 % |
+| f at code 63, ss_cold (MHz) | 939.703 | 939.868 | 0.02 % |
+| tune_low, worst, ff_hot (MHz) | 819.421 | 819.367 | 0.01 % |
+| tune_high_mismatch, mean less 3 sigma (MHz) | 918.906 | 918.786 | 0.01 % |
+| tune_low_mismatch, mean plus 3 sigma (MHz) | 857.930 | 858.992 | 0.12 % |
+| lowbat_tune_low, ff_hot at 1.05 V (MHz) | 719.426 | 720.086 | 0.09 % |
+
+The binding figures move by 0.17 MHz or less at code 63, against the
+3.8 MHz margin of tune_high_mismatch, but f at code 0 moves by 1.1 % at
+tt. A study on the extracted top therefore names the commit of its run,
+and two studies are compared only on one extraction. The open item
+brelo:tool:extract-repeat holds this.
+
+Earlier runs tried a looser tolerance on the tune body at the ten corner
+points, each run once, before the start-up file existed and without the
+kit's compatibility mode. They were not run again. `reltol=0.002` halved
+the time points but moved f(code 0) by 3.1 % at fs and 1.2 V, 1.9 % at tt
+and 1.2 V and 1.1 % at ff_hot and 1.05 V, and `reltol=0.003` moved f at
+ss_cold and code 63 by -0.22 %. No option stays within 0.2 %, so the
+sign-off keeps ngspice's defaults with KLU.
+
+The window of 10 settling and 20 measured periods stays. The waveforms of
+this paragraph come from runs made before the start-up file, and were not
+run again. On the waveforms of the current bench at the ten points, every
+window that ends before the 31st rising crossing moved f(code 0) by at
+least 0.12 % at one point or more, because single periods at code 0 and
+1.2 V scatter by 0.25 to 1.6 % rms. At code 63 the first period after
+key-on is 1.2 to 1.5 % long, within 0.2 % by the fifth period at tt and
+ss_cold and within 0.1 % by the tenth at ff_hot. The bench now stops at
+the 31st crossing instead of at 70 ns. It pauses after a count of time
+points predicted from the last period, counts the new crossings and
+resumes, so the time steps are those of the full run. Both bodies gave the
+same f at code 0 and code 63 at all ten points, with 0.63 times the Newton
+iterations.
