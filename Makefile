@@ -87,9 +87,9 @@ budget: build/netlist/stamp layout
 # ----------------------------------------------------------------------------
 # Studies
 # ----------------------------------------------------------------------------
-# Outside CI: the headroom, key-on and supply studies of doc/design.md, on
-# the cells that signoff extract writes from the layout. Every run starts
-# from benches/spiceinit, as the sign-off's runs do.
+# Outside CI: the studies of doc/design.md, on the cells that signoff
+# extract writes from the layout or on the schematic. Every run starts from
+# benches/spiceinit, as the sign-off's runs do.
 
 study: build/netlist/stamp layout
 	signoff extract $(CONFIG) >/dev/null

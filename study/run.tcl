@@ -179,10 +179,15 @@ proc study::deck_settings {path} {
     return [dict create netlist $netlist figures [regexp -all -inline {\S+} $figures] samples $samples]
 }
 
+# A log of a run that ngspice started without the kit's compatibility
+# mode fails
+proc study::started {log} {
+    if {[string match "*No compatibility mode selected*" $log]} { error "ngspice ran without the start-up file" }
+}
+
 # Figures printed as "name = number"; an error line or a missing or
 # unreadable figure fails
 proc study::figures {log wanted} {
-    if {[string match "*No compatibility mode selected*" $log]} { error "ngspice ran without the start-up file" }
     set found [dict create]
     foreach line [split $log \n] {
         if {[regexp -nocase {^\s*error\y} $line]} { error "ngspice: [string trim $line]" }
@@ -268,7 +273,8 @@ proc study::finished {folder} {
     return [expr {[file exists $status] && [file size $status] > 0}]
 }
 
-# Log of a finished run; a run that ngspice failed fails
+# Log of a finished run; a run that ngspice failed or started without the
+# start-up file fails
 proc study::log {folder} {
     set file [open [file join $folder status]]
     set status [string trim [read $file]]
@@ -277,6 +283,7 @@ proc study::log {folder} {
     set file [open [file join $folder run.log]]
     set log [read $file]
     close $file
+    study::started $log
     return $log
 }
 
@@ -356,11 +363,9 @@ proc study::run {root deck names {core {}}} {
     return $table
 }
 
-# A figure as printed: as ngspice wrote it, or to 6 significant digits
-# where the runner worked it out
+# A figure to the 6 significant digits that ngspice's echo prints
 proc study::shown {value} {
     if {[string is integer -strict $value] || ![string is double -strict $value]} { return $value }
-    if {[string length [string trimleft $value -]] <= 11} { return $value }
     return [format %.6g $value]
 }
 

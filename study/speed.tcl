@@ -191,7 +191,6 @@ proc speed::timing {log} {
         rejected {Rejected timepoints}
         f_mhz    {f_mhz}
     }
-    if {[string match "*No compatibility mode selected*" $log]} { error "ngspice ran without the start-up file" }
     set found [dict create]
     foreach line [split $log \n] {
         if {[regexp -nocase {^\s*error\y} $line]} { error "ngspice: [string trim $line]" }

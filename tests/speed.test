@@ -58,6 +58,7 @@ proc speed_run {stub} {
     cd $folder
     catch {exec env OMP_NUM_THREADS=1 /usr/bin/time -f "cpu_s = %U" ngspice -b deck.sp 2>@1} log
     cd $here
+    study::started $log
     return [speed::timing $log]
 }
 

@@ -44,6 +44,7 @@ proc study_run {deck case {drop {dut|loop|ring|idac}} {header {.param vdd=1.2}}}
     cd $folder
     catch {exec env OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} log
     cd $here
+    study::started $log
     return [study::figures $log [dict get [study::deck_settings [file join $root study $deck]] figures]]
 }
 
@@ -137,8 +138,19 @@ test study-figures-error {an ngspice error line fails} -body {
     study::figures "Error: unknown parameter\nf_mhz = 1" {f_mhz}
 } -returnCodes error -match glob -result {ngspice: Error*}
 
-test study-figures-nocompat {a run without the kit's compatibility mode fails} -body {
-    study::figures "Note: No compatibility mode selected!\nf_mhz = 1" {f_mhz}
+test study-started {a run without the kit's compatibility mode fails} -body {
+    study::started "Note: No compatibility mode selected!\nf_mhz = 1"
+} -returnCodes error -result {ngspice ran without the start-up file}
+
+test study-started-log {the log of a finished run without the start-up file fails} -body {
+    set folder [makeDirectory nocompat]
+    set file [open [file join $folder status] w]
+    puts $file 0
+    close $file
+    set file [open [file join $folder run.log] w]
+    puts $file "Note: No compatibility mode selected!\nf_mhz = 1"
+    close $file
+    study::log $folder
 } -returnCodes error -result {ngspice ran without the start-up file}
 
 # ----------------------------------------------------------------------------
@@ -255,10 +267,10 @@ foreach {name order} {spread-hand {1 2 4} spread-reversed {4 2 1}} {
     } -result {3 1 1 1 4 1 40}
 }
 
-test study-shown {worked-out figures print to 6 digits, ngspice's as written} -body {
+test study-shown {figures print to the 6 digits of ngspice's echo} -body {
     list [study::shown 40.029128500000010] [study::shown 0.0863886] [study::shown 200] [study::shown -0.0226605] \
-        [study::shown 1e-15] [study::shown n/a]
-} -result {40.0291 0.0863886 200 -0.0226605 1e-15 n/a}
+        [study::shown 1e-15] [study::shown 3.56163E-14] [study::shown n/a]
+} -result {40.0291 0.0863886 200 -0.0226605 1e-15 3.56163e-14 n/a}
 
 test spread-one {one part has no spread} -body {
     study::spread [list [dict create a 1]] a
@@ -404,6 +416,7 @@ proc replica_vdsat {} {
     cd $folder
     catch {exec env OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} log
     cd $here
+    study::started $log
     return [dict get [study::figures $log vdsat] vdsat]
 }
 

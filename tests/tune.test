@@ -56,7 +56,7 @@ proc tune_run {case {deck tune}} {
     cd $folder
     catch {exec env OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} output
     cd $here
-    if {[string match "*No compatibility mode selected*" $output]} { error "ngspice ran without the start-up file" }
+    study::started $output
     set figures [dict create errors [regexp -line -nocase {^\s*error} $output]]
     foreach name {f_low_mhz f_high_mhz} {
         if {[regexp -line "^$name = (\\S+)\$" $output -> value] && [string is double -strict $value]} {
