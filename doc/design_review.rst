@@ -170,7 +170,9 @@ below.
        ss_cold in every sign-off run. study/tail_edge.sp (``make study``)
        puts the tail at the edge of saturation through the edge at code 63
        and ss_cold, with a least margin of -23 mV against -230 mV on the
-       first cut; the open item brelo:design:tail-saturation holds it.
+       first cut. Three attempts on scratch copies (design note, section
+       2) gained margin only at a cost to row 1 or row 2; the open item
+       brelo:design:tail-saturation holds it.
    * - F2
      - high
      - The IDAC output sat at 0.338 V at ss_cold and 1.2 V and 0.214 V at

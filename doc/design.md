@@ -93,9 +93,57 @@ The tail no longer limits code 63: f(63) at ss_cold meets row 1 on the
 extracted top (section 6). The criterion of saturation with margin is not
 met, and the item is open in `signoff/pending` (brelo:design:tail-saturation).
 The tail's Vdsat of 86 mV is already below 4 kT/q (94 mV at 0 C), near
-its floor in weak inversion, and the reservoir that gives code 63 its reach
-holds the tail drain within 0.1 V of vdd, so a wider tail alone cannot
-restore the margin.
+its floor in weak inversion, so a wider tail alone cannot restore the
+margin.
+
+The tail drain settles where the charge that stage 2 draws in a period
+balances the tail current. Its mean level is therefore set by the ring and
+not by the tail: the tail stays saturated only if the ring draws the whole
+current of code 63 with its stage-2 supply at least Vdsat and the margin
+below vdd. The reservoir narrows the ripple about that mean but does not
+move it. Three changes were tried against the design point, each on a
+scratch copy of commit 7d1bb57 with `sizes/pill_uplink.tcl` edited as
+listed, laid out, extracted by `signoff extract` and measured on the same
+machine on the same day. The margin is that of `study/tail_edge.sp` at
+ss_cold, f(63) and f(0) are those of `signoff sim` of the tune_high bench
+at ss_cold and of the tune_low bench at ff_hot on the nominal part, and
+the supply current is that of `study/carrier.sp` at tt, at the code
+nearest 915 MHz. The copies are not committed. The results are listed
+below.
+
+| Attempt | Change | Least margin (mV) | f(63), ss_cold (MHz) | f(0), ff_hot (MHz) | Supply, tt (uA) |
+|---|---|---|---|---|---|
+| Design point | none | -22.7 | 939.7 | 819.4 | 300.8 |
+| 1a | stage-2 switch 24 um in 6 fingers | -13.5 | 925.0 | 775.2 | 310.8 |
+| 1b | stage-2 switch 24 um in 4 fingers | -14.0 | 926.0 | 780.9 | 310.4 |
+| 2a | NAND pull-ups 14 um, pull-downs 12 um | -21.1 | 948.4 | 816.4 | 317.2 |
+| 2b | 2a with pull-ups 18 um, and 1b | -9.8 | 944.4 | 783.9 | 335.1 |
+| 3a | 2b with LSB 0.44 uA and iref 0.88 uA | +0.3 | 926.0 | 753.0 | not run |
+| 3b | 2b with LSB 0.42 uA and iref 0.84 uA | +7.6 | 911.7 | 727.7 | not run |
+
+A wider switch lowers the tail drain but loads the output of stage 2 with
+its own drain, so code 63 slows below the 934.5 MHz that row 1 needs with
+the mismatch spread of section 6. A stronger NAND speeds the ring at the
+same tail drain, and with the wider switch it gains 13 mV of margin, but
+its larger gates on fb and its larger drains on stage 1's output raise the
+supply current at tt above the 330 uA of row 2. With 20 mismatched parts,
+attempt 2b gave 929.7 to 961.7 MHz at ss_cold (sigma 8.65 MHz) and 753.7 to
+813.1 MHz at ff_hot (sigma 16.4 MHz). A lower tail current buys the
+margin directly but gives up the reach of code 63 by about 1.9 MHz a
+millivolt. The saturation criterion sits between row 1 and row 2: it
+needs a ring that is faster at the same supply current, which the
+ring-layout repair must provide from the fifth of the frequency that the
+first cut lost to extraction.
+
+The reservoir was also tested as a probe, without a layout. Its fingers
+in the extracted ring of attempt 2b were written two, three and four times
+over, and `study/tail_edge.sp` at ss_cold then gave a least margin of
++1.6, +5.7 and +7.1 mV. The ripple shrinks, and the mean moves by 6 mV
+only. The island under the mirror holds nine reservoir fingers of the
+present height at most. A ninth finger on the design point gave
+-20.7 mV, a tenth breaks the ring's LVS, and a taller finger stops the
+layout script. A larger reservoir
+needs a taller ring row.
 
 `study/idac_plateau.sp` runs the schematic at 1.05 V with en low and the
 IDAC at code 63 sinking its full scale from the tail diode. It compares
