@@ -5,13 +5,12 @@
 * netlist: schematic
 * figures: f_high_mhz
 *
-* The body is benches/tune.inc itself, so that a study at a corner can be
-* held to `signoff sim` of the tune_high bench at the same corner.
+* The deck includes the tune_high bench itself, so that a study at a
+* corner can be held to `signoff sim` of that bench at the same corner.
 
 .include header.spice
 .include cells.spice
 
-.param pass_from=1 pass_to=1
-.include ../benches/tune.inc
+.include ../benches/tune_high.sp
 
 .end
