@@ -98,10 +98,13 @@ study: build/netlist/stamp layout
 	tclsh study/run.tcl study/stripes.sp tt ss_cold ff_hot sf fs
 	tclsh study/run.tcl study/tail_edge.sp ss_cold tt ff_hot
 	tclsh study/run.tcl study/carrier.sp tt ss_cold ff_hot
+	tclsh study/run.tcl study/tune_window.sp tt ss_cold ff_hot sf fs
+	tclsh study/run.tcl study/tune_window_samples.sp ss_cold
 
 # The extraction of commit BASE is built from its own sources in
 # build/speed/base. Both netlists run the same frozen tune transient at
-# once on cores CORES, then again on the swapped cores.
+# once on cores CORES, then again on the swapped cores, and then each
+# commit's own code 63 tune transient at ss_cold the same way.
 BASE  := 66802c0
 CORES := 0 1
 

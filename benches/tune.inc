@@ -5,9 +5,10 @@
 * code 0 and prints f_low_mhz, pass 1 runs code 63 and prints f_high_mhz.
 * Rising crossings of vdd/2 are found in the control block, so a ring that
 * stops prints 0 instead of voiding the run on a failed measure. The window
-* is 20 periods after 10 settling periods. A ring too slow to give them in
-* 70 ns is judged on the periods after the eleventh crossing that it does
-* give.
+* at code 0 is 20 periods after 10 settling periods, and at code 63 it is 5
+* periods after 8 settling periods (design note, section 7.4). A ring too
+* slow to give its window in 70 ns is judged on the periods after the
+* first of the window that it does give.
 *
 * The transient ends at the last crossing of the window instead of at
 * 70 ns. It pauses at a predicted time point, the new crossings are
@@ -47,12 +48,19 @@ Vc5   code5 0 {vdd*code}
 * Frequency from the saved tx vector
 * ----------------------------------------------------------------------------
 .control
-set settle = 10
-set window = 20
 set pass = "$&pass_first"
 set last_pass = "$&pass_last"
 while $pass <= $last_pass
   alterparam code = $pass
+
+  * Window of the pass: code 0 scatters from period to period, code 63 not
+  if $pass = 0
+    set settle = 10
+    set window = 20
+  else
+    set settle = 8
+    set window = 5
+  end
 
   * The save list goes with the reset, so it is given again every pass
   reset

@@ -8,7 +8,11 @@
 # code 63 transient at ss_cold, each on one core with one thread, at the
 # same time, in three rounds, and the table sets their wiring beside the
 # mean of their runs. The wiring figures are those of pill_uplink, the flat
-# cell that the deck simulates.
+# cell that the deck simulates. Then each side runs its own commit's code
+# 63 tune transient at ss_cold, paired the same way: BEFORE lies in
+# build/extracted of a tree of the base commit, whose benches/tune.sp is
+# run with the code 0 pass left out, and AFTER runs the tune_high bench of
+# this tree (study/speed_bench.sp).
 
 namespace eval speed {}
 
@@ -189,7 +193,7 @@ proc speed::timing {log} {
         factor   {Matrix factor time}
         accepted {Accepted timepoints}
         rejected {Rejected timepoints}
-        f_mhz    {f_mhz}
+        f_mhz    {f_(?:high_)?mhz}
     }
     set found [dict create]
     foreach line [split $log \n] {
@@ -208,6 +212,35 @@ proc speed::timing {log} {
         dict set timing $name $value
     }
     return $timing
+}
+
+# ----------------------------------------------------------------------------
+# Tune deck of the base commit
+# ----------------------------------------------------------------------------
+# The code 63 transient of the base commit's own tune bench: its deck as
+# the sign-off ran it, with the header and cells before it, the code 0
+# pass left out and ngspice's resource report after it. Each edit must
+# find its line once, or the deck is not the one this was written for.
+
+proc speed::base_deck {tune path} {
+    if {![file readable $tune]} { error "$tune: no such tune bench" }
+    set file [open $tune]
+    set text [read $file]
+    close $file
+    set edits [list \
+        {set pass = 0} {set pass = 1} \
+        {echo "f_low_mhz = $f_low"} {} \
+        {.endc} "rusage all\n.endc"]
+    set lines [split $text \n]
+    foreach {old new} $edits {
+        set at [lsearch -all -exact $lines $old]
+        if {[llength $at] != 1} { error "$tune: [llength $at] lines read '$old', not one" }
+        set lines [lreplace $lines $at $at {*}[expr {$new eq "" ? {} : [list $new]}]]
+    }
+    set out [open $path w]
+    puts $out [join [list ".include header.spice" ".include cells.spice" {*}$lines] \n]
+    close $out
+    return $path
 }
 
 # ----------------------------------------------------------------------------
@@ -293,6 +326,17 @@ proc speed::print {before after} {
         lappend rows $label \
             [format $format [dict get $before timing $name]] [format $format [dict get $after timing $name]]
     }
+    if {[dict exists $before bench] && [dict exists $after bench]} {
+        foreach {name label format} {
+            cpu      "tune cpu s, mean" %.2f
+            analysis "tune analysis s"  %.2f
+            accepted "tune accepted"    %.0f
+            f_mhz    "tune f_mhz"       %.3f
+        } {
+            lappend rows $label \
+                [format $format [dict get $before bench $name]] [format $format [dict get $after bench $name]]
+        }
+    }
 
     set width 20
     foreach {item old_value new_value} $rows {
@@ -301,6 +345,12 @@ proc speed::print {before after} {
     puts [format "%-${width}s %14s %14s" item before after]
     foreach {item old_value new_value} $rows {
         puts [format "%-${width}s %14s %14s" $item $old_value $new_value]
+    }
+    puts [format "cpu ratio, before over after: frozen deck %.2f" \
+        [expr {[dict get $before timing cpu] / [dict get $after timing cpu]}]]
+    if {[dict exists $before bench] && [dict exists $after bench]} {
+        puts [format "cpu ratio, before over after: each commit's own code 63 tune transient %.2f" \
+            [expr {[dict get $before bench cpu] / [dict get $after bench cpu]}]]
     }
 }
 
@@ -351,6 +401,30 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
             dict set timing cpu_least [tcl::mathfunc::min {*}$cpu]
             dict set timing cpu_most [tcl::mathfunc::max {*}$cpu]
             dict set results $side timing $timing
+        }
+
+        # Each commit's own code 63 tune transient at ss_cold, paired the
+        # same way: the base commit's bench beside its extraction, which
+        # BEFORE holds, and the tune_high bench of this tree
+        set base [file dirname [file dirname [dict get $sources before]]]
+        set decks [dict create \
+            before [speed::base_deck [file join $base benches tune.sp] [file join $base benches speed_tune.sp]] \
+            after  [file join $root study speed_bench.sp]]
+        set benches [dict create before {} after {}]
+        foreach round {1 2 3} cores [list [list $first $second] [list $second $first] [list $first $second]] {
+            foreach side {before after} core $cores {
+                set folder [file join $root build study speed tune_${side}_$round]
+                study::stage $root $folder [dict get $decks $side] [dict get $corners ss_cold] [dict get $sources $side]
+                study::launch $folder "taskset -c $core /usr/bin/time -f 'cpu_s = %U'"
+            }
+            foreach side {before after} {
+                set folder [file join $root build study speed tune_${side}_$round]
+                if {[catch {speed::finish $folder} timing]} { error "tune $side, round $round: $timing" }
+                dict lappend benches $side $timing
+            }
+        }
+        foreach side {before after} {
+            dict set results $side bench [speed::mean [dict get $benches $side]]
         }
     } message]
     if {$status} {

@@ -195,6 +195,10 @@ test speed-timing {run times from the matrix and transient lines, not the totals
     speed::timing [log_of speed_run.txt]
 } -result {cpu 94.1 analysis 95.25 load 60.25 factor 12.5 accepted 1125 rejected 3 f_mhz 912.5}
 
+test speed-timing-bench {the tune bench's own f_high_mhz reads as the frequency} -body {
+    dict get [speed::timing [string map {"f_mhz = 912.5" "f_high_mhz = 912.5"} [log_of speed_run.txt]]] f_mhz
+} -result 912.5
+
 test speed-timing-missing {a log without the factor time fails} -body {
     speed::timing [log_of speed_no_factor.txt]
 } -returnCodes error -result {factor was not printed}
@@ -229,6 +233,37 @@ test speed-deck {frequency over crossings 11 to 31 and the run times} -body {
 test speed-deck-flat {a ring that never starts fails the run} -body {
     speed_run speed_flat
 } -returnCodes error -match glob -result {ngspice: Error*}
+
+# ----------------------------------------------------------------------------
+# Tune deck of the base commit
+# ----------------------------------------------------------------------------
+
+proc base_deck {name} {
+    set path [makeFile {} speed_base_$name.sp]
+    speed::base_deck [case $name.sp] $path
+    set file [open $path]
+    set lines [split [string trim [read $file]] \n]
+    close $file
+    return $lines
+}
+
+test speed-base-deck {header and cells first, code 63 alone, no code 0 echo, the report last} -body {
+    set lines [base_deck speed_old_tune]
+    list [lrange $lines 0 1] [lsearch -exact $lines {set pass = 1}] [lsearch -exact $lines {set pass = 0}] \
+        [lsearch -glob $lines {echo "f_low_mhz*}] [lrange $lines end-2 end]
+} -result {{{.include header.spice} {.include cells.spice}} 5 -1 -1 {{rusage all} .endc .end}}
+
+test speed-base-deck-missing {a missing bench fails} -body {
+    base_deck speed_none
+} -returnCodes error -match glob -result {*speed_none.sp: no such tune bench}
+
+test speed-base-deck-nopass {a bench without its first-pass line fails} -body {
+    base_deck speed_old_tune_nopass
+} -returnCodes error -match glob -result {*speed_old_tune_nopass.sp: 0 lines read 'set pass = 0', not one}
+
+test speed-base-deck-twice {a bench with two .endc lines fails} -body {
+    base_deck speed_old_tune_twice
+} -returnCodes error -match glob -result {*speed_old_tune_twice.sp: 2 lines read '.endc', not one}
 
 # ----------------------------------------------------------------------------
 # Table

@@ -90,15 +90,25 @@ test tune-stuck-high {a ring stopped with tx high reads 0} -body {
     list [dict get $figures f_low_mhz] [dict get $figures f_high_mhz]
 } -result {0 0}
 
-test tune-12-crossings {one crossing short of two periods after settling reads 0} -body {
+test tune-12-crossings {at code 0, one crossing short of two periods after settling reads 0} -body {
     set figures [tune_run tune_12_crossings]
-    list [dict get $figures f_low_mhz] [dict get $figures f_high_mhz]
-} -result {0 0}
+    list [dict get $figures f_low_mhz] [near [dict get $figures f_high_mhz] 1000 0.002]
+} -result {0 1}
 
-test tune-13-crossings {two periods after settling give the frequency} -body {
+test tune-13-crossings {at code 0, two periods after settling give the frequency} -body {
     set figures [tune_run tune_13_crossings]
     list [near [dict get $figures f_low_mhz] 1000 0.002] [near [dict get $figures f_high_mhz] 1000 0.002]
 } -result {1 1}
+
+test tune-10-crossings {at code 63, one crossing short of two periods after settling reads 0} -body {
+    set figures [tune_run tune_10_crossings]
+    list [dict get $figures f_low_mhz] [dict get $figures f_high_mhz]
+} -result {0 0}
+
+test tune-11-crossings {at code 63, two periods after settling give the frequency} -body {
+    set figures [tune_run tune_11_crossings]
+    list [dict get $figures f_low_mhz] [near [dict get $figures f_high_mhz] 1000 0.002]
+} -result {0 1}
 
 test tune-slow {a slow ring is judged on the periods that it gives} -body {
     set figures [tune_run tune_slow]
@@ -123,6 +133,76 @@ test tune-low-alone {the code-0 deck runs code 0 alone} -body {
 test tune-garbled {a tx source that cannot be read fails with an ngspice error} -body {
     set figures [tune_run tune_garbled]
     dict get $figures errors
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Window study with a stimulus in place of the cell
+# ----------------------------------------------------------------------------
+# study/tune_window.sp and its samples deck as the study runner stages
+# them, less the header, the cells, the cell and the loop.
+
+proc window_run {case deck} {
+    global root
+    set file [open [file join $root study $deck.sp]]
+    set text [read $file]
+    close $file
+    set file [open [file join $root tests cases $case.sp]]
+    set lines [split [read $file] \n]
+    close $file
+
+    set kept {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.include\s+(header|cells)\.spice} $line]} continue
+        if {[regexp {^\.include\s+tune_window\.inc} $line]} {
+            set file [open [file join $root study tune_window.inc]]
+            set body [split [read $file] \n]
+            close $file
+        } else {
+            set body [list $line]
+        }
+        foreach line $body {
+            if {[regexp -nocase {^\s*(xdut|xloop)\s} $line]} continue
+            if {[regexp {^\.include\s+loop\.inc} $line]} { set line ".include [file join $root benches loop.inc]" }
+            if {[regexp {^\.include\s+design\.inc} $line]} { set line ".include [file join $root netlist design.inc]" }
+            lappend kept $line
+        }
+    }
+    set at [lsearch -regexp $kept {^\.control}]
+    set kept [linsert $kept $at {.param vdd=1.2} {*}$lines]
+
+    set folder [makeDirectory ${deck}_$case]
+    study::startup $root $folder
+    set file [open [file join $folder deck.sp] w]
+    puts $file [join $kept \n]
+    close $file
+    set here [pwd]
+    cd $folder
+    catch {exec env OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} output
+    cd $here
+    study::started $output
+    set figures [dict create errors [regexp -line -nocase {^\s*error} $output]]
+    foreach name {f_long_mhz f_short_mhz short_pct f_long_lowbat_mhz f_short_lowbat_mhz short_lowbat_pct} {
+        if {[regexp -line "^$name = (\\S+)\$" $output -> value] && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+test tune-window {a 1 GHz square gives both windows and no change, at both supplies} -body {
+    set figures [window_run tune_square tune_window]
+    list [near [dict get $figures f_long_mhz] 1000 0.001] [near [dict get $figures f_short_mhz] 1000 0.001] \
+        [expr {abs([dict get $figures short_pct]) < 0.01}] [near [dict get $figures f_long_lowbat_mhz] 1000 0.001] \
+        [near [dict get $figures f_short_lowbat_mhz] 1000 0.001] [dict get $figures errors]
+} -result {1 1 1 1 1 0}
+
+test tune-window-samples {the samples deck runs the corner's supply alone} -body {
+    set figures [window_run tune_square tune_window_samples]
+    list [near [dict get $figures f_long_mhz] 1000 0.001] [dict exists $figures f_long_lowbat_mhz] [dict get $figures errors]
+} -result {1 0 0}
+
+test tune-window-short {a ring that stops before the 31st crossing fails the study} -body {
+    dict get [window_run tune_13_crossings tune_window_samples] errors
 } -result 1
 
 cleanupTests

@@ -1,0 +1,17 @@
+* speed_old_tune_nopass: the two-pass tune bench without its first pass line
+.include loop.inc
+.control
+while $pass < 2
+  tran 100p 70n
+  if $pass = 0
+    set f_low = "1"
+  else
+    set f_high = "2"
+  end
+  let next = $pass + 1
+  set pass = "$&next"
+end
+echo "f_low_mhz = $f_low"
+echo "f_high_mhz = $f_high"
+.endc
+.end
