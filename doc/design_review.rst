@@ -218,14 +218,23 @@ below.
        5.6e12 ohm, and merging the static nets took the run to 17.1 s.
      - None in the layout. Magic chains every substrate and well contact
        along x, and only fewer tap contacts shrink the reduced vss and
-       vdd, which raises the tie resistance. The tune bench stops at its
-       last measured crossing.
-     - Partly. ``make speed`` (study/speed.tcl) times commit 66802c0
-       against this commit on the same frozen transient: 22.6 s and
-       23.2 s of CPU in the run of commit fec5d48 on two quiet cores. A
-       probe with every static net merged was 2.4 times faster, so the 3
-       times asked for is out of reach of the static nets and
-       brelo:ci:speed stays open (design note, section 7).
+       vdd, which raises the tie resistance; the redraws of the IDAC's
+       vss that keep every resistance gave no faster run. The tune bench
+       stops at its last measured crossing, and its code 63 pass
+       measures 5 periods after 8 settling ones.
+     - Partly. ``make speed`` (study/speed.tcl) times each commit's own
+       code 63 tune transient at ss_cold side by side on one core each:
+       29.28 s of CPU on commit 66802c0 against 7.13 s on commit
+       a1970f3, 4.10 times less, in the run of commit a1970f3 on two
+       quiet cores. The same run holds the frozen 70 ns transient at 0.97
+       between the two netlists, so all of the gain is the window.
+       study/tune_window.sp and study/tune_window_samples.sp hold the
+       short window within 0.062 % of the long one at every corner and
+       supply and within 0.041 % on each part of tune_high_mismatch
+       (study run of commit a1970f3). The IDAC's vss stays a dense
+       network (brelo:layout:static-nets) and the projected release
+       stays above 40 minutes (brelo:ci:budget); design note, sections
+       7.2 and 7.4, and the CI budget, section 3.
 
 4. Review of the Revised Plan
 ----------------------------

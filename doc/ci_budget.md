@@ -11,26 +11,29 @@ given in minutes on 2 cores of that machine.
 
 ## 1. Reference Run
 
-R is `.ci/run` on a clean clone of commit fec5d48, held to cores 0 and 1
-with taskset while nothing else simulated on the 8-core machine. It took
-5 min 53 s (353 s) and ended SIGNOFF OPEN, as the open list expects. Its
-steps are listed below. The wall time of one ngspice run is the age of its
-log when ngspice finished.
+R is `.ci/run` on a clean clone of commit a1970f3, held to cores 0 and 1
+with taskset while nothing else simulated on the 8-core machine, with an
+empty HOME. It took 4 min 47 s (287 s) and ended SIGNOFF OPEN, as the open
+list expects. Its steps are listed below. The wall time of one ngspice run
+is the age of its log when ngspice finished.
 
 | Step | Runs | Wall each | Wall on 2 cores | Ratio to R |
 |---|---|---|---|---|
-| Install, tests, layout, `signoff lock` | | | 45 s | 0.13 |
-| LVS, extraction and DRC of the three cells | | | 6 s | 0.02 |
-| tune, 5 corners at 1.2 V and 5 at 1.05 V, codes 0 and 63 | 10 | 13.4 to 25.7 s, mean 20.2 s | | |
-| tune_high, 20 mismatch samples at ss_cold, code 63 | 20 | 9.2 to 14.1 s, mean 11.9 s | | |
-| tune_low, 20 mismatch samples at ff_hot, code 0 | 20 | 6.4 to 9.8 s, mean 7.8 s | | |
-| All of the spec check | 50 | | 306 s | 0.87 |
-| Whole run | | | 353 s | 1 |
+| Install, tests, layout, `signoff lock` | | | 36 s | 0.13 |
+| LVS, extraction and DRC of the three cells | | | 13 s | 0.05 |
+| tune, 5 corners at 1.2 V and 5 at 1.05 V, codes 0 and 63 | 10 | 13.0 to 25.4 s, mean 17.9 s | | |
+| tune_high, 20 mismatch samples at ss_cold, code 63 | 20 | 4.4 to 7.2 s, mean 5.6 s | | |
+| tune_low, 20 mismatch samples at ff_hot, code 0 | 20 | 6.8 to 10.7 s, mean 8.5 s | | |
+| All of the spec check | 50 | | 238 s | 0.83 |
+| Whole run | | | 287 s | 1 |
 
-The 50 runs of the spec check add up to 595 s of wall time, which the two
-cores share. On the same machine a second `.ci/run` with other runs on
-the remaining cores would be slower, and one such run elsewhere took twice
-as long, so a projection must leave that margin.
+The 50 runs of the spec check add up to 462 s of wall time, which the two
+cores share. The code 63 pass now ends at the 14th crossing (design note,
+section 7.4), so a tune_high sample takes about half of its 11.9 s on
+commit fec5d48, where R was 353 s on the machine of that day. On the same
+machine a second `.ci/run` with other runs on the remaining cores would
+be slower, and one such run elsewhere took twice as long, so a projection
+must leave that margin.
 
 ## 2. Measured Transients
 
@@ -41,21 +44,32 @@ over R.
 
 | Run | Simulated | CPU | CPU per simulated ns | Ratio to R |
 |---|---|---|---|---|
-| Keyed run, PRBS-7 length at 33 Mb/s, tt, code 22 (`make budget`, study/ci_budget.sp) | 3.85 us | 546.0 s | 0.142 s | 1.55 |
-| tune at tt, codes 0 and 63, section 1 | about 85 ns | 17.4 s (wall) | 0.20 s | 0.05 |
-| tune at ss_cold, codes 0 and 63, section 1 | about 105 ns | 21.9 s (wall) | 0.21 s | 0.06 |
+| Keyed run, PRBS-7 length at 33 Mb/s, tt, code 22 (`make budget`, study/ci_budget.sp) | 3.85 us | 739.6 s | 0.192 s | 2.60 |
+| tune at tt, code 0 to crossing 31 and code 63 to crossing 14, section 1 | about 71 ns | 19.5 s (wall) | 0.27 s | 0.07 |
+| tune at ss_cold, code 0 to 70 ns and code 63 to crossing 14, section 1 | about 87 ns | 25.4 s (wall) | 0.29 s | 0.09 |
 
-The keyed run is the `make budget` run of commit 9375eeb on core 0,
-started six minutes after R ended, while nothing else simulated. It took
-547.5 s of wall time. A running ring is taken at 0.21 s per simulated ns.
+The keyed run is the `make budget` run of commit a1970f3 on core 0,
+started as R ended, while nothing else simulated. It took 745.3 s of wall
+time, 35 % more than the 546.0 s of CPU that the run of commit 9375eeb
+took on the machine of that day, so the two days' machines differ by
+about that much, and only ratios within one day compare. A running ring
+is taken at 0.29 s per simulated ns, the slower of the two tune runs,
+which also carry the loading of the kit's models.
 
-The keyed run also gives the mean supply current from 0.5 to 3.85 us,
-186.0 uA. By hand, `en` is high half of the time, when the ring draws the
-300.8 uA of the carrier study at tt and code 22 (design note, section 4).
-While `en` is low the steering device sinks the tail current of
-3 x 42 x 0.47 uA = 59.2 uA, beside the 19.7 uA of the tail diode and the
-0.94 uA of iref. The mean of the two states is 190.3 uA, 2.3 % above the
-run, which leaves out the charge of each key-on.
+The keyed run gives the mean supply current from 0.5 to 3.85 us,
+186.0 uA, as on commit 9375eeb. By hand, `en` is high half of the time,
+when the ring draws the 300.8 uA of the carrier study at tt and code 22
+(design note, section 4). While `en` is low the steering device sinks the
+tail current of 3 x 42 x 0.47 uA = 59.2 uA, beside the 19.7 uA of the tail
+diode and the 0.94 uA of iref. The mean of the two states is 190.3 uA,
+2.3 % above the run, which leaves out the charge of each key-on.
+
+A probe of the same keyed deck with the largest time step raised from
+100 ps to 1 ns, run beside the unchanged deck on two cores while other
+runs of this work shared the machine, took 578.8 s of CPU against
+627.1 s and read the same supply current to 0.01 %. The probe deck is not
+committed. The off bits therefore cost about as much as the on bits, and
+a larger step while `en` is low saves less than a tenth.
 
 ## 3. Projection for the Release
 
@@ -65,37 +79,38 @@ run for the prbs bench, whose ring runs only while a bit is high, and the
 running ring for the rest. The trim searches are taken at 8 codes of
 about 10 ns each, starting from the predicted code. Each fault runs its
 own layout and extraction, taken at 10 s of CPU, and then its row at all
-of that row's corners. The idac bench and the guard-ring fault are not
+of that row's corners; a tune fault costs the five tune runs at 1.2 V of
+section 1, 92 s. The idac bench and the guard-ring fault are not
 measured and carry allowances. Minutes on 2 cores are half the CPU time
 for the simulations, which run two at a time. For the steps of section 1
 they are the measured wall time, and the CPU is taken as twice that.
 
 | Item | Runs | Simulated per run | CPU (min) | Minutes on 2 cores | Ratio to R |
 |---|---|---|---|---|---|
-| tune, with its mismatch rows (measured) | 50 | to the 31st crossing | 9.9 | 5.1 | 0.87 |
-| prbs, 3 corners at 1.2 V and 3 at 1.05 V | 6 | 3.85 us keyed and a trim of 80 ns | 56.3 | 28.1 | 4.78 |
-| ook, 5 corners at 1.2 V and 5 at 1.05 V | 10 | about 300 ns | 10.5 | 5.3 | 0.89 |
-| supply, tt at 1.2 V and 1.05 V | 2 | about 120 ns | 0.8 | 0.4 | 0.07 |
-| predict, 5 codes at 5 corners | 5 | 175 ns | 3.1 | 1.5 | 0.26 |
-| push and jitter, tt | 2 | about 100 ns and 350 ns | 1.6 | 0.8 | 0.13 |
-| idac, 40 samples of an operating point (allowance) | 40 | none | 1.0 | 0.5 | 0.08 |
-| Checks of the drawn cells (measured) | | | 0.2 | 0.1 | 0.02 |
-| Faults tail_width_tune, stage2_short and coil_cp_dropped: tune at 5 corners | 3 | to the 31st crossing | 5.1 | 2.6 | 0.43 |
-| Fault tail_width_model: predict at 5 corners | 1 | 175 ns | 3.2 | 1.6 | 0.27 |
-| Fault guard_ring_removed: guard-ring check and idac (allowance) | 1 | none | 1.5 | 0.8 | 0.13 |
-| Install and tests (measured) | | | 1.5 | 0.8 | 0.13 |
-| Total | | | about 95 | about 47 | 8.0 |
+| tune, with its mismatch rows (measured) | 50 | to the window's last crossing | 7.7 | 4.0 | 0.83 |
+| prbs, 3 corners at 1.2 V and 3 at 1.05 V | 6 | 3.85 us keyed and a trim of 80 ns | 76.3 | 38.1 | 7.98 |
+| ook, 5 corners at 1.2 V and 5 at 1.05 V | 10 | about 300 ns | 14.6 | 7.3 | 1.53 |
+| supply, tt at 1.2 V and 1.05 V | 2 | about 120 ns | 1.2 | 0.6 | 0.12 |
+| predict, 5 codes at 5 corners | 5 | 175 ns | 4.3 | 2.1 | 0.45 |
+| push and jitter, tt | 2 | about 100 ns and 350 ns | 2.2 | 1.1 | 0.23 |
+| idac, 40 samples of an operating point (allowance) | 40 | none | 1.0 | 0.5 | 0.10 |
+| Checks of the drawn cells (measured) |  |  | 0.4 | 0.2 | 0.05 |
+| Faults tail_width_tune, stage2_short and coil_cp_dropped: tune at 5 corners | 3 | as the tune bench | 5.1 | 2.5 | 0.53 |
+| Fault tail_width_model: predict at 5 corners | 1 | 175 ns | 4.4 | 2.2 | 0.46 |
+| Fault guard_ring_removed: guard-ring check and idac (allowance) | 1 | none | 1.5 | 0.8 | 0.16 |
+| Install and tests (measured) |  |  | 1.2 | 0.6 | 0.13 |
+| Total | | | about 120 | about 60 | 12.6 |
 
-The whole sign-off run of the release would take about 8.0 R, 47 minutes
-on 2 cores of the machine that measured R. The 40-minute slot is 6.8 R
-there and the 60 minutes of CI 10.2 R, so the projection misses the slot
-by about a fifth and leaves CI none of the margin of section 1. On a
-machine 2.5 times slower the same 8.0 R would take about 118 minutes. The
-six prbs runs alone are 4.78 R, three fifths of the total, and the release
-without them would take about 3.3 R. The redraw of the static nets that
-was tried saves about a quarter of a tune run and raises the tie
-resistance of the substrate and the well, and even the probe with every
-static net merged was only 2.4 times faster (design note, section 7.2). So
-brelo:ci:budget holds the projection open. The prbs bench needs the
-extracted top to simulate several times faster per keyed nanosecond, or a
-way to judge row 3 that does not cost six full PRBS-7 transients.
+The whole sign-off run of the release would take about 12.6 R, 60
+minutes on 2 cores of the machine that measured R. The 40-minute slot is
+8.4 R there and the 60 minutes of CI 12.5 R, so the projection misses the
+slot by half and fills CI with no margin. The six prbs runs alone are
+7.98 R, 38 minutes, and the release without them would take about 4.6 R,
+22 minutes. The short window of the code 63 pass made the tune transient
+at ss_cold 4.10 times faster than on commit 66802c0 (design note, section
+7.2), which shrank R itself, so every other cost is now a larger share
+of it. No redraw of the static nets that keeps their resistance made the
+extracted top faster (design note, section 7.2). So brelo:ci:budget
+holds the projection open. The prbs bench needs the extracted top to
+simulate several times faster per keyed nanosecond, or a way to judge
+row 3 that does not cost six full PRBS-7 transients.

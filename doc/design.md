@@ -344,11 +344,21 @@ only the means are compared, and only within a pair.
 | Pair | Before (s) | After (s) | Ratio |
 |---|---|---|---|
 | Commit 66802c0 against this commit (`make speed`, commit fec5d48) | 22.60 | 23.20 | 0.97 |
+| Commit 66802c0 against commit a1970f3 (`make speed`, commit a1970f3) | 29.62 | 30.59 | 0.97 |
+| Each commit's own code 63 tune transient, 66802c0 against a1970f3 (`make speed`, commit a1970f3) | 29.28 | 7.13 | 4.10 |
 | This commit against the redraw with both changes above | 104.16 | 79.25 | 1.31 |
 | This commit against a probe with vss, vdd, iref and the IDAC's inner nets each merged into one node | 109.30 | 45.85 | 2.38 |
 
 On quiet cores this commit runs the frozen transient 3 % slower than
-commit 66802c0, with 3792 accepted time points against 3979. The earlier
+commit 66802c0, with 3792 accepted time points against 3979. The `make
+speed` run of commit a1970f3 was made on cores 0 and 1 while nothing else
+simulated, and gave the same ratio on the frozen transient, with all its
+times longer than in the run of commit fec5d48. Its last pair times what
+the sign-off runs: the code 63 pass of commit 66802c0's own tune bench at
+ss_cold, 70 ns with 3757 accepted time points at 861.658 MHz, against the
+tune_high bench of commit a1970f3, whose short window (section 7.4) ends
+the run after 864 time points at 939.912 MHz. That is 4.10 times less
+CPU, all of it from the window. The earlier
 run of the same pair, in an earlier session and under load, gave 98.25 s
 against 106.40 s, a ratio of 1.08 the other way, so the difference of the
 two netlists is smaller than what load moves. The probe is no design. It
@@ -356,8 +366,55 @@ also merges the ring's own supply, whose resistance the design keeps, and
 runs the ring at 977.5 MHz instead of 941.4 MHz. Even so it was only 2.4
 times faster than this commit in its own pair. The devices and the ring's
 own nets set the rest. A redraw of the static nets alone cannot make the
-tune transient 3 times faster than on commit 66802c0, and brelo:ci:speed
-stays open with the figure of `make speed`.
+tune transient 3 times faster than on commit 66802c0.
+
+The CI-time repair tried again on the IDAC, where most of the vss
+terminals lie. A probe on the extracted top of commit 7042305 merged only
+the vss nodes of the IDAC's part into the port, and kept the ring's vss as
+drawn. The IDAC's vss alone then costs half of the run, as the pair below
+shows, while f at code 63 moves by 0.06 %, since the ring's own supply is
+untouched. The redraws below then tried to make the IDAC's vss extract as
+few segments without raising the resistance of any terminal that carries
+current. They ran on scratch copies of layout/pill_idac.tcl of commit
+7042305, extracted with `signoff extract`, and are not committed. The
+resistance is that of `speed::resistance` (study/speed.tcl) from the vss
+port to the sources and drains on vss of every device whose terminals are
+not all on vss, 118 of them.
+
+| Variant of the IDAC | IDAC vss resistors | pill_uplink vss resistors | pill_uplink all resistors | Worst and mean terminal resistance (ohm) |
+|---|---|---|---|---|
+| Commit 7042305 | 1051 | 2318 | 4174 | 233.51, 197.30 |
+| Dummy columns contacted to li only and tied at their top, row ends on a metal1 rail over the contact strip | 614 | 2083 | 3939 | 233.85, 197.36 |
+| As above, the rail at the array side 0.53 um wide, the dummy strips tied at top and bottom | 614 | 2074 | 3930 | 232.22, 197.15 |
+| As above, the dummy strips also tied at their middle | 799 | 2585 | 4441 | 232.21, 197.15 |
+| The first variant with its row-end rails doubled on metal2, a via at every row | 988 | 2815 | 4671 | 232.74, 197.20 |
+| The first variant with one metal1 plate over the whole dummy column | 1348 | 3726 | 5582 | 231.69, 196.87 |
+
+Every variant kept the body terminals at 4530.7 to 4530.8 ohm worst and 275.3 ohm
+mean, as drawn. A wider conductor or a second layer joined at every row
+gave more resistors, not fewer, because the reduction then keeps a mesh
+of nodes that each link many terminals. The pairs below ran the tune_high
+deck that the sign-off wrote at ss_cold on commit 7042305, with its window
+of 10 settling and 20 measured periods and the nominal models, each run on
+one core with the project's start-up file. They are scratch runs, made
+while other runs of this work shared the machine, so a ratio holds only
+within its pair.
+
+| Pair, each at the same time on two cores | Before, analysis (s) | After, analysis (s) | Ratio | f at code 63 (MHz) |
+|---|---|---|---|---|
+| Commit 7042305 against the probe with the IDAC's vss merged | 9.74 | 4.35 | 2.24 | 939.868, 940.437 |
+| Commit 7042305 against the first variant | 12.29 | 9.62 | 1.28 | 939.868, 939.846 |
+| Commit 7042305 against the second variant, two pairs at once on four cores | 11.63 | 11.54 | 1.01 | 939.868, 939.936 |
+
+The second variant has the fewest resistors with no terminal further
+from the port, yet it ran no faster in its two pairs, and the factor time
+of KLU did not follow the resistor count. The first variant's one pair
+ran beside a background sign-off run and was not repeated. No redraw was
+taken. The cause stays where section 7.1 puts it: about 120 vss terminals
+of the IDAC sit on one connected conductor, and the reduction writes any
+drawing of it as a dense network that only merging would remove. The
+open item brelo:layout:static-nets holds it. The speed of the tune
+transient comes from its window instead (section 7.4).
 
 ### 7.3 Fewer Stripes
 
@@ -438,16 +495,48 @@ and 1.2 V and 1.1 % at ff_hot and 1.05 V, and `reltol=0.003` moved f at
 ss_cold and code 63 by -0.22 %. No option stays within 0.2 %, so the
 sign-off keeps ngspice's defaults with KLU.
 
-The window of 10 settling and 20 measured periods stays. The waveforms of
-this paragraph come from runs made before the start-up file, and were not
-run again. On the waveforms of the current bench at the ten points, every
-window that ends before the 31st rising crossing moved f(code 0) by at
-least 0.12 % at one point or more, because single periods at code 0 and
-1.2 V scatter by 0.25 to 1.6 % rms. At code 63 the first period after
-key-on is 1.2 to 1.5 % long, within 0.2 % by the fifth period at tt and
-ss_cold and within 0.1 % by the tenth at ff_hot. The bench now stops at
-the 31st crossing instead of at 70 ns. It pauses after a count of time
-points predicted from the last period, counts the new crossings and
-resumes, so the time steps are those of the full run. Both bodies gave the
-same f at code 0 and code 63 at all ten points, with 0.63 times the Newton
-iterations.
+The bench stops at the last crossing of its window instead of at 70 ns.
+It pauses after a count of time points predicted from the last period,
+counts the new crossings and resumes, so the time steps are those of the
+full run. Both bodies gave the same f at code 0 and code 63 at all ten
+points, with 0.63 times the Newton iterations.
+
+At code 0 the window stays at 10 settling and 20 measured periods. The
+waveforms behind this come from runs made before the start-up file, and
+were not run again: every window that ends before the 31st rising
+crossing moved f(code 0) by at least 0.12 % at one point or more, because
+single periods at code 0 and 1.2 V scatter by 0.25 to 1.6 % rms. At code
+63 the periods settle within a few cycles of key-on and scatter little,
+so the code 63 pass now settles 8 periods and measures 5, crossings 9 to
+14, and stops at about half the simulated time. study/tune_window.sp runs
+the code 63 pass to 70 ns at each corner and supply and reads both
+windows from the same run, so the two share every time step, and
+study/tune_window_samples.sp does the same on the 20 parts of
+tune_high_mismatch. The table below is the study run of commit a1970f3,
+its two study lines of `make study` run alone, one run after another on
+one core each, beside other runs of this work. Commit a1970f3 leaves the
+layout of commit 7042305 as it was.
+
+| Corner | f, crossings 11 to 31 (MHz) | f, crossings 9 to 14 (MHz) | Change | Same at 1.05 V (MHz) | Change at 1.05 V |
+|---|---|---|---|---|---|
+| tt | 1295.43 | 1294.63 | -0.062 % | 853.151, 853.293 | +0.017 % |
+| ss_cold | 939.868 | 940.034 | +0.018 % | 480.769, 480.769 | 0.000 % |
+| ff_hot | 1742.82 | 1741.88 | -0.054 % | 1345.86, 1346.66 | +0.059 % |
+| sf | 1160.18 | 1160.12 | -0.005 % | 688.907, 688.843 | -0.009 % |
+| fs | 1386.09 | 1385.63 | -0.034 % | 945.955, 946.182 | +0.024 % |
+
+On the 20 parts at ss_cold the short window reads a mean of 938.261 MHz
+and a sigma of 6.467 MHz against 938.286 and 6.500 MHz, so
+tune_high_mismatch, the mean less 3 sigma, moves from 918.786 to
+918.860 MHz (+0.008 %). No part moved by more than 0.041 %.
+
+The change stays within 0.1 % at every point, against the 0.1 % that the
+CI-time repair allows and the 0.5 % that it allows any tune figure.
+Shorter windows were read from a scratch run of the same decks on the
+other of the two netlists that `signoff extract` writes (see above): crossings 9 to 14 moved
+by at most 0.053 %, 8 to 13 by at most 0.083 % and 7 to 12 by 0.109 % at
+ff_hot, so 8 settling periods and 5 measured ones are the fewest that
+keep 0.1 % with a margin for that extraction's spread. tests/tune.test
+holds the windows: 12 crossings read 0 at code 0 and 10 crossings at
+code 63, one short of two periods after settling, and 13 and 11 give the
+frequency.
