@@ -24,25 +24,7 @@
 .csparam pass_first={pass_from}
 .csparam pass_last={pass_to}
 
-* ----------------------------------------------------------------------------
-* Cell and loop
-* ----------------------------------------------------------------------------
-Xdut  vdd vss en code0 code1 code2 code3 code4 code5 iref tx fb pill_uplink
-Xloop tx fb vss loop
-
-* ----------------------------------------------------------------------------
-* Supplies and stimuli
-* ----------------------------------------------------------------------------
-Vdd   vdd   0 {vdd}
-Vss   vss   0 0
-Iref  vdd   iref {iref}
-Ven   en    0 pwl(0 0 2n 0 2.1n {vdd})
-Vc0   code0 0 {vdd*code}
-Vc1   code1 0 {vdd*code}
-Vc2   code2 0 {vdd*code}
-Vc3   code3 0 {vdd*code}
-Vc4   code4 0 {vdd*code}
-Vc5   code5 0 {vdd*code}
+.include tune_circuit.inc
 
 * ----------------------------------------------------------------------------
 * Frequency from the saved tx vector
@@ -53,7 +35,7 @@ set last_pass = "$&pass_last"
 while $pass <= $last_pass
   alterparam code = $pass
 
-  * Window of the pass: code 0 scatters from period to period, code 63 not
+  * Window of the pass: code 0 scatters from period to period, code 63 does not
   if $pass = 0
     set settle = 10
     set window = 20

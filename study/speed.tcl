@@ -266,6 +266,28 @@ proc speed::finish {folder} {
     return $timing
 }
 
+# Timings {before RUNS after RUNS} of DECKS {before DECK after DECK} on
+# SOURCES {before CELLS after CELLS}. Both sides run at once, one on each
+# core, so that the load of the machine weighs on both alike, in three
+# rounds that swap the cores. The factor time of one netlist was seen to
+# move by a factor of 2 between runs with the same time points.
+proc speed::rounds {root name decks corner sources first second} {
+    set timings [dict create before {} after {}]
+    foreach round {1 2 3} cores [list [list $first $second] [list $second $first] [list $first $second]] {
+        foreach side {before after} core $cores {
+            set folder [file join $root build study speed ${name}_${side}_$round]
+            study::stage $root $folder [dict get $decks $side] $corner [dict get $sources $side]
+            study::launch $folder "taskset -c $core /usr/bin/time -f 'cpu_s = %U'"
+        }
+        foreach side {before after} {
+            set folder [file join $root build study speed ${name}_${side}_$round]
+            if {[catch {speed::finish $folder} timing]} { error "$name $side, round $round: $timing" }
+            dict lappend timings $side $timing
+        }
+    }
+    return $timings
+}
+
 # Mean of the rounds, item by item
 proc speed::mean {timings} {
     set mean [dict create]
@@ -377,23 +399,9 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
             if {[catch {speed::figures $source} figures]} { error "$side: $figures" }
             dict set results $side $figures
         }
-        # Both netlists run at once, one on each core, so that the load of
-        # the machine weighs on both alike, in three rounds that swap the
-        # cores. The factor time of one netlist was seen to move by a factor
-        # of 2 between runs with the same time points.
-        set timings [dict create before {} after {}]
-        foreach round {1 2 3} cores [list [list $first $second] [list $second $first] [list $first $second]] {
-            foreach side {before after} core $cores {
-                set folder [file join $root build study speed ${side}_$round]
-                study::stage $root $folder [file join $root study speed.sp] [dict get $corners ss_cold] [dict get $sources $side]
-                study::launch $folder "taskset -c $core /usr/bin/time -f 'cpu_s = %U'"
-            }
-            foreach side {before after} {
-                set folder [file join $root build study speed ${side}_$round]
-                if {[catch {speed::finish $folder} timing]} { error "$side, round $round: $timing" }
-                dict lappend timings $side $timing
-            }
-        }
+        set frozen [file join $root study speed.sp]
+        set timings [speed::rounds $root frozen [dict create before $frozen after $frozen] \
+            [dict get $corners ss_cold] $sources $first $second]
         foreach side {before after} {
             set runs [dict get $timings $side]
             set timing [speed::mean $runs]
@@ -410,19 +418,7 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
         set decks [dict create \
             before [speed::base_deck [file join $base benches tune.sp] [file join $base benches speed_tune.sp]] \
             after  [file join $root study speed_bench.sp]]
-        set benches [dict create before {} after {}]
-        foreach round {1 2 3} cores [list [list $first $second] [list $second $first] [list $first $second]] {
-            foreach side {before after} core $cores {
-                set folder [file join $root build study speed tune_${side}_$round]
-                study::stage $root $folder [dict get $decks $side] [dict get $corners ss_cold] [dict get $sources $side]
-                study::launch $folder "taskset -c $core /usr/bin/time -f 'cpu_s = %U'"
-            }
-            foreach side {before after} {
-                set folder [file join $root build study speed tune_${side}_$round]
-                if {[catch {speed::finish $folder} timing]} { error "tune $side, round $round: $timing" }
-                dict lappend benches $side $timing
-            }
-        }
+        set benches [speed::rounds $root tune $decks [dict get $corners ss_cold] $sources $first $second]
         foreach side {before after} {
             dict set results $side bench [speed::mean [dict get $benches $side]]
         }

@@ -13,25 +13,8 @@
 .csparam vhalf={vdd/2}
 .csparam last_run={lowbat}
 
-* ----------------------------------------------------------------------------
-* Cell and loop
-* ----------------------------------------------------------------------------
-Xdut  vdd vss en code0 code1 code2 code3 code4 code5 iref tx fb pill_uplink
-Xloop tx fb vss loop
-
-* ----------------------------------------------------------------------------
-* Supplies and stimuli, as in the tune bench
-* ----------------------------------------------------------------------------
-Vdd   vdd   0 {vdd}
-Vss   vss   0 0
-Iref  vdd   iref {iref}
-Ven   en    0 pwl(0 0 2n 0 2.1n {vdd})
-Vc0   code0 0 {vdd*code}
-Vc1   code1 0 {vdd*code}
-Vc2   code2 0 {vdd*code}
-Vc3   code3 0 {vdd*code}
-Vc4   code4 0 {vdd*code}
-Vc5   code5 0 {vdd*code}
+* The tune bench's own cell, loop and stimuli
+.include ../benches/tune_circuit.inc
 
 * ----------------------------------------------------------------------------
 * Both windows from the saved tx vector

@@ -14,51 +14,63 @@ source [file join $root study run.tcl]
 # The deck is benches/tune.sp as signoff runs it, less the cell and the loop;
 # the case file drives tx instead.
 
-proc tune_run {case {deck tune}} {
-    global root
-    set file [open [file join $root benches $deck.sp]]
+# Lines of the deck PATH with each include of a file named in NAMES
+# written out in its place, at any depth, relative to the including file
+proc inlined {path names} {
+    set file [open $path]
     set text [read $file]
     close $file
-    set stimulus [open [file join $root tests cases $case.sp]]
-    set lines [split [read $stimulus] \n]
-    close $stimulus
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> name] && $name in $names} {
+            lappend lines {*}[inlined [file join [file dirname $path] $name] $names]
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+proc tune_run {case {deck tune}} {
+    global root
 
     # The body of the deck is inlined, so that its cell can be left out
     set kept {}
-    foreach line [split $text \n] {
-        if {[regexp {^\.include\s+(tune\.inc)} $line -> name]} {
-            set file [open [file join $root benches $name]]
-            set body [split [read $file] \n]
-            close $file
-        } else {
-            set body [list $line]
+    foreach line [inlined [file join $root benches $deck.sp] {tune.inc tune_circuit.inc}] {
+        if {[regexp -nocase {^\s*(xdut|xloop)\s} $line]} continue
+        if {[regexp -nocase {^\.include\s+(\S+)} $line -> name]} {
+            set line ".include [file join $root benches $name]"
         }
-        foreach line $body {
-            if {[regexp -nocase {^\s*(xdut|xloop)\s} $line]} continue
-            if {[regexp -nocase {^\.include\s+(\S+)} $line -> name]} {
-                set line ".include [file join $root benches $name]"
-            }
-            lappend kept $line
-        }
+        lappend kept $line
     }
-    set at [lsearch -regexp $kept {^\.control}]
-    set kept [linsert $kept $at {*}$lines]
+    return [stub_run ${deck}_$case $kept {} $case {f_low_mhz f_high_mhz}]
+}
 
-    set folder [makeDirectory ${deck}_$case]
+# Runs the deck lines KEPT with the lines EXTRA and the case file CASE put
+# before its control block, in a scratch folder NAME, and gives the
+# figures WANTED that it printed as numbers, beside the count of its error
+# lines. ngspice writes model warnings into its working folder, so it runs
+# in the scratch folder and leaves the tree clean.
+proc stub_run {name kept extra case wanted} {
+    global root
+    set file [open [file join $root tests cases $case.sp]]
+    set lines [split [read $file] \n]
+    close $file
+    set at [lsearch -regexp $kept {^\.control}]
+    set kept [linsert $kept $at {*}$extra {*}$lines]
+
+    set folder [makeDirectory $name]
     study::startup $root $folder
     set file [open [file join $folder deck.sp] w]
     puts $file [join $kept \n]
     close $file
-
-    # ngspice writes model warnings into its working folder, so it runs in
-    # the scratch folder and leaves the tree clean.
     set here [pwd]
     cd $folder
     catch {exec env OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} output
     cd $here
     study::started $output
     set figures [dict create errors [regexp -line -nocase {^\s*error} $output]]
-    foreach name {f_low_mhz f_high_mhz} {
+    foreach name $wanted {
         if {[regexp -line "^$name = (\\S+)\$" $output -> value] && [string is double -strict $value]} {
             dict set figures $name $value
         }
@@ -143,50 +155,17 @@ test tune-garbled {a tx source that cannot be read fails with an ngspice error} 
 
 proc window_run {case deck} {
     global root
-    set file [open [file join $root study $deck.sp]]
-    set text [read $file]
-    close $file
-    set file [open [file join $root tests cases $case.sp]]
-    set lines [split [read $file] \n]
-    close $file
-
     set kept {}
-    foreach line [split $text \n] {
+    set names {tune_window.inc ../benches/tune_circuit.inc}
+    foreach line [inlined [file join $root study $deck.sp] $names] {
         if {[regexp {^\.include\s+(header|cells)\.spice} $line]} continue
-        if {[regexp {^\.include\s+tune_window\.inc} $line]} {
-            set file [open [file join $root study tune_window.inc]]
-            set body [split [read $file] \n]
-            close $file
-        } else {
-            set body [list $line]
-        }
-        foreach line $body {
-            if {[regexp -nocase {^\s*(xdut|xloop)\s} $line]} continue
-            if {[regexp {^\.include\s+loop\.inc} $line]} { set line ".include [file join $root benches loop.inc]" }
-            if {[regexp {^\.include\s+design\.inc} $line]} { set line ".include [file join $root netlist design.inc]" }
-            lappend kept $line
-        }
+        if {[regexp -nocase {^\s*(xdut|xloop)\s} $line]} continue
+        if {[regexp {^\.include\s+loop\.inc} $line]} { set line ".include [file join $root benches loop.inc]" }
+        if {[regexp {^\.include\s+design\.inc} $line]} { set line ".include [file join $root netlist design.inc]" }
+        lappend kept $line
     }
-    set at [lsearch -regexp $kept {^\.control}]
-    set kept [linsert $kept $at {.param vdd=1.2} {*}$lines]
-
-    set folder [makeDirectory ${deck}_$case]
-    study::startup $root $folder
-    set file [open [file join $folder deck.sp] w]
-    puts $file [join $kept \n]
-    close $file
-    set here [pwd]
-    cd $folder
-    catch {exec env OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} output
-    cd $here
-    study::started $output
-    set figures [dict create errors [regexp -line -nocase {^\s*error} $output]]
-    foreach name {f_long_mhz f_short_mhz short_pct f_long_lowbat_mhz f_short_lowbat_mhz short_lowbat_pct} {
-        if {[regexp -line "^$name = (\\S+)\$" $output -> value] && [string is double -strict $value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
+    return [stub_run ${deck}_$case $kept {{.param vdd=1.2}} $case \
+        {f_long_mhz f_short_mhz short_pct f_long_lowbat_mhz f_short_lowbat_mhz short_lowbat_pct}]
 }
 
 test tune-window {a 1 GHz square gives both windows and no change, at both supplies} -body {

@@ -390,10 +390,11 @@ not all on vss, 118 of them.
 | The first variant with its row-end rails doubled on metal2, a via at every row | 988 | 2815 | 4671 | 232.74, 197.20 |
 | The first variant with one metal1 plate over the whole dummy column | 1348 | 3726 | 5582 | 231.69, 196.87 |
 
-Every variant kept the body terminals at 4530.7 to 4530.8 ohm worst and 275.3 ohm
-mean, as drawn. A wider conductor or a second layer joined at every row
-gave more resistors, not fewer, because the reduction then keeps a mesh
-of nodes that each link many terminals. The pairs below ran the tune_high
+Every variant kept the body terminals at 4530.7 to 4530.8 ohm worst and
+275.3 ohm mean, as drawn. A wider conductor or a second layer joined at
+every row gave more resistors, not fewer, most likely because the
+reduction then keeps a mesh of nodes that each link many terminals. The
+pairs below ran the tune_high
 deck that the sign-off wrote at ss_cold on commit 7042305, with its window
 of 10 settling and 20 measured periods and the nominal models, each run on
 one core with the project's start-up file. They are scratch runs, made
