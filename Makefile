@@ -11,7 +11,7 @@ CORE    := 0
 NETLIST := $(CELLS:%=netlist/%.spice) netlist/design.inc
 GDS     := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlist layout signoff lock unit test pending budget study speed clean
+.PHONY: all netlist layout signoff lock unit test pending budget study speed loss clean
 
 all: signoff
 
@@ -116,6 +116,11 @@ speed: build/netlist/stamp layout
 	$(MAKE) -C build/speed/base layout >/dev/null
 	cd build/speed/base && signoff extract $(CONFIG) >/dev/null
 	tclsh study/speed.tcl build/speed/base/build/extracted build/extracted $(CORES)
+
+# Code 63 at ss_cold on the last sign-off run's own tune deck and extracted
+# top, with its wiring edited net by net. `make` must have run first.
+loss:
+	tclsh study/loss.tcl
 
 clean:
 	rm -rf build

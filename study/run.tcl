@@ -223,6 +223,19 @@ proc study::prepare {root deck corner netlist {samples 0}} {
     return $folders
 }
 
+# The cells of SOURCE in one file, ring and IDAC ahead of the top
+proc study::cells {source path} {
+    set out [open $path w]
+    foreach cell {pill_ring pill_idac pill_uplink} {
+        set file [file join $source $cell.spice]
+        if {![file readable $file]} { close $out ; error "$file: no such netlist" }
+        set in [open $file]
+        puts $out [read $in]
+        close $in
+    }
+    close $out
+}
+
 # Run folder of one corner: start-up, header, cells of SOURCE, loop,
 # parameters, deck
 proc study::stage {root folder deck corner source {seed {}}} {
@@ -233,15 +246,7 @@ proc study::stage {root folder deck corner source {seed {}}} {
     set header [open [file join $folder header.spice] w]
     puts -nonewline $header $text
     close $header
-    set out [open [file join $folder cells.spice] w]
-    foreach cell {pill_ring pill_idac pill_uplink} {
-        set path [file join $source $cell.spice]
-        if {![file readable $path]} { close $out ; error "$path: no such netlist" }
-        set in [open $path]
-        puts $out [read $in]
-        close $in
-    }
-    close $out
+    study::cells $source [file join $folder cells.spice]
     file copy [file join $root benches loop.inc] [file join $root netlist design.inc] $folder
 
     # Other relative includes keep pointing where the deck lies
@@ -287,6 +292,24 @@ proc study::log {folder} {
     return $log
 }
 
+# Runs of FOLDERS, at most SLOTS at a time, until all have finished
+proc study::batch {folders slots {wrapper {}}} {
+    set pending $folders
+    set running {}
+    while {[llength $pending] > 0 || [llength $running] > 0} {
+        while {[llength $running] < $slots && [llength $pending] > 0} {
+            set pending [lassign $pending folder]
+            study::launch $folder $wrapper
+            lappend running $folder
+        }
+        after 500
+        set running [lmap folder $running {
+            if {[study::finished $folder]} continue
+            set folder
+        }]
+    }
+}
+
 # Mean, sample sigma, least and greatest of each figure over the parts
 proc study::spread {parts wanted} {
     if {[llength $parts] < 2} { error "[llength $parts] part(s), a spread needs 2" }
@@ -330,20 +353,7 @@ proc study::run {root deck names {core {}}} {
     }
 
     # As many runs as cores, or one at a time on the given core
-    set pending $folders
-    set running 0
-    while {[llength $pending] > 0 || $running > 0} {
-        while {$running < $slots && [llength $pending] > 0} {
-            set pending [lassign $pending name folder]
-            study::launch $folder $wrapper
-            incr running
-        }
-        after 500
-        set running 0
-        foreach {name folder} $folders {
-            if {[lsearch -exact $pending $folder] < 0 && ![study::finished $folder]} { incr running }
-        }
-    }
+    study::batch [lmap {name folder} $folders {set folder}] $slots $wrapper
 
     set table [dict create]
     dict for {name staged} $parts {

@@ -27,7 +27,9 @@ mismatch and stripe-width studies of `doc/design.md` outside CI. `make speed`
 times the frozen tune transient on the extraction of commit 66802c0 and on
 this one, side by side on cores 0 and 1, while nothing else simulates.
 `make budget` runs the 3.85 us keyed transient of `doc/ci_budget.md` on
-core 0 (`CORE=N` moves it) and prints its CPU and wall seconds.
+core 0 (`CORE=N` moves it) and prints its CPU and wall seconds. `make loss`
+runs the code 63 tune deck of the last sign-off run at ss_cold on its
+extracted top, edited net by net, and on the schematic.
 
 Every ngspice run of the project outside the sign-off starts from
 `benches/spiceinit`, which holds the kit's compatibility mode and the
