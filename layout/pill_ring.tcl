@@ -81,54 +81,19 @@ proc device_value {name key} {
 
 # Column k, later block at joints
 proc column {name k} {
+    global devices
+    if {[dict exists $devices $name columns]} { return [lindex [device_value $name columns] $k] }
     set block [device_value $name block]
     set b     [expr {min($k / $block, [device_value $name nf] / $block - 1)}]
     return [expr {[device_value $name x0] + $b * [device_value $name step] + ($k - $b * $block) * [device_value $name pitch]}]
 }
 
 proc finger {name k} {
+    global devices
+    if {[dict exists $devices $name fingers]} { return [lindex [device_value $name fingers] $k] }
     set block [device_value $name block]
     set b     [expr {$k / $block}]
     return [expr {[device_value $name x0] + $b * [device_value $name step] + ($k - $b * $block + 0.5) * [device_value $name pitch]}]
-}
-
-# Generator metal1 span, padded
-proc strap_extent {name k} {
-    set bottom [device_value $name bottom]
-    set top    [device_value $name top]
-    set share  [lindex [device_value $name strap] [expr {$k % 2}]]
-    set reach  [expr {0.255 + abs($share) / 100.0 * ($top - $bottom - 0.12)}]
-    switch -- [string index $share 0] {
-        - { return [list [expr {$top - $reach}] $top] }
-        + { return [list $bottom [expr {$bottom + $reach}]] }
-    }
-    return [list $bottom $top]
-}
-
-# Metal1 from device edge to y
-proc lead {name x0 x1 y} {
-    set bottom [device_value $name bottom]
-    set top    [device_value $name top]
-    if {$y > $top}    { rect metal1 $x0 $top $x1 $y }
-    if {$y < $bottom} { rect metal1 $x0 $y $x1 $bottom }
-}
-
-proc span {nf blocks} {
-    return [expr {$nf * 0.48 + ($blocks - 1) * 0.36}]
-}
-
-# Source pairs at block joints
-proc joints {name y} {
-    set bottom [device_value $name bottom]
-    set top    [device_value $name top]
-    set block  [device_value $name block]
-    for {set k $block} {$k < [device_value $name nf]} {incr k $block} {
-        set x [column $name $k]
-        rect [device_value $name diffusion] [expr {$x - 0.36}] $bottom $x $top
-        lassign [strap_extent $name $k] low high
-        rect metal1 [expr {$x - 0.475}] $low [expr {$x + 0.115}] $high
-        lead $name [expr {$x - 0.475}] [expr {$x + 0.115}] $y
-    }
 }
 
 proc sources {name} {
@@ -141,6 +106,116 @@ proc drains {name} {
 
 proc finger_width {spec} {
     return [expr {double([dict get $spec w]) / [dict get $spec nf]}]
+}
+
+# ----------------------------------------------------------------------------
+# Painted rows
+# ----------------------------------------------------------------------------
+# The three stages are painted rather than generated. The generator puts a
+# poly contact on every finger at alternate ends, and those pads outside the
+# gate row load fb, n1 and n2. Each stage runs its poly straight from the
+# nfet row through the gate row into the pfet row.
+
+set gate_types {nfet_01v8 nfet nfet_01v8_lvt nfetlvt pfet_01v8 pfet pfet_01v8_lvt pfetlvt}
+
+# Row of fingers, column 0 at x0, diffusion from y0 up by height. Each
+# column is W (two contact strips 0.34 um apart), N (one strip) or X (bare
+# diffusion between two gates of a stack, as wide as N). A strip sits
+# 0.08 um from its gate and 0.04 um inside the diffusion end.
+proc paint_row {name device l x0 y0 height kinds} {
+    global devices gate_types
+    set pfet  [string match p* $device]
+    set diffusion [expr {$pfet ? "pdiff" : "ndiff"}]
+    set contact   [expr {$pfet ? "pdc" : "ndc"}]
+    set top [expr {$y0 + $height}]
+    set half  {W 0.335 N 0.165 X 0.165}
+    set reach {W 0.295 N 0.125}
+
+    # Column centres and gate centres
+    set columns [list $x0]
+    set fingers {}
+    foreach kind [lrange $kinds 0 end-1] next [lrange $kinds 1 end] {
+        set gate [expr {[lindex $columns end] + [dict get $half $kind] + $l / 2.0}]
+        lappend fingers $gate
+        lappend columns [expr {$gate + $l / 2.0 + [dict get $half $next]}]
+    }
+
+    rect $diffusion [expr {$x0 - [dict get $reach [lindex $kinds 0]]}] $y0 \
+        [expr {[lindex $columns end] + [dict get $reach [lindex $kinds end]]}] $top
+    foreach x $fingers {
+        rect [dict get $gate_types $device] [expr {$x - $l / 2.0}] $y0 [expr {$x + $l / 2.0}] $top
+    }
+    foreach x $columns kind $kinds {
+        if {$kind eq "X"} continue
+        set strips [expr {$kind eq "W" ? [list [expr {$x - 0.17}] [expr {$x + 0.17}]] : [list $x]}]
+        foreach strip $strips {
+            rect $contact [expr {$strip - 0.085}] [expr {$y0 + 0.06}] [expr {$strip + 0.085}] [expr {$top - 0.06}]
+        }
+        set edge [expr {$kind eq "W" ? 0.265 : 0.085}]
+        rect locali [expr {$x - $edge}] [expr {$y0 - 0.02}] [expr {$x + $edge}] [expr {$top + 0.02}]
+    }
+    dict set devices $name [dict create x0 $x0 nf [llength $fingers] bottom $y0 top $top columns $columns \
+        fingers $fingers kinds $kinds diffusion $diffusion contact $contact l $l]
+}
+
+# Kinds of an inverter row: sources on even columns, drains on odd ones
+proc inverter_kinds {nf} {
+    return [lmap k [range 0 $nf] {expr {$k % 2 ? "N" : "W"}}]
+}
+
+# Poly of a stage from the nfet row through the gate row into the pfet
+# row, with the endcaps beyond
+proc stage_poly {n_name p_name} {
+    set l [device_value $n_name l]
+    foreach x [device_value $n_name fingers] {
+        rect poly [expr {$x - $l / 2.0}] [expr {[device_value $n_name bottom] - 0.13}] \
+                  [expr {$x + $l / 2.0}] [device_value $n_name bottom]
+        rect poly [expr {$x - $l / 2.0}] [device_value $n_name top] \
+                  [expr {$x + $l / 2.0}] [device_value $p_name bottom]
+        rect poly [expr {$x - $l / 2.0}] [device_value $p_name top] \
+                  [expr {$x + $l / 2.0}] [expr {[device_value $p_name top] + 0.13}]
+    }
+}
+
+# Gate bar in the gate row from column 0 to the last finger, a poly
+# contact on column 0 and on every finger, local interconnect over it, and
+# a metal1 landing on column 0 for the wire that drives the stage
+proc gate_bar {name n_top p_bottom} {
+    set x0   [column $name 0]
+    set last [finger $name [expr {[device_value $name nf] - 1}]]
+    set l    [device_value $name l]
+    rect poly   [expr {$x0 - 0.165}] [expr {$n_top + 0.11}] [expr {$last + 0.165}] [expr {$p_bottom - 0.13}]
+    rect locali [expr {$x0 - 0.165}] [expr {$n_top + 0.19}] [expr {$last + 0.165}] [expr {$p_bottom - 0.19}]
+    foreach x [list $x0 {*}[lmap k [range 0 [expr {[device_value $name nf] - 1}]] {finger $name $k}]] {
+        rect pc [expr {$x - 0.085}] [expr {$n_top + 0.19}] [expr {$x + 0.085}] [expr {$n_top + 0.36}]
+    }
+    rect mcon [expr {$x0 - 0.085}] [expr {$n_top + 0.215}] [expr {$x0 + 0.085}] [expr {$n_top + 0.385}]
+}
+
+# Metal1 on columns over a share of the finger from one end, with mcon
+# along it, and on to y. A source keeps one strip of metal1 in its middle,
+# because metal beside the gates adds to their fringe capacitance.
+proc column_metal {name columns share anchor {y {}}} {
+    set bottom [device_value $name bottom]
+    set top    [device_value $name top]
+    set reach  [expr {max(0.4, $share * ($top - $bottom))}]
+    foreach k $columns {
+        set x [column $name $k]
+        if {$anchor eq "bottom"} {
+            set low $bottom
+            set high [expr {$bottom + $reach}]
+        } else {
+            set low [expr {$top - $reach}]
+            set high $top
+        }
+        if {[lindex [device_value $name kinds] $k] eq "X"} { error "$name: column $k has no contact" }
+        rect mcon [expr {$x - 0.085}] [expr {$low + 0.06}] [expr {$x + 0.085}] [expr {$high - 0.06}]
+        if {$y ne ""} {
+            set low  [expr {min($low, $y)}]
+            set high [expr {max($high, $y)}]
+        }
+        rect metal1 [expr {$x - 0.115}] $low [expr {$x + 0.115}] $high
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -169,57 +244,6 @@ proc column_vias {name columns y0 y1} {
     }
 }
 
-# Source diffusion widened past an end column up to outer, with its own
-# contacts under a metal1 plate that runs on to y. Magic extracts a lone
-# end column at about three times the resistance of an inner one. The plate
-# meets the column only over the generator's strap, so the column keeps its
-# short metal1 beside the next drain.
-proc apron {name k outer y} {
-    set x      [column $name $k]
-    set side   [expr {$outer > $x ? 1 : -1}]
-    set bottom [device_value $name bottom]
-    set top    [device_value $name top]
-    set near   [expr {$x + $side * 0.285}]
-    set far    [expr {$outer + $side * 0.06}]
-    set inner  [expr {$x - $side * 0.115}]
-    set gap    [expr {$x + $side * 0.225}]
-    lassign [strap_extent $name $k] low high
-
-    rect [device_value $name diffusion] [expr {min($x, $far)}] $bottom [expr {max($x, $far)}] $top
-    rect locali [expr {min($x, $outer)}] [expr {$bottom - 0.02}] [expr {max($x, $outer)}] [expr {$top + 0.02}]
-    rect [device_value $name contact] [expr {min($near, $outer)}] [expr {$bottom + 0.06}] [expr {max($near, $outer)}] [expr {$top - 0.06}]
-    rect mcon   [expr {min($near, $outer)}] [expr {$bottom + 0.06}] [expr {max($near, $outer)}] [expr {$top - 0.06}]
-    rect metal1 [expr {min($gap, $far)}]   $bottom [expr {max($gap, $far)}]   $top
-    rect metal1 [expr {min($inner, $far)}] $low    [expr {max($inner, $far)}] $high
-    lead $name [expr {min($inner, $far)}] [expr {max($inner, $far)}] $y
-}
-
-# Aprons on end sources
-proc end_aprons {name y {sides {west east}}} {
-    global apron_width
-    set last [device_value $name nf]
-    if {"west" in $sides} { apron $name 0 [expr {[column $name 0] - $apron_width}] $y }
-    if {"east" in $sides && $last % 2 == 0} { apron $name $last [expr {[column $name $last] + $apron_width}] $y }
-}
-
-# Gate row between an nfet row and a pfet row 0.595 um above it. Every
-# finger of both rows reaches the same poly bar, which carries a licon over
-# each finger, where the generator puts its own pads.
-proc gate_row {name x1 n_top strap} {
-    set x0       [device_value $name x0]
-    set p_bottom [expr {$n_top + 0.595}]
-    rect poly   [expr {$x0 + 0.075}] [expr {$n_top + 0.11}] [expr {$x1 - 0.075}] [expr {$p_bottom - 0.13}]
-    rect locali [expr {$x0 + 0.075}] [expr {$n_top + 0.19}] [expr {$x1 - 0.075}] [expr {$p_bottom - 0.19}]
-    for {set k 0} {$k < [device_value $name nf]} {incr k} {
-        set x [finger $name $k]
-        rect pc [expr {$x - 0.085}] [expr {$n_top + 0.19}] [expr {$x + 0.085}] [expr {$n_top + 0.36}]
-    }
-    if {$strap} {
-        rect mcon   [expr {$x0 + 0.155}] [expr {$n_top + 0.21}] [expr {$x1 - 0.155}] [expr {$n_top + 0.38}]
-        rect metal1 [expr {$x0 + 0.095}] [expr {$n_top + 0.15}] [expr {$x1 - 0.095}] [expr {$p_bottom - 0.155}]
-    }
-}
-
 # ----------------------------------------------------------------------------
 # Sizes
 # ----------------------------------------------------------------------------
@@ -229,72 +253,70 @@ foreach name {nand_n nand_p stage2_n stage2_p stage3_n stage3_p tail tail_diode 
     set finger_height($name) [finger_width $spec($name)]
     set finger_count($name)  [dict get $spec($name) nf]
 }
-foreach name {nand_n nand_p stage2_n stage2_p stage3_n stage3_p} {
-    if {[dict get $spec($name) l] > 0.19} { error "$name: the floorplan assumes the 0.48 um finger pitch" }
+foreach stage {nand stage2 stage3} {
+    foreach side {n p} {
+        if {[dict get $spec(${stage}_$side) l] != 0.15} { error "${stage}_$side: the painted rows are spaced for L = 0.15 um" }
+    }
+    if {$finger_count(${stage}_p) != $finger_count(${stage}_n)} { error "$stage: the poly runs straight, so both rows need one finger count" }
 }
-if {$finger_count(nand_n) != 2} { error "nand_n: the series stack is drawn for two fingers a device" }
-if {$finger_count(nand_p) < $finger_count(nand_n)} { error "nand_p: fewer fingers than nand_n" }
 foreach stage {stage2 stage3} {
-    if {$finger_count(${stage}_p) < $finger_count(${stage}_n)} { error "$stage: the gate row follows the pfet fingers" }
+    if {$finger_count(${stage}_n) % 2} { error "$stage: sources at both ends need an even finger count" }
 }
+if {$finger_count(nand_n) != 4} { error "nand: drawn as two units of en fb fb en, four fingers a device" }
 foreach key {device l} {
     if {[dict get $spec(tail) $key] ne [dict get $spec(tail_diode) $key]} { error "tail and tail_diode differ in $key" }
 }
 if {$finger_height(tail) != $finger_height(tail_diode)} { error "tail and tail_diode fingers differ" }
+if {$finger_height(stage2_p) > $finger_height(tail)} { error "stage2_p: the tail strap needs the mirror at least as tall" }
 
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# West to east: NAND, stage 2, stage 3, tail mirror. The three stages share
-# one gate row, so n1 and n2 never leave it. The NAND rows sit 0.5 um
-# further apart, as its gate row carries fb and en side by side.
+# West to east: NAND, stage 2, stage 3, tail mirror. All three stages share
+# one gate row. The reservoir under the mirror sets how high the rows sit.
 
 set rail          1.0
-set n_top         [on_grid [expr {max($rail + 1.25 + $finger_height(nand_n), $rail + 0.6 + max($finger_height(stage2_n), $finger_height(stage3_n)))}]]
+set reservoir_y   [expr {$rail + 0.8}]
+set n_top         [on_grid [expr {max($rail + 1.25 + $finger_height(nand_n), \
+    $rail + 0.6 + max($finger_height(stage2_n), $finger_height(stage3_n)), \
+    $reservoir_y + $finger_height(reservoir) + 0.1 + 0.905 - 0.595)}]]
 set p_bottom      [expr {$n_top + 0.595}]
-set nand_n_top    [expr {$n_top - 0.25}]
-set nand_p_bottom [expr {$p_bottom + 0.255}]
 set row_low       [expr {$n_top + 0.15}]
 set row_high      [expr {$p_bottom - 0.155}]
 
-# The tail strap crosses stage 3 over the upper part of its pfets, where
-# the tx columns carry local interconnect only.
-set inverter_top  [expr {$p_bottom + max($finger_height(stage2_p), $finger_height(stage3_p))}]
-set strap_top     [expr {$p_bottom + min($finger_height(stage2_p), $finger_height(stage3_p)) - 0.3}]
+# Drain bands run along the foot of the pfet rows, under the sources' metal
+set band [list [expr {$p_bottom + 0.1}] [expr {$p_bottom + 0.45}]]
+
+# The tail strap runs across the top of the stage-2 pfets, over the vdd
+# plate of stage 3 and across the mirror
+set strap_top     [expr {$p_bottom + $finger_height(stage2_p) - 0.3}]
 set tail_strap    [list [expr {$strap_top - 0.5}] $strap_top]
 set mirror_bottom $p_bottom
-set vdd_rail      [on_grid [expr {max($nand_p_bottom + $finger_height(nand_p), $inverter_top, $mirror_bottom + $finger_height(tail)) + 0.8}]]
+set vdd_rail      [on_grid [expr {max($p_bottom + $finger_height(nand_p), $p_bottom + $finger_height(stage2_p), \
+    $p_bottom + $finger_height(stage3_p), $mirror_bottom + $finger_height(tail)) + 0.8}]]
 set height        [expr {$vdd_rail + $rail}]
 set well_edge     [expr {$n_top + 0.38}]
 
-# Metal1 share of columns
-set source_metal 60
-set drain_metal  25
+# Metal1 shares: drains near the gate row, sources from the rails, so no
+# drain metal runs beside source metal
+set drain_share  0.25
+set source_share 0.6
 
-# Devices stand 1.3 um apart, column to column: two aprons and the space
-# that metal1 wider than 3 um asks for.
-set apron_width  0.445
 set nand_x0      1.5
-set stage2_x0    [expr {$nand_x0 + 2 * $finger_count(nand_p) * 0.48 + 1.3}]
-foreach name {stage2_n stage2_p stage3_n stage3_p} {
-    set blocks($name) [expr {$finger_count($name) % 2 ? 1 : $finger_count($name) / 2}]
-}
-set stage3_x0    [expr {$stage2_x0 + [span $finger_count(stage2_p) $blocks(stage2_p)] + 1.3}]
-set mirror_x0    [expr {$stage3_x0 + [span $finger_count(stage3_p) $blocks(stage3_p)] + 1.0}]
+set nand_kinds_n {W X N X W X N X W}
+set nand_kinds_p {W N N N W N N N W}
+paint_row nand_n [dict get $spec(nand_n) device] 0.15 $nand_x0 [expr {$n_top - $finger_height(nand_n)}] \
+    $finger_height(nand_n) $nand_kinds_n
+paint_row nand_p [dict get $spec(nand_p) device] 0.15 $nand_x0 $p_bottom $finger_height(nand_p) $nand_kinds_p
 
-place nand_n [dict get $spec(nand_n) device] $finger_height(nand_n) [dict get $spec(nand_n) l] 4 \
-    $nand_x0 [expr {$nand_n_top - $finger_height(nand_n)}] 100 +$drain_metal
-place nand_p [dict get $spec(nand_p) device] $finger_height(nand_p) [dict get $spec(nand_p) l] \
-    [expr {2 * $finger_count(nand_p)}] $nand_x0 $nand_p_bottom -$source_metal +$drain_metal
-
-foreach {name x0 even odd} [list \
-        stage2_n $stage2_x0 +$source_metal -$drain_metal \
-        stage2_p $stage2_x0 -$source_metal +$drain_metal \
-        stage3_n $stage3_x0 +$source_metal -$drain_metal \
-        stage3_p $stage3_x0 -$source_metal +$drain_metal] {
+set nand_end     [column nand_n 8]
+set stage2_x0    [expr {$nand_end + 1.3}]
+set stage3_x0    [expr {$stage2_x0 + $finger_count(stage2_n) / 2 * 1.3 + 1.3}]
+set stage3_end   [expr {$stage3_x0 + $finger_count(stage3_n) / 2 * 1.3}]
+set mirror_x0    [expr {$stage3_end + 1.0}]
+foreach {name x0} [list stage2_n $stage2_x0 stage2_p $stage2_x0 stage3_n $stage3_x0 stage3_p $stage3_x0] {
     set y0 [expr {[string match *_n $name] ? $n_top - $finger_height($name) : $p_bottom}]
-    place $name [dict get $spec($name) device] $finger_height($name) [dict get $spec($name) l] $finger_count($name) \
-        $x0 $y0 $even $odd $blocks($name)
+    paint_row $name [dict get $spec($name) device] 0.15 $x0 $y0 $finger_height($name) [inverter_kinds $finger_count($name)]
 }
 
 # Tail and diode in one diffusion
@@ -322,130 +344,104 @@ foreach {y0 diffusion contact} [list 0 psd psc $vdd_rail nsd nsc] {
     via1            0.3  [expr {$y1 - 0.36}]      [expr {$width - 0.3}]  [expr {$y1 - 0.1}]
 }
 
-# Rails widened under stages
-set stage3_end [column stage3_p $finger_count(stage3_p)]
-rect metal1 [expr {$stage2_x0 - 0.115}] $rail [expr {$stage3_end + 0.115}] [expr {[device_value stage3_n bottom] - 0.5}]
-rect metal1 [expr {$stage3_x0 - 0.115}] [expr {[device_value stage3_p top] + 0.55}] [expr {$stage3_end + 0.115}] $vdd_rail
+# vss plate under the stages, vdd plate over stage 3
+rect metal1 [expr {$stage2_x0 - 0.295}] $rail [expr {$stage3_end + 0.295}] [expr {[device_value stage3_n bottom] - 0.3}]
+rect metal1 [expr {$stage3_x0 - 0.295}] [expr {[device_value stage3_p top] + 0.3}] [expr {$stage3_end + 0.295}] $vdd_rail
 
 # ----------------------------------------------------------------------------
 # Stage 1, NAND2
 # ----------------------------------------------------------------------------
-# pfet columns alternate vdd and n1 under gates fb en fb en ...; nfet
-# columns vss x n1 x vss under gates en fb fb en. With alternating pads, fb
-# sits in the gate row on both rows and en on the outer sides, where poly
-# carries it round.
+# Two units of gates en fb fb en over nfet columns vss x n1 x vss and pfet
+# columns vdd n1 vdd n1 vdd. Each x is the bare diffusion between the two
+# gates of one series pair. Each pair of fb gates is joined by a bar in the
+# gate row, and the en gates by a bar under the nfet row.
 
-set f0 [finger nand_n 0]
-set f1 [finger nand_n 1]
-set f2 [finger nand_n 2]
-set f3 [finger nand_n 3]
+stage_poly nand_n nand_p
 set n_bottom [device_value nand_n bottom]
-set p_top    [device_value nand_p top]
-set pad_low  [expr {$nand_p_bottom - 0.405}]
-set pad_high [expr {$nand_p_bottom - 0.235}]
-set last_fb  [finger nand_p [expr {2 * $finger_count(nand_p) - 2}]]
-set last_en  [finger nand_p [expr {2 * $finger_count(nand_p) - 1}]]
+set fingers  [device_value nand_n fingers]
 
-# fb
-rect poly   [expr {$f2 - 0.075}] [expr {$nand_n_top + 0.1}]  [expr {$f2 + 0.075}]      [expr {$nand_p_bottom - 0.45}]
-rect locali 0.25                 $pad_low                    [expr {$last_fb + 0.165}] $pad_high
-rect locali [expr {$f1 - 0.085}] [expr {$nand_n_top + 0.19}] [expr {$f1 + 0.085}]      $pad_high
-rect mcon   0.3                  $pad_low                    0.47                      $pad_high
-rect metal1 0                    [expr {$pad_low - 0.06}]    0.53                      [expr {$pad_high + 0.06}]
+# fb: bars about columns 2 and 6, a local interconnect strip between them,
+# and the pin on metal3 over column 4
+foreach k {2 6} {
+    set west [lindex $fingers [expr {$k - 1}]]
+    set east [lindex $fingers $k]
+    set x    [column nand_n $k]
+    rect poly [expr {$west - 0.075}] [expr {$n_top + 0.11}] [expr {$east + 0.075}] [expr {$p_bottom - 0.13}]
+    rect pc   [expr {$x - 0.085}]    [expr {$n_top + 0.19}] [expr {$x + 0.085}]    [expr {$n_top + 0.36}]
+}
+set fb_x [column nand_n 4]
+rect locali [expr {[column nand_n 2] - 0.165}] [expr {$n_top + 0.19}] [expr {[column nand_n 6] + 0.165}] [expr {$p_bottom - 0.19}]
+rect mcon   [expr {$fb_x - 0.085}] [expr {$n_top + 0.215}]  [expr {$fb_x + 0.085}] [expr {$n_top + 0.385}]
+rect metal1 [expr {$fb_x - 0.16}]  [expr {$n_top + 0.1375}] [expr {$fb_x + 0.16}]  [expr {$p_bottom - 0.1375}]
+via1        [expr {$fb_x - 0.13}]  [expr {$n_top + 0.1375}] [expr {$fb_x + 0.13}]  [expr {$p_bottom - 0.1375}]
+set fb_y [expr {($n_top + $p_bottom) / 2.0}]
+rect metal2 [expr {$fb_x - 0.2}]  [expr {$fb_y - 0.25}]  [expr {$fb_x + 0.2}]  [expr {$fb_y + 0.25}]
+via2        [expr {$fb_x - 0.14}] [expr {$fb_y - 0.185}] [expr {$fb_x + 0.14}] [expr {$fb_y + 0.185}]
+rect metal3 [expr {$fb_x - 0.2}]  [expr {$fb_y - 0.3}]   [expr {$fb_x + 0.2}]  [expr {$fb_y + 0.3}]
 
-# en
-rect poly   [expr {$f3 - 0.075}]      [expr {$nand_n_top + 0.4}] [expr {$f3 + 0.075}]      [expr {$nand_p_bottom - 0.1}]
-rect poly   [expr {$f0 - 0.165}]      [expr {$n_bottom - 0.85}]  [expr {$f3 + 0.075}]      [expr {$n_bottom - 0.67}]
-rect poly   [expr {$f0 - 0.165}]      [expr {$n_bottom - 0.85}]  [expr {$f0 + 0.165}]      [expr {$n_bottom - 0.44}]
-rect poly   [expr {$f3 - 0.075}]      [expr {$n_bottom - 0.85}]  [expr {$f3 + 0.075}]      [expr {$n_bottom - 0.1}]
-rect poly   [expr {$f1 - 0.165}]      [expr {$p_top + 0.35}]     [expr {$last_en + 0.165}] [expr {$p_top + 0.52}]
-rect locali 0.25                      [expr {$n_bottom - 0.36}]  [expr {$f0 + 0.165}]      [expr {$n_bottom - 0.19}]
-rect mcon   0.3                       [expr {$n_bottom - 0.36}]  0.47                      [expr {$n_bottom - 0.19}]
-rect metal1 0                         [expr {$n_bottom - 0.42}]  0.53                      [expr {$n_bottom - 0.13}]
+# en: the outer gates of each unit reach a bar under the nfet row, whose
+# contact lies west of the vss column
+set en_low  [expr {$n_bottom - 0.61}]
+set en_high [expr {$n_bottom - 0.34}]
+set en_x    [expr {$nand_x0 - 0.6}]
+foreach k {0 3 4 7} {
+    set x [lindex $fingers $k]
+    rect poly [expr {$x - 0.075}] $en_low [expr {$x + 0.075}] $n_bottom
+}
+rect poly   [expr {$en_x - 0.165}] $en_low [expr {[lindex $fingers 7] + 0.075}] $en_high
+rect pc     [expr {$en_x - 0.085}] [expr {$en_low + 0.05}] [expr {$en_x + 0.085}] [expr {$en_high - 0.05}]
+rect locali [expr {$en_x - 0.165}] [expr {$en_low + 0.05}] [expr {$en_x + 0.165}] [expr {$en_high - 0.05}]
+rect mcon   [expr {$en_x - 0.085}] [expr {$en_low + 0.05}] [expr {$en_x + 0.085}] [expr {$en_high - 0.05}]
+rect metal1 0                      [expr {$en_low - 0.01}] [expr {$en_x + 0.16}]  [expr {$en_high + 0.01}]
 
 # Supplies
-extend nand_n {0 4}            $rail
-extend nand_p [sources nand_p] $vdd_rail
-end_aprons nand_n $rail
-end_aprons nand_p $vdd_rail
+column_metal nand_n {0 4 8}       $source_share bottom $rail
+column_metal nand_p {0 2 4 6 8}   $source_share top    $vdd_rail
 
-# Series node
-extend nand_n {1 3} [expr {$n_bottom - 0.6}]
-rect metal1 [expr {[column nand_n 1] - 0.115}] [expr {$n_bottom - 0.6}] \
-            [expr {[column nand_n 3] + 0.115}] [expr {$n_bottom - 0.37}]
-
-# n1 to stage 2
-extend nand_p [drains nand_p] $row_low
-extend nand_n {2}             $row_high
-rect metal1 [expr {[column nand_p 1] - 0.115}] $row_low [expr {$stage2_x0 - 0.12}] $row_high
+# n1: the nfet drains cross the gate row, the pfet drains meet a band at
+# the foot of the pfet row, which drops into the gate row east of the NAND
+column_metal nand_n {2 6}     $drain_share top [lindex $band 1]
+column_metal nand_p {1 3 5 7} $drain_share bottom
+set n1_drop [expr {$nand_end + 0.65}]
+rect metal1 [expr {[column nand_p 1] - 0.115}] [lindex $band 0] [expr {$n1_drop + 0.115}] [lindex $band 1]
+rect metal1 [expr {$n1_drop - 0.115}] $row_low [expr {$n1_drop + 0.115}] [lindex $band 1]
+rect metal1 [expr {$n1_drop - 0.115}] $row_low [expr {$stage2_x0 + 0.145}] $row_high
 
 # ----------------------------------------------------------------------------
-# Stage 2
+# Stages 2 and 3
 # ----------------------------------------------------------------------------
-# pfet columns alternate tail and n2, nfet columns vss and n2. The gate row
-# stays on licon and local interconnect, under the n2 strap.
+# Each stage is an inverter with straight poly and a gate bar in the gate
+# row, driven at its west end. The nfet drains cross the gate row over the
+# bar and meet the pfet drains on a band at the foot of the pfet row.
+# Sources leave for the rails, and stage 2's pfet sources for the tail
+# strap.
 
-set stage2_end [column stage2_p $finger_count(stage2_p)]
-gate_row stage2_p $stage2_end $n_top 0
-rect locali [expr {$stage2_x0 - 0.4}]  [expr {$n_top + 0.19}] [expr {$stage2_x0 + 0.1}]  [expr {$p_bottom - 0.19}]
-rect mcon   [expr {$stage2_x0 - 0.35}] [expr {$n_top + 0.21}] [expr {$stage2_x0 - 0.18}] [expr {$n_top + 0.38}]
-
-# n2 to stage 3
-extend stage2_p [drains stage2_p] $row_low
-extend stage2_n [drains stage2_n] $row_high
-rect metal1 [expr {[column stage2_p 1] - 0.115}] $row_low [expr {$stage3_x0 + 0.1}] $row_high
-
-extend stage2_n [sources stage2_n] $rail
-joints stage2_n $rail
-end_aprons stage2_n $rail west
-
-# ----------------------------------------------------------------------------
-# Stage 3
-# ----------------------------------------------------------------------------
-
-gate_row stage3_p $stage3_end $n_top 1
-
-extend stage3_n [sources stage3_n] $rail
-extend stage3_p [sources stage3_p] $vdd_rail
-joints stage3_n $rail
-joints stage3_p $vdd_rail
-end_aprons stage3_n $rail east
-end_aprons stage3_p $vdd_rail
-
-# Shared vss diffusion
-set stage2_n_last $finger_count(stage2_n)
-if {$stage2_n_last % 2 == 0 && $finger_height(stage2_n) == $finger_height(stage3_n)} {
-    apron stage2_n $stage2_n_last [expr {$stage3_x0 - 0.285}] $rail
-    rect [device_value stage3_n diffusion] [expr {$stage3_x0 - 0.3}] [device_value stage3_n bottom] $stage3_x0 [device_value stage3_n top]
-    lassign [strap_extent stage3_n 0] low high
-    rect metal1 [expr {$stage3_x0 - 0.3}] $low [expr {$stage3_x0 + 0.115}] $high
-    lead stage3_n [expr {$stage3_x0 - 0.3}] [expr {$stage3_x0 + 0.115}] $rail
-} else {
-    end_aprons stage2_n $rail east
-    end_aprons stage3_n $rail west
+foreach stage {stage2 stage3} {
+    stage_poly ${stage}_n ${stage}_p
+    gate_bar ${stage}_n $n_top $p_bottom
+    set drains  [drains ${stage}_n]
+    column_metal ${stage}_n $drains $drain_share top [lindex $band 1]
+    column_metal ${stage}_p $drains $drain_share bottom
+    rect metal1 [expr {[column ${stage}_p 1] - 0.115}] [lindex $band 0] \
+                [expr {[column ${stage}_p [lindex $drains end]] + 0.115}] [lindex $band 1]
+    column_metal ${stage}_n [sources ${stage}_n] $source_share bottom $rail
 }
+column_metal stage3_p [sources stage3_p] $source_share top $vdd_rail
+column_metal stage2_p [sources stage2_p] $source_share top
 
-# tx straps and links
-set p_strap [list [expr {$p_bottom + 0.12}] [expr {$p_bottom + 0.66}]]
-set n_strap [list [expr {$n_top - 0.66}] [expr {$n_top - 0.12}]]
-column_vias stage3_p [drains stage3_p] {*}$p_strap
-column_vias stage3_n [drains stage3_n] {*}$n_strap
-foreach {name strap} [list stage3_p $p_strap stage3_n $n_strap] {
-    set last [lindex [drains $name] end]
-    rect metal2 [expr {[column $name 1] - 0.18}] [lindex $strap 0] [expr {[column $name $last] + 0.18}] [lindex $strap 1]
-}
-set shared [range 1 [expr {min($finger_count(stage3_p), $finger_count(stage3_n))}] 2]
-foreach k [lsort -unique [list [lindex $shared 0] [lindex $shared end]]] {
-    set x [column stage3_n $k]
-    rect metal2 [expr {$x - 0.15}] [lindex $n_strap 0] [expr {$x + 0.15}] [lindex $p_strap 1]
-}
+# n2: the band drops into the gate row east of stage 2
+set n2_drop [expr {[column stage2_p $finger_count(stage2_p)] + 0.65}]
+rect metal1 [expr {[column stage2_p 1] - 0.115}] [lindex $band 0] [expr {$n2_drop + 0.115}] [lindex $band 1]
+rect metal1 [expr {$n2_drop - 0.115}] $row_low [expr {$n2_drop + 0.115}] [lindex $band 1]
+rect metal1 [expr {$n2_drop - 0.115}] $row_low [expr {$stage3_x0 + 0.145}] $row_high
 
-# tx west over vss rail
-set tx_x [column stage3_n 1]
-set tx_y [expr {([lindex $n_strap 0] + [lindex $n_strap 1]) / 2.0}]
-via2 [expr {$tx_x - 0.14}] [expr {$tx_y - 0.14}] [expr {$tx_x + 0.14}] [expr {$tx_y + 0.14}]
-rect metal3 [expr {$tx_x - 0.2}] 0.2 [expr {$tx_x + 0.2}] [expr {$tx_y + 0.165}]
-rect metal3 0                    0.2 [expr {$tx_x + 0.2}] 0.8
+# tx: pin on metal3 over the middle of the band
+set tx_x [column stage3_p [expr {$finger_count(stage3_p) / 2}]]
+set tx_y [expr {([lindex $band 0] + [lindex $band 1]) / 2.0}]
+via1        [expr {$tx_x - 0.13}] [expr {$tx_y - 0.16}]  [expr {$tx_x + 0.13}] [expr {$tx_y + 0.16}]
+rect metal2 [expr {$tx_x - 0.2}]  [expr {$tx_y - 0.25}]  [expr {$tx_x + 0.2}]  [expr {$tx_y + 0.25}]
+via2        [expr {$tx_x - 0.14}] [expr {$tx_y - 0.185}] [expr {$tx_x + 0.14}] [expr {$tx_y + 0.185}]
+rect metal3 [expr {$tx_x - 0.2}]  [expr {$tx_y - 0.3}]   [expr {$tx_x + 0.2}]  [expr {$tx_y + 0.3}]
 
 # ----------------------------------------------------------------------------
 # Tail mirror
@@ -461,8 +457,6 @@ set diode_cols [range [expr {$finger_count(tail) + 1}] $mirror_nf 2]
 extend mirror $vdd_cols $vdd_rail
 
 # Tail strap
-joints stage2_p [device_value stage2_p top]
-end_aprons stage2_p [device_value stage2_p top]
 column_vias stage2_p [sources stage2_p] {*}$tail_strap
 column_vias mirror   $tail_cols        {*}$tail_strap
 rect metal2 [expr {$stage2_x0 - 0.18}] [lindex $tail_strap 0] \
@@ -493,9 +487,8 @@ rect metal3 [expr {$pbias_x - 0.2}] 0 [expr {$pbias_x + 0.2}] [expr {$pbias_y + 
 # state and the carrier starts in band. Gate contacts of both are at the
 # bottom; the tail bar above them meets the tail strap through metal2.
 
-set island_x0   [expr {[device_value stage3_n x0] + [span $finger_count(stage3_n) $blocks(stage3_n)] + 0.505 + 0.6}]
+set island_x0   [expr {$stage3_end + 1.105}]
 set island_low  1.25
-set reservoir_y [expr {$rail + 0.8}]
 set steer_y     2.0
 set tail_bar    [list [expr {$mirror_bottom - 0.905}] [expr {$mirror_bottom - 0.605}]]
 foreach name {steer reservoir} {
@@ -552,7 +545,7 @@ via1 [expr {$drop_x - 0.13}] [lindex $tail_bar 0] [expr {$drop_x + 0.13}] [linde
 rect metal2 [expr {$drop_x - 0.15}] [lindex $tail_bar 0] [expr {$drop_x + 0.15}] [lindex $tail_strap 1]
 
 # en line on metal2 from the port
-set en_pin [list 0.1 [expr {$n_bottom - 0.42}] 0.45 [expr {$n_bottom - 0.13}]]
+set en_pin [list 0.1 [expr {$en_low + 0.005}] 0.45 [expr {$en_high - 0.005}]]
 via1 {*}$en_pin
 rect metal2 0.1 [expr {$en_y - 0.15}] [expr {$steer_gate + 0.16}] [expr {$en_y + 0.15}]
 rect metal2 0.1 [expr {$en_y - 0.15}] 0.45 [lindex $en_pin 3]
@@ -563,9 +556,9 @@ rect metal2 0.1 [expr {$en_y - 0.15}] 0.45 [lindex $en_pin 3]
 
 pin vdd   metal1 0                        $vdd_rail                   $width                   $height
 pin vss   metal1 0                        0                           $width                   $rail
-pin en    metal1 0                        [expr {$n_bottom - 0.42}]   0.4                      [expr {$n_bottom - 0.13}]
-pin fb    metal1 0                        [expr {$pad_low - 0.06}]    0.4                      [expr {$pad_high + 0.06}]
-pin tx    metal3 0                        0.2                         0.4                      0.8
+pin en    metal1 0                        [expr {$en_low - 0.01}]    0.4                      [expr {$en_high + 0.01}]
+pin fb    metal3 [expr {$fb_x - 0.2}]     [expr {$fb_y - 0.3}]       [expr {$fb_x + 0.2}]     [expr {$fb_y + 0.3}]
+pin tx    metal3 [expr {$tx_x - 0.2}]     [expr {$tx_y - 0.3}]       [expr {$tx_x + 0.2}]     [expr {$tx_y + 0.3}]
 pin pbias metal3 [expr {$pbias_x - 0.2}] 0                           [expr {$pbias_x + 0.2}] 0.4
 
 # ----------------------------------------------------------------------------

@@ -70,6 +70,11 @@ proc inner {name} {
 proc apron {name} { return [expr {[inner $name] / 2 + 0.505}] }
 proc joint {name} { return [expr {[inner $name] + 0.36}] }
 proc bare  {name} { return 0.29 }
+
+# Painted rows: a source with two contact strips is 0.34 um wider than a
+# column of one, and an end source reaches 0.125 um past its outer strip
+proc wide     {name} { return [expr {[inner $name] + 0.34}] }
+proc end_wide {name} { return [expr {[inner $name] / 2 + 0.465}] }
 proc pitch {name} {
     global spec
     return [expr {max([dict get $spec($name) l], 0.19) + 0.29}]
@@ -124,33 +129,52 @@ proc write_cell {outdir name lines} {
 
 set lines [header pill_ring "vdd vss en fb tx pbias"]
 
-# Stage 1: nfet gates en fb fb en, pfet gates fb en fb en ...
-if {[dict get $spec(nand_n) nf] != 2} { error "nand_n: the series stack is drawn for two fingers a device" }
-lappend lines "* stage 1, NAND2 of en and fb"
-set in [inner nand_n]
-lappend lines {*}[strip $spec(nand_n) [list \
-    [list vss [apron nand_n] 1] {nand_en_0 en} [list nand_x $in 2] {nand_fb_0 fb} [list n1 $in 2] \
-    {nand_fb_1 fb} [list nand_x $in 2] {nand_en_1 en} [list vss [apron nand_n] 1]]]
-set pairs [dict get $spec(nand_p) nf]
-set items [list [list vdd [apron nand_p] 1]]
-for {set k 0} {$k < $pairs} {incr k} {
-    lappend items [list nand_pfb_$k fb] [list n1 [inner nand_p] 2] [list nand_pen_$k en]
-    lappend items [list vdd [expr {$k == $pairs - 1 ? [apron nand_p] : [inner nand_p]}] [expr {$k == $pairs - 1 ? 1 : 2}]]
+# Stage 1: two units of gates en fb fb en on both rows. The nfet columns
+# are vss x n1 x vss, each x the bare diffusion of one series pair, and the
+# pfet columns vdd n1 vdd n1 vdd.
+foreach name {nand_n nand_p} {
+    if {[dict get $spec($name) nf] != 4} { error "$name: drawn as two units, four fingers a device" }
 }
-set nand_p_spec [dict replace $spec(nand_p) w [expr {2 * [dict get $spec(nand_p) w]}] nf [expr {2 * $pairs}]]
-lappend lines {*}[strip $nand_p_spec $items]
+lappend lines "* stage 1, NAND2 of en and fb"
+set row_n [list [list vss [end_wide nand_n] 1]]
+set row_p [list [list vdd [end_wide nand_p] 1]]
+foreach unit {0 1} {
+    set a [expr {2 * $unit}]
+    set b [expr {2 * $unit + 1}]
+    set last [expr {$unit == 1}]
+    lappend row_n [list nand_en_$a en] [list nand_x_$a [inner nand_n] 2] [list nand_fb_$a fb] [list n1 [inner nand_n] 2] \
+        [list nand_fb_$b fb] [list nand_x_$b [inner nand_n] 2] [list nand_en_$b en] \
+        [expr {$last ? [list vss [end_wide nand_n] 1] : [list vss [wide nand_n] 2]}]
+    lappend row_p [list nand_pen_$a en] [list n1 [inner nand_p] 2] [list nand_pfb_$a fb] [list vdd [inner nand_p] 2] \
+        [list nand_pfb_$b fb] [list n1 [inner nand_p] 2] [list nand_pen_$b en] \
+        [expr {$last ? [list vdd [end_wide nand_p] 1] : [list vdd [wide nand_p] 2]}]
+}
+set spec_n [dict replace $spec(nand_n) w [expr {2 * [dict get $spec(nand_n) w]}] nf 8]
+set spec_p [dict replace $spec(nand_p) w [expr {2 * [dict get $spec(nand_p) w]}] nf 8]
+lappend lines {*}[strip $spec_n $row_n]
+lappend lines {*}[strip $spec_p $row_p]
 
-# Stages 2 and 3: the pull-downs share one vss region when their fingers match
-set share [expr {[dict get $spec(stage2_n) nf] % 2 == 0
-    && [dict get $spec(stage2_n) w] / double([dict get $spec(stage2_n) nf])
-       == [dict get $spec(stage3_n) w] / double([dict get $spec(stage3_n) nf])}]
-set gap [expr {[span stage2_p] + 1.3 - [span stage2_n] + [inner stage2_n]}]
-set stage2_east [expr {$share ? [list $gap 2] : [list [apron stage2_n] 1]}]
-set stage3_west [expr {$share ? [list $gap 2] : [list [apron stage3_n] 1]}]
+# Stages 2 and 3: painted rows of one diffusion each, sources on even columns
+proc painted_row {name gate source drain} {
+    global spec
+    set nf    [dict get $spec($name) nf]
+    set items [list [list $source [end_wide $name] 1]]
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend items [list ${name}_$k $gate]
+        if {$k == $nf - 1} {
+            lappend items [list $source [end_wide $name] 1]
+        } elseif {$k % 2} {
+            lappend items [list $source [wide $name] 2]
+        } else {
+            lappend items [list $drain [inner $name] 2]
+        }
+    }
+    return $items
+}
 
 lappend lines "* stage 2, pull-up starved by the tail"
-lappend lines {*}[strip $spec(stage2_n) [block_row stage2_n n1 vss n2 [list [apron stage2_n] 1] $stage2_east]]
-lappend lines {*}[strip $spec(stage2_p) [block_row stage2_p n1 tail n2 [list [apron stage2_p] 1] [list [apron stage2_p] 1]]]
+lappend lines {*}[strip $spec(stage2_n) [painted_row stage2_n n1 vss n2]]
+lappend lines {*}[strip $spec(stage2_p) [painted_row stage2_p n1 tail n2]]
 
 # Tail and diode in one diffusion, vss on even columns, diode last
 set tail_nf  [dict get $spec(tail) nf]
@@ -168,8 +192,8 @@ lappend items [list [expr {$diode_nf % 2 ? "pbias" : "vdd"}] [bare tail] 1]
 lappend lines {*}[strip $mirror_spec $items]
 
 lappend lines "* stage 3, drives tx and the loop"
-lappend lines {*}[strip $spec(stage3_n) [block_row stage3_n n2 vss tx $stage3_west [list [apron stage3_n] 1]]]
-lappend lines {*}[strip $spec(stage3_p) [block_row stage3_p n2 vdd tx [list [apron stage3_p] 1] [list [apron stage3_p] 1]]]
+lappend lines {*}[strip $spec(stage3_n) [painted_row stage3_n n2 vss tx]]
+lappend lines {*}[strip $spec(stage3_p) [painted_row stage3_p n2 vdd tx]]
 
 # Key-on: the steer carries the tail current while en is low, and the
 # reservoir holds the tail node for the edges of stage 2

@@ -11,13 +11,13 @@ dict create \
     target pill_uplink \
     origin hand-chosen \
     ring [dict create \
-        nand_n     {device nfet_01v8_lvt w 8   l 0.15 nf 2} \
+        nand_n     {device nfet_01v8_lvt w 8   l 0.15 nf 4} \
         nand_p     {device pfet_01v8     w 10  l 0.15 nf 4} \
-        stage2_n   {device nfet_01v8_lvt w 6   l 0.15 nf 2} \
+        stage2_n   {device nfet_01v8_lvt w 6   l 0.15 nf 4} \
         stage2_p   {device pfet_01v8     w 16  l 0.15 nf 4} \
         tail       {device pfet_01v8_lvt w 240 l 0.5  nf 30} \
         tail_diode {device pfet_01v8_lvt w 80  l 0.5  nf 10} \
-        stage3_n   {device nfet_01v8_lvt w 12  l 0.15 nf 4} \
+        stage3_n   {device nfet_01v8_lvt w 12  l 0.15 nf 8} \
         stage3_p   {device pfet_01v8     w 24  l 0.15 nf 8} \
         steer      {device pfet_01v8     w 3.5 l 0.15 nf 1} \
         reservoir  {device pfet_01v8     w 32  l 3    nf 8} \
@@ -25,8 +25,8 @@ dict create \
     K 3 \
     B 20 \
     bits 6 \
-    lsb_ua 0.47 \
-    iref_ua 0.94 \
+    lsb_ua 0.46 \
+    iref_ua 0.92 \
     idac [dict create \
         unit       {device nfet_01v8_lvt w 0.5 l 12} \
         diode      {strings 8 series 4} \

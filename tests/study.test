@@ -476,11 +476,14 @@ test plateau-garbled {an IDAC source that ngspice cannot read fails} -body {
 # IDAC mismatch study
 # ----------------------------------------------------------------------------
 # One part a run: the stub's IDAC sinks 40 uA and its unit 0.5 uA, so by
-# hand the full scale is 40 / 0.47 = 85.106 LSB of the design point.
+# hand the full scale is 40 uA over the LSB of the design point (86.957 LSB
+# of 0.46 uA).
+
+set design_lsb [dict get [source [file join $root sizes pill_uplink.tcl]] lsb_ua]
 
 test sigma-stub {full scale, full scale in LSB and one unit of one part} -body {
     set figures [study_run idac_sigma.sp sigma_stub {idac|idac_unit}]
-    list [near [dict get $figures i_full_ua] 40 1e-6] [near [dict get $figures full_lsb] [expr {40 / 0.47}] 1e-4] \
+    list [near [dict get $figures i_full_ua] 40 1e-6] [near [dict get $figures full_lsb] [expr {40 / $design_lsb}] 1e-4] \
         [near [dict get $figures i_unit_ua] 0.5 1e-6]
 } -result {1 1 1}
 
@@ -492,7 +495,7 @@ test sigma-garbled {an IDAC source that ngspice cannot read fails} -body {
 # ----------------------------------------------------------------------------
 # The deck runs kit devices alone, so the header loads the typical models.
 # The drawn diode has W/L 8 x 0.5 / (4 x 12) and a unit 0.5 / 12, so by hand
-# a unit carries half of iref, 0.47 uA. The unit sits at 0.6 V against the
+# a unit carries half of iref, one LSB. The unit sits at 0.6 V against the
 # diode's own gate, which the 10 % allows. Stripes of the drawn width would
 # keep the ratio, so the shifts are set against the figures they divide.
 
@@ -500,7 +503,7 @@ test stripes-hand {unit current against half of iref, and the shifts} -body {
     global env
     set header ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.2"
     set figures [study_run stripes.sp stripes_kit {} $header]
-    list [near [dict get $figures unit_ua] 0.47 0.047] \
+    list [near [dict get $figures unit_ua] $design_lsb [expr {0.1 * $design_lsb}]] \
         [near [dict get $figures diode_shift_pct] \
             [expr {100 * ([dict get $figures unit_wide_diode_ua] / [dict get $figures unit_ua] - 1)}] 1e-3] \
         [near [dict get $figures base_shift_pct] \
