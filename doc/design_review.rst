@@ -8,8 +8,10 @@ Design Review of pill_uplink
 The plan of the first release went through a design review before any
 design work and a second review of the plan and the specification, both
 by reading and hand calculation. The first cut was then reviewed on its
-extracted top, the revised plan once more, and the second cut from a
-clean clone. The tables below keep each finding with the case that fails,
+extracted top, the revised plan once more, the second cut from a clean
+clone, and the CI-time work with the prbs tolerance of the plan. The
+ring-layout repair adds its own finding on the extraction loss. The
+tables below keep each finding with the case that fails,
 its severity, the fix taken into the design and the test or run of this
 project that covers it. A finding that no test or run covers yet says so.
 
@@ -347,17 +349,22 @@ findings and their coverage are listed below.
        the extracted top loses 20.0 % at ss_cold and code 63 to wiring.
      - The ring layout removes most of the loss, and B and K are
        re-chosen with it.
-     - Not yet covered. The extraction-loss study and the ring redraw are
-       later work, the repair of the ring layout. Row 1 and its mismatch
-       rows gate every sign-off run.
+     - Partly. ``make loss`` (study/loss.tcl) measures the loss net by
+       net on the sign-off run's own extraction, and the ring redraw
+       brought it from 20.0 % to 17.7 % (L1 below). The 10 % target is
+       not met and brelo:layout:extraction-loss holds it open. Row 1 and
+       its mismatch rows gate every sign-off run, and f(0) at ff_hot
+       meets row 1 on the extracted top.
    * - S4
      - medium
      - tune_high_mismatch is met by 3.8 MHz, so a slowdown of 0.4 % at
        ss_cold and code 63 misses it.
      - The ring redraw widens the margin, and every study runs in the
        sign-off's mode (S1).
-     - Partly. tune_high_mismatch gates every sign-off run. The margin is
-       unchanged until the ring redraw.
+     - Partly. tune_high_mismatch gates every sign-off run. The redraw
+       took it to 922.0 MHz at LSB 0.47 uA, and the LSB then came down
+       to 0.46 uA to keep the step at ff_hot inside row T, which leaves
+       916.8 MHz, a margin of 1.8 MHz (design note, section 8.4).
    * - S5
      - low
      - The study runner wrote a corner without its resistor and capacitor
@@ -366,3 +373,94 @@ findings and their coverage are listed below.
        does, with the passive corner swapped in.
      - tests/study.test: study-header-passive and study-header-low, and
        study-corners-rescap for a corner that moves one of the two alone.
+
+6. Review of the CI-Time Work and the prbs Tolerance
+----------------------------------------------------
+
+Commit cbe2e29 was reviewed from a clean clone held to 2 cores, and the
+plan's tolerance of the prbs bench was then reviewed by reading (Design
+Review of the First Release, section 6). The findings and their coverage
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - high
+     - A tolerance compared with the default at tt says nothing at
+       ss_cold or 1.05 V, and its error does not follow the setting.
+     - Every prbs run checks its own tolerance on an 8-bit slice at its
+       corner.
+     - Not yet covered. The prbs bench is not built (brelo:bench:prbs).
+   * - T2
+     - high
+     - A one that swings 0.58 V at the default reads 0.61 V when loose,
+       so bit_errors reads 0 and row 3 passes.
+     - Project rows bind the least swing of a one at 0.75 vdd and the
+       greatest swing of a zero at 0.25 vdd at every prbs corner.
+     - Not yet covered. The prbs bench is not built (brelo:bench:prbs).
+   * - T3
+     - high
+     - A comparison made once goes stale when the ring is redrawn, and
+       ``signoff extract`` writes one of two netlists of one layout.
+     - The slice runs inside every sign-off run, on that run's own
+       extraction, held by a project row.
+     - Not yet covered. The prbs bench is not built (brelo:bench:prbs).
+   * - T4
+     - medium
+     - Halving the prbs cost still leaves it over its slot, and the check
+       adds cost.
+     - The projection counts the slices, and the tolerance is chosen by
+       its error, not by the budget.
+     - Not yet covered. brelo:ci:budget stays open until the bench is
+       measured (doc/ci_budget.md).
+   * - T5
+     - low
+     - ``signoff extract`` of one layout wrote two netlists in four runs,
+       and tune_low_mismatch moved by 1.1 MHz between them.
+     - Listed as a tool row. Studies name their run and compare on one
+       extraction.
+     - brelo:tool:extract-repeat, and ``make loss``, which runs every
+       variant on the sign-off run's own extraction and holds its
+       extracted row to the sign-off's figure (design note, section 8.1).
+
+7. Extraction Loss of the Ring
+------------------------------
+
+The ring-layout repair measured where the second cut loses its frequency
+to the extracted wiring and redrew the ring. The finding and its coverage
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - high
+     - At ss_cold and code 63 the extracted top of commit cbe2e29 ran at
+       939.9 MHz against 1175.5 MHz for its fingered schematic, 20.0 %
+       slow. Shorting every wiring resistor gained 9.3 %, removing the
+       capacitance of n2 8.0 %, of n1 4.4 % and of tx 3.0 %, and the
+       junction areas already agreed.
+     - The stages are painted with straight poly and one gate bar each,
+       the drains meet on bands under the pfet rows, sources carry two
+       contact strips, and the pins of tx and fb sit over stage 3 and the
+       NAND. The LSB came down to 0.46 uA with the faster ring. Twelve
+       steps were measured (design note, section 8.3).
+     - Partly. ``make loss`` on the sign-off run of commit c56ce5f: the
+       loss is 17.7 % (940.6 against 1143.6 MHz), n2 carries 5.94 fF
+       against 7.26 fF and tx 4.40 fF against 7.81 fF, and every
+       resistor shorted gains 9.0 %. The 10 % target is not met and is
+       held open by brelo:layout:extraction-loss. tests/loss.test holds
+       the netlist editing.

@@ -54,10 +54,9 @@ proc strip {spec items} {
 # Ring geometry
 # ----------------------------------------------------------------------------
 # Region lengths of layout/pill_ring.tcl. A gate under 0.185 um is spaced as
-# if it were 0.19 um long. An apron widens an end source 0.445 um past its
-# column with 0.06 um of diffusion beyond, a joint fills 0.36 um between two
-# blocks, the stage-2 and stage-3 pull-downs share one vss region, and a
-# bare end is one contact column, 0.29 um.
+# if it were 0.19 um long, so a column of one contact strip between two
+# gates is 0.33 um long. The logic stages are painted, and a bare end of
+# the generator's rows is one contact column, 0.29 um.
 
 set ring [dict get $design ring]
 foreach name [dict keys $ring] { set spec($name) [dict get $ring $name] }
@@ -67,47 +66,12 @@ proc inner {name} {
     set l [dict get $spec($name) l]
     return [expr {max($l, 0.19) + 0.29 - $l}]
 }
-proc apron {name} { return [expr {[inner $name] / 2 + 0.505}] }
-proc joint {name} { return [expr {[inner $name] + 0.36}] }
 proc bare  {name} { return 0.29 }
 
 # Painted rows: a source with two contact strips is 0.34 um wider than a
 # column of one, and an end source reaches 0.125 um past its outer strip
 proc wide     {name} { return [expr {[inner $name] + 0.34}] }
 proc end_wide {name} { return [expr {[inner $name] / 2 + 0.465}] }
-proc pitch {name} {
-    global spec
-    return [expr {max([dict get $spec($name) l], 0.19) + 0.29}]
-}
-proc blocks {name} {
-    global spec
-    set nf [dict get $spec($name) nf]
-    return [expr {$nf % 2 ? 1 : $nf / 2}]
-}
-proc span {name} {
-    global spec
-    return [expr {[dict get $spec($name) nf] * [pitch $name] + ([blocks $name] - 1) * 0.36}]
-}
-
-# Fingers of a row of blocks: columns alternate the two nets, a joint between blocks
-proc block_row {name gate first second west east} {
-    global spec
-    set nf    [dict get $spec($name) nf]
-    set block [expr {$nf / [blocks $name]}]
-    set items [list [list $first {*}$west]]
-    for {set k 0} {$k < $nf} {incr k} {
-        lappend items [list ${name}_$k $gate]
-        set net [expr {($k % $block) % 2 ? $first : $second}]
-        if {$k == $nf - 1} {
-            lappend items [list $net {*}$east]
-        } elseif {($k + 1) % $block == 0} {
-            lappend items [list $net [joint $name] 2]
-        } else {
-            lappend items [list $net [inner $name] 2]
-        }
-    }
-    return $items
-}
 
 # ----------------------------------------------------------------------------
 # pill_ring

@@ -8,8 +8,9 @@ p-channel tail, and an output inverter on `tx`. A 6-bit binary IDAC sinks
 current into stage 2 with the ratio K. A MOS reservoir on the tail drain
 gives stage 2 the charge of its rising edge, and a steering device keeps
 the tail current flowing while `en` is low. This note gives the
-hand-chosen design point of the second cut, the studies that chose it and
-what the sign-off run measured on it.
+hand-chosen design point of the third cut, whose ring is redrawn to lose
+less of its frequency to the extracted wiring, the studies that chose it
+and what the sign-off run measured on it.
 
 ## 1. Design Point
 
@@ -21,13 +22,13 @@ with the junction areas and perimeters that the layout draws, and
 
 | Item | Device | W | L | Fingers |
 |---|---|---|---|---|
-| NAND pull-downs, each | nfet_01v8_lvt | 8 | 0.15 | 2 |
+| NAND pull-downs, each | nfet_01v8_lvt | 8 | 0.15 | 4 |
 | NAND pull-ups, each | pfet_01v8 | 10 | 0.15 | 4 |
-| Stage 2 pull-down | nfet_01v8_lvt | 6 | 0.15 | 2 |
+| Stage 2 pull-down | nfet_01v8_lvt | 6 | 0.15 | 4 |
 | Stage 2 switch | pfet_01v8 | 16 | 0.15 | 4 |
 | Tail | pfet_01v8_lvt | 240 | 0.5 | 30 |
 | Tail diode | pfet_01v8_lvt | 80 | 0.5 | 10 |
-| Stage 3 pull-down | nfet_01v8_lvt | 12 | 0.15 | 4 |
+| Stage 3 pull-down | nfet_01v8_lvt | 12 | 0.15 | 8 |
 | Stage 3 pull-up | pfet_01v8 | 24 | 0.15 | 8 |
 | Steer, tail drain to vss, gate `en` | pfet_01v8 | 3.5 | 0.15 | 1 |
 | Reservoir, gate on vss, source and drain on the tail drain | pfet_01v8 | 32 | 3 | 8 |
@@ -38,11 +39,16 @@ The currents and ratios of the design point are listed below.
 | Item | Value |
 |---|---|
 | Mirror ratio K, tail to tail diode | 3 |
-| LSB current | 0.47 uA |
+| LSB current | 0.46 uA |
 | Base current B, always on | 20 units |
-| Full scale at code 63 | 83 units, 39.0 uA |
-| Reference current iref | 0.94 uA, 2 LSB |
+| Full scale at code 63 | 83 units, 38.2 uA |
+| Reference current iref | 0.92 uA, 2 LSB |
 | Reference diode | 8 strings of 4 units in series |
+
+The widths are those of the second cut. The ring redraw (section 8)
+changed only the finger counts, so that each stage has as many nfet as
+pfet fingers and its poly runs straight through both rows, and the LSB,
+which came down from 0.47 uA with the faster ring.
 
 The tail and its diode are wide and at L = 0.5 um so that the tail's
 Vdsat stays small at the current of code 63. On the first cut the tail
@@ -72,8 +78,12 @@ one machine. Its extracted top is the netlist on which the sign-off run
 of commit e3e0293 read 939.703 MHz at ss_cold and code 63 (section 7.4).
 Run again on the other netlist, the carrier frequencies moved by 0.02 % or
 less, the step at ss_cold by 0.06 MHz and the supply current by 0.06 % or
-less, and the tail-edge figures not at all. The design point is that of
-commit fc8e473, which later commits have not changed.
+less, and the tail-edge figures not at all. The design point of that run
+is the second cut's, that of commit fc8e473, before the ring redraw of
+section 8. The redrawn ring was run through the tail-edge and carrier
+studies again, `make study`'s lines for them on commit c56ce5f, on four
+cores of one machine while nothing else simulated, and those figures are
+given beside the earlier ones below.
 
 `study/tail_edge.sp` runs the extracted ring and IDAC at code 63 and
 compares the tail's source-drain voltage through every rising edge of
@@ -87,8 +97,19 @@ leaves out the wiring of the top cell. The figures are listed below.
 | tt | 0.725 | 0.104 | 0.108 to 0.144 | +0.005 | 1308.3 |
 | ff_hot | 0.885 | 0.130 | 0.169 to 0.210 | +0.040 | 1756.2 |
 
+The redrawn ring at LSB 0.46 uA gives the figures below (study run of
+commit c56ce5f).
+
+| Corner | pbias (V) | Vdsat (V) | Vsd over the edges (V) | Least margin (V) | f (MHz) |
+|---|---|---|---|---|---|
+| ss_cold | 0.592 | 0.086 | 0.062 to 0.095 | -0.023 | 951.1 |
+| tt | 0.727 | 0.103 | 0.108 to 0.144 | +0.006 | 1320.5 |
+| ff_hot | 0.887 | 0.129 | 0.170 to 0.211 | +0.042 | 1793.1 |
+
 At ss_cold the tail enters triode by 23 mV at the deepest point of each
 edge, against 0.23 V on the first cut (Vsd 0.01 to 0.14 V, Vdsat 0.24 V).
+The redraw left the margin where it was, because it gained the ring only
+0.1 % at code 63 at ss_cold for the same tail current (section 8).
 The tail no longer limits code 63: f(63) at ss_cold meets row 1 on the
 extracted top (section 6). The criterion of saturation with margin is not
 met, and the item is open in `signoff/pending` (brelo:design:tail-saturation).
@@ -122,8 +143,8 @@ below.
 | 3b | 2b with LSB 0.42 uA and iref 0.84 uA | +7.6 | 911.7 | 727.7 | not run |
 
 A wider switch lowers the tail drain but loads the output of stage 2 with
-its own drain, so code 63 slows below the 934.5 MHz that row 1 needs with
-the mismatch spread of section 6. A stronger NAND speeds the ring at the
+its own drain, so code 63 slows below the 934.5 MHz that row 1 needed
+with the second cut's mismatch spread (sigma 6.50 MHz). A stronger NAND speeds the ring at the
 same tail drain, and with the wider switch it gains 13 mV of margin, but
 its larger gates on fb and its larger drains on stage 1's output raise the
 supply current at tt above the 330 uA of row 2. With 20 mismatched parts,
@@ -203,90 +224,107 @@ carrier on after 20 ns with `en` low and measures the mean supply current
 over the last 20 periods, iref counted. The band time runs from `en` at
 vdd/2 to the start of the first period after which every period lies
 within 902 to 928 MHz. The step is the frequency of the trimmed code less
-that of the code below it. The study run of commit fec5d48 gave the
-figures below.
+that of the code below it. The study run of commit c56ce5f, on the
+redrawn ring at LSB 0.46 uA, gave the figures below.
 
 | Corner | Code | f at the trim (MHz) | Step to the code below (MHz) | f settled after key-on (MHz) | First period (MHz) | Band time (ns) | Supply current (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 22 | 920.4 | 14.1 | 919.7 | 945.8 | 3.16 | 300.8 |
-| ss_cold | 55 | 914.3 | 3.7 | 914.8 | 905.8 | 1.07 | 320.0 |
-| ff_hot | 4 | 909.8 | 24.1 | 908.7 | 926.3 | 1.08 | 268.1 |
+| tt | 21 | 913.0 | 14.8 | 911.9 | 933.2 | 2.12 | 290.5 |
+| ss_cold | 55 | 915.1 | 3.6 | 915.7 | 903.4 | 1.08 | 313.1 |
+| ff_hot | 4 | 921.5 | 24.9 | 920.0 | 932.8 | 2.16 | 264.2 |
+| sf | 29 | 915.9 | 11.2 | 915.2 | 944.0 | 3.17 | 289.4 |
+| fs | 15 | 912.3 | 16.7 | 913.2 | 892.3 | 2.29 | 286.5 |
 
-The carrier now enters the band within about 3 periods of `en`, against
-about 8 ns on the first cut. Its first period is 2.8 % fast at tt and
-1.9 % fast at ff_hot, and 1.0 % slow at ss_cold. The earlier run of
-commit 0a5d3a9 was made without the kit's compatibility mode and before
-commit 0149256 reworked the netlist writer and the IDAC plan. Against it
-the trimmed frequency moved by -0.2 % at ss_cold and -0.4 % at ff_hot.
-The band time at ff_hot fell from 2.16 ns to 1.08 ns, because the first
-period (926.3 MHz) now lies inside the band, where before it lay 1.5 MHz
-above it. The pbias dip itself was
-not measured in this run. The ook bench will judge the band time as a row
-later, and the step (row T, at most 26 MHz) stands in `signoff/pending`
-with these figures until then. At ss_cold f(code) flattens towards
-code 63, so the step near code 55 is only 3.7 MHz, against 24.1 MHz near
-code 4 at ff_hot.
+The second cut, in the study run of commit fec5d48, trimmed to code 22
+at tt (920.4 MHz, 300.8 uA, band time 3.16 ns), code 55 at ss_cold
+(914.3 MHz, 320.0 uA) and code 4 at ff_hot (909.8 MHz, step 24.1 MHz).
+The carrier enters the band within about 3 periods of `en` at every
+corner, against about 8 ns on the first cut. The pbias dip itself was not
+measured. The ook bench will judge the band time as a row later, and the
+step (row T, at most 26 MHz) stands in `signoff/pending` with these
+figures until then. At ss_cold f(code) flattens towards code 63, so the
+step near code 55 is only 3.6 MHz, against 24.9 MHz near code 4 at
+ff_hot.
 
-The supply current at tt, 300.8 uA at 919.7 MHz, stands beside row 1 as
+The supply current at tt, 290.5 uA at 911.9 MHz, stands beside row 1 as
 the probe of what row 2 (at most 330 uA) pays. On the first cut the same
-figure was 306.1 uA at 918.4 MHz (tt, code 19). The supply bench of row 2 is not
-built yet.
+figure was 306.1 uA at 918.4 MHz (tt, code 19), and section 8.4 sets the
+second cut beside the redraw on one machine. The supply bench of row 2 is
+not built yet.
 
 ## 5. Layout
 
-The ring is drawn in one row of 49.0 x 16.6 um: NAND, stage 2, stage 3
+The ring is drawn in one row of 51.0 x 16.6 um: NAND, stage 2, stage 3
 and the tail mirror from west to east, with the reservoir and the steering
-device in an n-well island under the mirror. The IDAC is an array of 31
-rows of 4 unit cells, a dummy row at the top and bottom included, so that
-the gates of a column form one poly plate, with a dummy device at each
-side and a closed p+ guard ring on vss. The groups of units are placed in
-row pairs spread evenly about the centre of the array
-(`layout/idac_plan.tcl`). The IDAC measures 53.5 x 31.4 um. The top cell
-stacks the ring above the IDAC, joins the tail diode to the IDAC output
-with a short metal3 wire, and carries the supply straps and every port.
+device in an n-well island under the mirror. The three stages are painted
+by `layout/pill_ring.tcl` rather than placed from the kit's generator,
+which puts a poly contact on every finger at alternate ends. Each stage
+has as many nfet as pfet fingers, and its poly runs straight from the
+nfet row through a shared gate row into the pfet row. A stage's fingers
+are joined by a poly bar in the gate row with a contact over each finger,
+driven at the stage's west end. Drains cross the gate row on metal1 and
+meet on a band at the foot of the pfet row. Sources carry two contact
+strips under one strip of metal1 and leave for the rails, and the
+stage-2 switch's sources for the tail strap. The NAND is drawn as two
+units of gates en fb fb en, with each series node a bare diffusion, the
+fb gates joined in the gate row and the en gates under the nfet row. The
+pins of tx and fb are on metal3 over stage 3 and over the NAND, where
+the loop lands.
+
+The IDAC is an array of 31 rows of 4 unit cells, a dummy row at the top
+and bottom included, so that the gates of a column form one poly plate,
+with a dummy device at each side and a closed p+ guard ring on vss. The
+groups of units are placed in row pairs spread evenly about the centre of
+the array (`layout/idac_plan.tcl`). The IDAC measures 53.5 x 31.4 um. The
+top cell stacks the ring above the IDAC, joins the tail diode to the IDAC
+output with a short metal3 wire, and carries the supply straps and every
+port.
 
 ## 6. Sign-Off Results
 
 The table below holds the figures of the whole sign-off run that `.ci/run`
-made on a clean clone of commit fec5d48, held to 2 cores (the reference
-run R of the CI budget, section 1). They equal those of commit 735baf8 to
-the last digit printed, so the tune bench that stops at its last crossing
-measures as the one that ran to 70 ns. Every figure is measured on the
-netlist that Magic extracted with resistance and capacitance, with the
-loop model attached. The extraction is one of the two netlists that
-`signoff extract` writes of this layout (section 7.4), and the other moves
-the figures by the amounts given there.
+made on a clean clone of commit c56ce5f, held to 2 cores while nothing
+else simulated. Every figure is measured on the netlist that Magic
+extracted with resistance and capacitance, with the loop model attached.
+The extraction is one of the two netlists that `signoff extract` writes
+of a layout (section 7.4). The sign-off run of `make test` on the same
+commit in the working tree, on which section 8 was run, printed the same
+figures to the last digit.
 
 | Row | Figure | tt | ss_cold | ff_hot | sf | fs | Limit | Status |
 |---|---|---|---|---|---|---|---|---|
-| 1 | f at code 0 (MHz) | 548.7 | 403.7 | 819.4 | 494.0 | 630.1 | at most 915 | met |
-| 1 | f at code 63 (MHz) | 1295.4 | 939.9 | 1742.8 | 1160.2 | 1386.1 | at least 915 | met |
-| 5 | area of pill_uplink (um2) | | | | | | at most 3000 | 2593.6, met |
+| 1 | f at code 0 (MHz) | 552.6 | 403.0 | 825.6 | 496.1 | 629.1 | at most 915 | met |
+| 1 | f at code 63 (MHz) | 1306.7 | 940.6 | 1777.8 | 1179.1 | 1381.7 | at least 915 | met |
+| 5 | area of pill_uplink (um2) | | | | | | at most 3000 | 2591.4, met |
 
 Row 1 under mismatch is judged on 20 fixed-seed samples at its binding
 corner each, as listed below.
 
 | Row | Corner and code | Mean (MHz) | Sigma (MHz) | Judged figure (MHz) | Limit | Status |
 |---|---|---|---|---|---|---|
-| tune_high_mismatch | ss_cold, code 63 | 938.3 | 6.50 | 918.8, mean less 3 sigma | at least 915 | met |
-| tune_low_mismatch | ff_hot, code 0 | 818.2 | 13.59 | 859.0, mean plus 3 sigma | at most 915 | met |
+| tune_high_mismatch | ss_cold, code 63 | 939.4 | 7.51 | 916.8, mean less 3 sigma | at least 915 | met |
+| tune_low_mismatch | ff_hot, code 0 | 823.0 | 12.42 | 860.3, mean plus 3 sigma | at most 915 | met |
 
-On the first cut the same rows read 842.2 MHz and 899.7 MHz, and f(63) at
-ss_cold was 861.7 MHz. The margin of tune_high_mismatch is 3.8 MHz, so a
-change that slows code 63 at ss_cold by 0.4 % misses it.
+On the second cut (`.ci/run` of commit fec5d48) the same rows read
+918.8 MHz and 859.0 MHz, and on the first cut 842.2 MHz and 899.7 MHz.
+The margin of tune_high_mismatch is 1.8 MHz, so a change that slows code
+63 at ss_cold by 0.2 % misses it. Section 8.4 gives the trade that set it.
 
 At 1.05 V (the stretch rows of the low-battery target) code 0 stays below
-915 MHz at every corner, at most 720.1 MHz at ff_hot. Code 63 reaches only
-480.8 MHz at ss_cold, 688.9 MHz at sf and 853.2 MHz at tt, and meets
+915 MHz at every corner, at most 726.8 MHz at ff_hot. Code 63 reaches only
+479.3 MHz at ss_cold, 702.6 MHz at sf and 858.0 MHz at tt, and meets
 915 MHz only at ff_hot and fs. lowbat_tune_high is a stretch row and is
 printed as missed.
 
 ## 7. Cost of the Extracted Top
 
 The extracted top is what every sign-off bench simulates, so its cost per
-simulated nanosecond sets the length of CI. The extraction of this commit
-holds 212 devices and 4174 resistors. vss alone has 2318 resistors, 699 of
-them above 1 Mohm, vdd has 904, pbias 311 and iref 167.
+simulated nanosecond sets the length of CI. The extraction of the second
+cut (commit 7042305) held 212 devices and 4174 resistors. vss alone had
+2318 resistors, 699 of them above 1 Mohm, vdd had 904, pbias 311 and iref
+167. The redrawn ring's extraction in the sign-off run of commit c56ce5f
+holds 222 devices and 5355 resistors. The sections below were measured
+on the second cut.
 
 ### 7.1 Cause
 
@@ -541,3 +579,162 @@ keep 0.1 % with a margin for that extraction's spread. tests/tune.test
 holds the windows: 12 crossings read 0 at code 0 and 10 crossings at
 code 63, one short of two periods after settling, and 13 and 11 give the
 frequency.
+
+## 8. Extraction Loss of the Ring
+
+### 8.1 Study
+
+`make loss` (study/loss.tcl) takes the tune deck and the extracted top
+that the last sign-off run wrote for ss_cold, runs code 63 alone on it
+and on edited copies of its netlist, and runs the same deck on the
+fingered schematic. The copies short every wiring resistor, or those of
+one net, to 1 milliohm, remove every capacitor with a terminal on one
+net, or give the extracted fingers the schematic's junction areas. The
+study holds its own extracted row to the figure that the sign-off printed,
+so every row is on that run's extraction. Its netlist editing is held by
+tests/loss.test. Removing the capacitance of vdd or vss also removes the
+signal nets' capacitance to that supply, so those rows overlap the others.
+
+### 8.2 Where the Frequency Goes
+
+The table below sets the study on the sign-off run of commit cbe2e29, the
+second cut, beside the study on the sign-off run of commit c56ce5f, the
+redrawn ring at LSB 0.46 uA. Each change is against the extracted top of
+its own run. The redraw's NAND has no wire on its series nodes, so the
+rows of xring_nand_x have no counterpart.
+
+| Netlist | Second cut (MHz) | Change | Redraw (MHz) | Change |
+|---|---|---|---|---|
+| Fingered schematic | 1175.46 | +25.1 % | 1143.63 | +21.6 % |
+| Extracted top | 939.912 | | 940.638 | |
+| Every wiring resistor shorted | 1027.19 | +9.29 % | 1024.91 | +8.96 % |
+| Resistors of tx shorted | 946.224 | +0.67 % | 945.879 | +0.56 % |
+| Resistors of fb shorted | 955.214 | +1.63 % | 948.327 | +0.82 % |
+| Resistors of en shorted | 939.910 | 0.00 % | 940.607 | 0.00 % |
+| Resistors of n1 shorted | 950.033 | +1.08 % | 949.126 | +0.90 % |
+| Resistors of n2 shorted | 947.208 | +0.78 % | 951.769 | +1.18 % |
+| Resistors of the NAND's series node shorted | 940.508 | +0.06 % | | |
+| Resistors of the tail node shorted | 947.521 | +0.81 % | 947.289 | +0.71 % |
+| Resistors of pbias shorted | 939.212 | -0.07 % | 939.775 | -0.09 % |
+| Resistors of vdd shorted | 959.085 | +2.04 % | 962.845 | +2.36 % |
+| Resistors of vss shorted | 955.422 | +1.65 % | 956.393 | +1.68 % |
+| Capacitance of tx removed | 967.959 | +2.98 % | 960.255 | +2.09 % |
+| Capacitance of fb removed | 949.272 | +1.00 % | 948.415 | +0.83 % |
+| Capacitance of en removed | 942.004 | +0.22 % | 942.123 | +0.16 % |
+| Capacitance of n1 removed | 981.140 | +4.39 % | 977.996 | +3.97 % |
+| Capacitance of n2 removed | 1015.45 | +8.04 % | 1006.85 | +7.04 % |
+| Capacitance of the NAND's series node removed | 943.331 | +0.36 % | | |
+| Capacitance of the tail node removed | 954.199 | +1.52 % | 953.265 | +1.34 % |
+| Capacitance of pbias removed | 939.841 | -0.01 % | 940.405 | -0.02 % |
+| Capacitance of vdd removed | 972.013 | +3.42 % | 965.961 | +2.69 % |
+| Capacitance of vss removed | 968.472 | +3.04 % | 963.327 | +2.41 % |
+| Schematic junction areas | 939.517 | -0.04 % | 940.596 | 0.00 % |
+
+The extracted top lost 20.0 % to the fingered schematic on the second cut
+and loses 17.7 % on the redraw, against the ring layout's target of 10 %.
+The junction areas already agree, so the loss lies in the wiring. The
+wiring capacitance of the ring nets is listed below, summed from the
+capacitors of the two runs' extracted tops.
+
+| Net | Second cut (fF) | Redraw (fF) |
+|---|---|---|
+| n2 | 7.26 | 5.94 |
+| n1 | 5.97 | 4.96 |
+| tx | 7.81 | 4.40 |
+| fb | 2.18 | 1.66 |
+| NAND series node | 2.19 | 0 |
+
+Capacitance on n2 costs most, about 11 MHz a femtofarad, because the
+rise of n2 through the starved stage 2 sets most of the period at code
+63. A capacitance-only extraction of the ring at step 8 of section 8.3,
+cut at the wire between the stages, put 3.3 fF of n2 in the gate bar of
+stage 3 with the tx drains that cross it and 2.6 fF on the stage-2
+drains. The resistance that remains sits mostly in
+the device terminals, where Magic puts about 50 to 100 ohm between each
+source or drain and its contact strips and takes each gate at the middle
+of its finger, so the supplies still cost 2.4 % and 1.7 %.
+
+### 8.3 Layout Changes Tried
+
+Each change below was drawn on a scratch copy of the layout, extracted
+by `signoff extract` and run at ss_cold and code 63 through the study
+runner on the extracted top and on the fingered schematic, one after the
+other on one machine. The steps are cumulative unless the table says
+otherwise, the LSB is 0.47 uA until the last row, and the copies between
+commits cbe2e29 and c56ce5f are not committed. Each figure lies on the
+extraction of its own step, which is one of the two netlists that
+`signoff extract` writes (section 7.4).
+
+| Step | Change | Extracted (MHz) | Schematic (MHz) | Loss |
+|---|---|---|---|---|
+| 0 | Second cut, commit cbe2e29 | 940.0 | 1175.5 | 20.0 % |
+| 1 | tx pin over stage 3, the metal3 run to the west edge removed | 945.8 | 1175.5 | 19.5 % |
+| 2 | Generator's gate contacts turned off on stages 2 and 3 | 945.4 | 1175.5 | 19.6 % |
+| 3 | Source metal1 over the whole finger, tried on step 1 and not kept | 934.4 | 1175.5 | 20.5 % |
+| 4 | Stages 2 and 3 painted with straight poly, pfets of 8 and 6 um fingers | 948.3 | 1179.2 | 19.6 % |
+| 5 | Fingers of 1.5 um (nfets), 4 um (stage-2 pfets) and 3 um (stage-3 pfets), aproned ends | 945.6 | 1160.4 | 18.5 % |
+| 6 | Two contact strips on every source, no aprons | 950.0 | 1161.0 | 18.2 % |
+| 7 | NAND painted with straight poly, fb pin over the NAND, bare series nodes | 944.3 | 1150.7 | 17.9 % |
+| 8 | Gate bars carried past the last finger and source metal1 wide over both strips, for the rules | 940.9 | 1150.7 | 18.2 % |
+| 9 | One strip of metal1 on each source | 945.1 | 1150.7 | 17.9 % |
+| 10 | Source metal1 over 35 % or 80 % of the finger instead of 60 %, tried and not kept | 939.0, 943.8 | 1150.7 | |
+| 11 | Drain metal1 over 10 % or 45 % of the finger instead of 25 %, tried and not kept | 945.4, 942.7 | 1150.7 | |
+| 12 | LSB 0.46 uA and iref 0.92 uA (section 8.4), commit c56ce5f | 940.6 | 1143.6 | 17.7 % |
+
+Step 2 changed nothing, because the generator forces contacts at
+alternate ends on every multi-finger device with a gate under 0.26 um.
+Step 4 took 3 fF off n2 and 4 fF off tx, but the study on its netlist
+rose from 87 to 120 MHz behind the resistors: Magic takes the gate of a
+tall finger fed from one end at its middle, so 8 um pfets see about
+1.4 kohm of poly. Step 5 cut the fingers back and gave that up. Step 6
+took the source terminals of the stage-2 and stage-3 nfets from about 72
+to 60 ohm from the vss port. Step 7 took fb from
+3.03 fF to 1.67 fF and n1 from 6.11 fF to 4.97 fF, but the nfets of 2
+and 1.5 um made the schematic itself slower, so the extracted top gained
+nothing. Metal1 beside the gates adds to their fringe capacitance, which
+step 9 recovered.
+
+Every change that removed capacitance moved resistance the other way or
+slowed the schematic with it, and no drawing tried put the extracted top
+within 10 % of its fingered schematic. The best figure is the 17.7 % of
+step 12, and brelo:layout:extraction-loss holds the target open with it.
+The remaining capacitance on n2 and n1 is set by the gate bars and the
+drains of the stages, and the remaining resistance by Magic's device
+terminals, so a further gain would need fewer, larger fingers with their
+gates contacted at both ends, which the gate row cannot reach without
+more wire on n1 and n2.
+
+### 8.4 Trade
+
+The redraw gained the ring 0.1 % at code 63 and ss_cold and cut the
+wiring it switches every period. Its faster unstarved stages raised
+f(code 0) at ff_hot from 819.4 to 835.2 MHz at LSB 0.47 uA, so the code
+nearest 915 MHz there fell from 4 to 3 and the step below it rose to
+25.8 MHz, 0.2 MHz inside row T. At LSB 0.465 uA the code nearest 915 MHz
+at ff_hot settled at 901.5 MHz after key-on, outside the band for the
+whole window. The step depends on the LSB times K alone, and B must fill
+rows of four units, so the LSB came down to 0.46 uA with iref at 0.92 uA
+and B and K kept. The figures of the two cuts are listed below. The
+supply currents come from the carrier study at tt of commits cbe2e29 and
+c56ce5f, run on one machine on the same day. For the second cut, f at
+code 63 is that of the study of section 8.2, tune_high_mismatch that of
+`signoff sim` of the tune_high bench on commit cbe2e29 on the same day,
+and the code 0 figures those of the `.ci/run` of commit fec5d48, whose
+layout and code 0 pass commit cbe2e29 keeps. For the redraw at LSB
+0.46 uA they are those of the sign-off run of section 8.2.
+
+| Figure | Second cut, LSB 0.47 uA | Redraw, LSB 0.47 uA | Redraw, LSB 0.46 uA |
+|---|---|---|---|
+| f at code 63, ss_cold (MHz) | 939.9 | 945.1 | 940.6 |
+| tune_high_mismatch, mean less 3 sigma (MHz) | 918.9 | 922.0 | 916.8 |
+| f at code 0, ff_hot (MHz) | 819.4 | 835.2 | 825.6 |
+| tune_low_mismatch, mean plus 3 sigma (MHz) | 859.0 | 870.6 | 860.3 |
+| Step below the trimmed code, ff_hot (MHz) | 24.1 | 25.8 | 24.9 |
+| Supply current at the trimmed code, tt (uA) | 300.8 at 919.7 MHz | 294.7 at 920.2 MHz | 290.5 at 911.9 MHz |
+
+The figures of the middle column come from a sign-off run and a carrier
+study of a scratch copy at step 9 with the LSB of the second cut, made
+on the same machine before the LSB was changed. The supply current at tt
+falls by 3.4 %, or about 2.6 % at one carrier frequency. tune_high_mismatch
+keeps a margin of 1.8 MHz, less than the 3.9 MHz of the second cut, and
+the step at ff_hot stays 1.1 MHz inside row T.
