@@ -23,7 +23,8 @@ Vdd   vdd   0 {vdd}
 Vss   vss   0 0
 Iref  vdd   iref {iref}
 Ven   en    0 pulse(0 {vdd} {2n + bit} 100p 100p {bit - 100p} {2 * bit})
-* code 22, the trimmed code at tt (study/carrier.sp)
+* code 22: the trimmed code at tt on commit a1970f3 and one above it (21)
+* on the redrawn ring (design note, section 4); held so that runs compare
 Vc0   code0 0 0
 Vc1   code1 0 {vdd}
 Vc2   code2 0 {vdd}

@@ -3,8 +3,9 @@
 CI must end within 60 minutes on a 2-core machine, and the whole sign-off
 run of the release has 40 of them. Almost all of that time goes into
 transients of the extracted top, pill_uplink with the loop model, whose
-netlist holds 212 devices and 4174 resistors on this commit (design note,
-section 7). Absolute times move by 2.5 times between the machines that
+netlist held 212 devices and 4174 resistors on commit a1970f3 (design
+note, section 7) and holds 222 devices and 5355 resistors since the ring
+redraw of commit c56ce5f (section 4). Absolute times move by 2.5 times between the machines that
 have run this project, so every cost below is a ratio to one reference
 run, R, made on the same machine within the same half hour, and is also
 given in minutes on 2 cores of that machine.
@@ -114,3 +115,50 @@ extracted top faster (design note, section 7.2). So brelo:ci:budget
 holds the projection open. The prbs bench needs the extracted top to
 simulate several times faster per keyed nanosecond, or a way to judge
 row 3 that does not cost six full PRBS-7 transients.
+
+## 4. Ring Redraw
+
+The ring redraw of commit c56ce5f (design note, section 8) adds 10
+devices and 1181 resistors to the extracted top. Its cost was measured
+against commit cbe2e29, the commit before the extraction-loss study, in
+two pairs of runs on one 8-core machine on 2026-12-24 and 2026-12-25.
+Each `.ci/run` ran on a clean clone held to cores 0 and 1 with an empty
+HOME while nothing else simulated, the two back to back. The two
+`make budget` runs ran at the same time on fresh clones, one on core 0
+and one on core 1, while nothing else simulated. The figures are listed
+below, with the ratio of commit c56ce5f to commit cbe2e29.
+
+| Run | Commit cbe2e29 | Commit c56ce5f | Ratio |
+|---|---|---|---|
+| Devices and resistors of the extracted top | 212 and 4174 | 222 and 5355 | 1.05 and 1.28 |
+| `.ci/run`, whole (wall, 2 cores) | 311 s | 307 s | 0.99 |
+| `.ci/run`, spec check (wall, 2 cores) | 262 s | 267 s | 1.02 |
+| `make budget`, keyed run at tt and code 22 (CPU) | 812.8 s | 1082.6 s | 1.33 |
+| `make budget`, mean supply current from 0.5 to 3.85 us | 186.0 uA | 182.7 uA | 0.98 |
+
+Both `.ci/run`s ended SIGNOFF OPEN, as the open list expects. The tune
+benches, which run the ring for a short window, cost about the same,
+while the keyed run costs a third more. The keyed run of commit cbe2e29
+took 812.8 s of CPU against the 739.6 s of commit a1970f3 in section 2,
+on another day's machine, so again only ratios within one day compare.
+Code 22 is one above the trimmed code 21 of the redrawn ring at tt.
+
+By hand, the supply current of commit c56ce5f follows as in section 2.
+The ring at code 22 draws about 290.5 uA x 42 / 41 = 297.6 uA, scaled
+from the carrier study's 290.5 uA at code 21 (design note, section 4) by
+the IDAC current, which is B + code = 42 LSB against 41. While `en` is
+low the steering device sinks 3 x 42 x 0.46 uA = 58.0 uA, beside the
+19.3 uA of the tail diode and the 0.92 uA of iref, 78.2 uA in all. The
+mean of the two states is 187.9 uA, 2.9 % above the run, against 2.3 %
+on commit a1970f3.
+
+The projection of section 3 scales the prbs bench from the keyed run, so
+on the redrawn ring the six prbs runs grow by 1.33 times, from 7.98 R to
+about 10.6 R, and the whole release from about 12.6 R to about 15.2 R,
+about 73 minutes on 2 cores of the machine that measured R, over the 60
+minutes of CI. The items scaled from the running ring are kept, as the
+spec check moved by only 1.02 times. The redraw cut the supply current
+at tt by 3.4 % and gained the ring 0.1 % at ss_cold and code 63 (design
+note, section 8.4) for a third more cost per keyed nanosecond, and
+brelo:ci:budget holds the new figure.
+
