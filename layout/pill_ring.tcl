@@ -44,33 +44,29 @@ proc on_grid {value} {
 
 set devices [dict create]
 
-# Device by first column and diffusion bottom, in blocks whose end sources
-# share one diffusion 0.36 um apart, each column with its own contacts. The
-# generator calls even columns drains; even and odd set the metal1 share of
-# each column, anchored at the bottom (+) or at the top (-).
-proc place {name device finger l nf x0 y0 {even 100} {odd 100} {blocks 1} {extra {}}} {
+# Generated device by first column and diffusion bottom, each column with
+# its own contacts. The generator calls even columns drains; even and odd
+# set the metal1 share of each column, anchored at the bottom (+) or at the
+# top (-).
+proc place {name device finger l nf x0 y0 {even 100} {odd 100} {extra {}}} {
     global devices
     set pitch [expr {max($l, 0.19) + 0.29}]
-    set block [expr {$nf / $blocks}]
-    set step  [expr {$block * $pitch + 0.36}]
 
     set parameters [sky130::sky130_fd_pr__${device}_defaults]
-    set parameters [dict replace $parameters w $finger l $l nf $block guard 0 viagate 0 \
+    set parameters [dict replace $parameters w $finger l $l nf $nf guard 0 viagate 0 \
         viadrn $even viasrc $odd {*}$extra]
     # The well is drawn once for the whole row; the generator's own well
     # would reach into the nfet row, which sits closer than it allows.
     if {[string match p* $device]} { dict set parameters dev_sub_type "" }
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$parameters]
 
-    for {set b 0} {$b < $blocks} {incr b} {
-        box 0 0 0 0
-        getcell $cell child 0 0 parent [format %.3fum [expr {$x0 + $b * $step + $block * $pitch / 2.0}]] \
-            [format %.3fum [expr {$y0 + $finger / 2.0}]]
-        identify ${name}_$b
-    }
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [format %.3fum [expr {$x0 + $nf * $pitch / 2.0}]] \
+        [format %.3fum [expr {$y0 + $finger / 2.0}]]
+    identify ${name}_0
     set pfet [string match p* $device]
-    dict set devices $name [dict create x0 $x0 pitch $pitch nf $nf block $block step $step \
-        bottom $y0 top [expr {$y0 + $finger}] strap [list $even $odd] \
+    dict set devices $name [dict create x0 $x0 pitch $pitch nf $nf \
+        bottom $y0 top [expr {$y0 + $finger}] \
         diffusion [expr {$pfet ? "pdiff" : "ndiff"}] contact [expr {$pfet ? "pdc" : "ndc"}]]
 }
 
@@ -79,21 +75,17 @@ proc device_value {name key} {
     return [dict get $devices $name $key]
 }
 
-# Column k, later block at joints
+# Column k and finger k of a painted row or a generated device
 proc column {name k} {
     global devices
     if {[dict exists $devices $name columns]} { return [lindex [device_value $name columns] $k] }
-    set block [device_value $name block]
-    set b     [expr {min($k / $block, [device_value $name nf] / $block - 1)}]
-    return [expr {[device_value $name x0] + $b * [device_value $name step] + ($k - $b * $block) * [device_value $name pitch]}]
+    return [expr {[device_value $name x0] + $k * [device_value $name pitch]}]
 }
 
 proc finger {name k} {
     global devices
     if {[dict exists $devices $name fingers]} { return [lindex [device_value $name fingers] $k] }
-    set block [device_value $name block]
-    set b     [expr {$k / $block}]
-    return [expr {[device_value $name x0] + $b * [device_value $name step] + ($k - $b * $block + 0.5) * [device_value $name pitch]}]
+    return [expr {[device_value $name x0] + ($k + 0.5) * [device_value $name pitch]}]
 }
 
 proc sources {name} {
@@ -503,7 +495,7 @@ rect nwell $island_x0 $island_low $width $well_edge
 set reservoir_x0 [expr {$mirror_x0 + 0.5}]
 set reservoir_l  [dict get $spec(reservoir) l]
 place reservoir [dict get $spec(reservoir) device] $finger_height(reservoir) $reservoir_l \
-    $finger_count(reservoir) $reservoir_x0 $reservoir_y 100 100 1 {topc 0 botc 0}
+    $finger_count(reservoir) $reservoir_x0 $reservoir_y 100 100 {topc 0 botc 0}
 set first_gate [expr {[finger reservoir 0] - $reservoir_l / 2.0}]
 set last_gate  [expr {[finger reservoir [expr {$finger_count(reservoir) - 1}]] + $reservoir_l / 2.0}]
 set gate_pads {}
@@ -525,7 +517,7 @@ extend reservoir [range 0 $finger_count(reservoir)] [lindex $tail_bar 0]
 set reservoir_end [column reservoir $finger_count(reservoir)]
 set steer_x0 [expr {$reservoir_end + 1.0}]
 place steer [dict get $spec(steer) device] $finger_height(steer) [dict get $spec(steer) l] 1 \
-    $steer_x0 $steer_y 100 100 1 {topc 0 botc 0}
+    $steer_x0 $steer_y 100 100 {topc 0 botc 0}
 set steer_gate [finger steer 0]
 set steer_vss  [column steer 1]
 extend steer {0} [lindex $tail_bar 0]

@@ -122,6 +122,7 @@ lappend lines {*}[strip $spec_p $row_p]
 proc painted_row {name gate source drain} {
     global spec
     set nf    [dict get $spec($name) nf]
+    if {$nf % 2} { error "$name: sources at both ends need an even finger count" }
     set items [list [list $source [end_wide $name] 1]]
     for {set k 0} {$k < $nf} {incr k} {
         lappend items [list ${name}_$k $gate]

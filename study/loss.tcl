@@ -20,23 +20,10 @@ namespace eval loss {
 # Netlist
 # ----------------------------------------------------------------------------
 
-proc loss::load {path} {
-    if {![file readable $path]} { error "$path: no such netlist" }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
-
 proc loss::save {path text} {
     set file [open $path w]
     puts -nonewline $file $text
     close $file
-}
-
-# Extracted node pieces carry a suffix after a double underscore
-proc loss::net {node} {
-    return [regsub {__.*$} $node ""]
 }
 
 # Lines of TEXT and its elements, each a dict of its line index, kind (r,
@@ -126,7 +113,7 @@ proc loss::short {netlist {net {}}} {
     foreach element [dict get $netlist elements] {
         if {[dict get $element kind] ne "r"} continue
         lassign [dict get $element nodes] first second
-        if {$net ne "" && ([loss::net $first] ne $net || [loss::net $second] ne $net)} continue
+        if {$net ne "" && ([speed::net $first] ne $net || [speed::net $second] ne $net)} continue
         set index [dict get $element line]
         lset lines $index [loss::value_at [lindex $lines $index] 1m]
         incr count
@@ -142,7 +129,7 @@ proc loss::uncap {netlist net} {
     foreach element [dict get $netlist elements] {
         if {[dict get $element kind] ne "c"} continue
         lassign [dict get $element nodes] first second
-        if {[loss::net $first] eq $net || [loss::net $second] eq $net} { lappend removed [dict get $element line] }
+        if {[speed::net $first] eq $net || [speed::net $second] eq $net} { lappend removed [dict get $element line] }
     }
     if {[llength $removed] == 0} { error "no capacitor has a terminal on net $net" }
     foreach index [lsort -integer -decreasing $removed] {
@@ -186,7 +173,7 @@ proc loss::flatten {netlist cell {map {}} {prefix {}}} {
 # drops, and keep their extracted areas
 proc loss::dummy {device} {
     lassign [dict get $device nodes] drain gate source
-    return [expr {[loss::net $drain] eq "vss" && [loss::net $source] eq "vss"}]
+    return [expr {[speed::net $drain] eq "vss" && [speed::net $source] eq "vss"}]
 }
 
 # Model, width, length, gate net and the two diffusion nets in either
@@ -194,7 +181,7 @@ proc loss::dummy {device} {
 # and is left out.
 proc loss::class {device known} {
     set nets [lmap node [lrange [dict get $device nodes] 0 2] {
-        set net [loss::net $node]
+        set net [speed::net $node]
         if {[dict exists $known $net]} { set net } else { string cat ? }
     }]
     lassign $nets drain gate source
@@ -225,12 +212,12 @@ proc loss::areas {extracted schematic top} {
     # Nets that both sides name
     set named [dict create]
     foreach device $ours {
-        foreach node [lrange [dict get $device nodes] 0 2] { dict set named [loss::net $node] 1 }
+        foreach node [lrange [dict get $device nodes] 0 2] { dict set named [speed::net $node] 1 }
     }
     set known [dict create]
     foreach device $theirs {
         foreach node [lrange [dict get $device nodes] 0 2] {
-            set net [loss::net $node]
+            set net [speed::net $node]
             if {[dict exists $named $net]} { dict set known $net 1 }
         }
     }
@@ -253,8 +240,8 @@ proc loss::areas {extracted schematic top} {
         dict set queues $class [lassign $queue match]
 
         set params [dict get $match params]
-        set ours_drain [loss::net [lindex [dict get $match nodes] 0]]
-        set theirs_drain [loss::net [lindex [dict get $device nodes] 0]]
+        set ours_drain [speed::net [lindex [dict get $match nodes] 0]]
+        set theirs_drain [speed::net [lindex [dict get $device nodes] 0]]
         if {![dict exists $known $ours_drain]} { set ours_drain ? }
         if {![dict exists $known $theirs_drain]} { set theirs_drain ? }
         if {$ours_drain eq $theirs_drain} {
@@ -294,26 +281,11 @@ proc loss::included {text where} {
 
 # Rows of the limits file that judge FIGURE at the specification's supply
 proc loss::rows {limits figure} {
-    if {![file readable $limits]} { error "$limits: no such limits file" }
-    set file [open $limits]
-    set lines [split [read $file] \n]
-    close $file
     set rows {}
-    set row {}
-    set inside 0
-    foreach line [concat $lines {{[end]}}] {
-        set line [string trim [regsub {#.*$} $line ""]]
-        if {[regexp {^\[\[?([a-z_.]+)\]\]?$} $line -> table]} {
-            if {$inside && [dict exists $row name] && [dict exists $row figure]
-                    && [dict get $row figure] eq $figure && ![dict exists $row at]} {
-                lappend rows [dict get $row name]
-            }
-            set inside [expr {$table eq "spec"}]
-            set row {}
-            continue
-        }
-        if {$inside && [regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key value]} {
-            dict set row $key [string trim $value \"]
+    foreach row [study::tables $limits spec "limits file"] {
+        if {[dict exists $row name] && [dict exists $row figure]
+                && [dict get $row figure] eq $figure && ![dict exists $row at]} {
+            lappend rows [dict get $row name]
         }
     }
     if {[llength $rows] == 0} { error "$limits: no row judges $figure" }
@@ -324,12 +296,8 @@ proc loss::rows {limits figure} {
 # file. Lines starting with # are skipped.
 proc loss::signed {values rows corner} {
     package require csv
-    if {![file readable $values]} { error "$values: no such file, run the sign-off first (make)" }
-    set file [open $values]
-    set lines [split [read $file] \n]
-    close $file
     set found {}
-    foreach line $lines {
+    foreach line [split [study::text $values "values file, run the sign-off first (make)"] \n] {
         if {[string trim $line] eq "" || [string match #* $line]} continue
         lassign [csv::split $line] row where value
         if {$row in $rows && $where eq $corner} { lappend found $value }
@@ -383,10 +351,10 @@ proc loss::study {root} {
     }
     lassign $sources deck_path cells_path
 
-    set deck   [loss::pass [loss::load $deck_path] $deck_path]
+    set deck   [loss::pass [study::text $deck_path deck] $deck_path]
     loss::included $deck $deck_path
     set signed [loss::signed $values [loss::rows [file join $root signoff pill_uplink.limits.toml] tune.f_high_mhz] ss_cold]
-    set text   [loss::load $cells_path]
+    set text   [study::text $cells_path netlist]
     set extracted [loss::parse $text $cells_path]
 
     set base [file join $root build loss]
@@ -410,7 +378,7 @@ proc loss::study {root} {
         if {[catch {loss::uncap $extracted $net} edited]} { error "uncap_$net: $edited" }
         dict set cells uncap_$net $edited
     }
-    if {[catch {loss::areas $extracted [loss::parse [loss::load $schematic] $schematic] pill_uplink} edited]} {
+    if {[catch {loss::areas $extracted [loss::parse [study::text $schematic netlist] $schematic] pill_uplink} edited]} {
         error "areas: $edited"
     }
     dict set cells areas $edited

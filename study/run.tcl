@@ -24,30 +24,48 @@
 namespace eval study {}
 
 # ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
+
+# Text of the file at PATH; WHAT names it when it is missing
+proc study::text {path what} {
+    if {![file readable $path]} { error "$path: no such $what" }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+# Entries of every [TABLE] and [[TABLE]] of the TOML file at PATH, each a
+# dict of its key = value lines with the quotes trimmed from the values.
+# A line of such a table that is no key = value fails.
+proc study::tables {path table what} {
+    set entries {}
+    set inside 0
+    foreach line [split [study::text $path $what] \n] {
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} continue
+        if {[regexp {^\[\[?([a-z_.]+)\]\]?$} $line -> name]} {
+            if {$inside} { lappend entries $entry }
+            set inside [expr {$name eq $table}]
+            set entry [dict create]
+            continue
+        }
+        if {!$inside} continue
+        if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key value]} { error "$path: unread $table line '$line'" }
+        dict set entry $key [string trim $value \"]
+    }
+    if {$inside} { lappend entries $entry }
+    return $entries
+}
+
+# ----------------------------------------------------------------------------
 # Corners of the limits file
 # ----------------------------------------------------------------------------
 
 proc study::corners {path} {
-    if {![file readable $path]} { error "$path: no such limits file" }
-    set file [open $path]
-    set lines [split [read $file] \n]
-    close $file
     set corners [dict create]
-    set current {}
-    foreach line $lines {
-        set line [string trim [regsub {#.*$} $line ""]]
-        if {$line eq ""} continue
-        if {[regexp {^\[\[?([a-z_]+)\]\]?$} $line -> table]} {
-            if {$current ne ""} { study::add_corner corners $current $path }
-            set current [expr {$table eq "corner" ? [dict create] : ""}]
-            set inside [expr {$table eq "corner"}]
-            continue
-        }
-        if {![info exists inside] || !$inside} continue
-        if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key value]} { error "$path: unread corner line '$line'" }
-        dict set current $key [string trim $value \"]
-    }
-    if {$current ne ""} { study::add_corner corners $current $path }
+    foreach corner [study::tables $path corner "limits file"] { study::add_corner corners $corner $path }
     if {[dict size $corners] == 0} { error "$path: no corners" }
     return $corners
 }
@@ -80,13 +98,9 @@ proc study::add_corner {var corner path} {
 
 # Simulator options of the sign-off configuration, from its [spice] table
 proc study::options {path} {
-    if {![file readable $path]} { error "$path: no such configuration" }
-    set file [open $path]
-    set lines [split [read $file] \n]
-    close $file
     set inside 0
     set options ""
-    foreach line $lines {
+    foreach line [split [study::text $path configuration] \n] {
         set line [string trim [regsub {#.*$} $line ""]]
         if {[regexp {^\[\[?([a-z_.]+)\]\]?$} $line -> table]} {
             set inside [expr {$table eq "spice"}]
@@ -102,10 +116,7 @@ proc study::options {path} {
 # Cards of one section of the kit's combined library, whole paths, the
 # sections that it calls written out
 proc study::section {library name} {
-    if {![file readable $library]} { error "$library: no such model library" }
-    set file [open $library]
-    set text [read $file]
-    close $file
+    set text [study::text $library "model library"]
     if {![regexp -line -indices "^\\.lib $name\[ \t\]*\$" $text found]} { error "$library: no section $name" }
     set body [string range $text [lindex $found 1]+1 end]
     set end [string first "\n.endl" $body]
@@ -165,10 +176,7 @@ proc study::startup {root folder} {
 # ----------------------------------------------------------------------------
 
 proc study::deck_settings {path} {
-    if {![file readable $path]} { error "$path: no such deck" }
-    set file [open $path]
-    set text [read $file]
-    close $file
+    set text [study::text $path deck]
     if {![regexp -line {^\* netlist: (extracted|schematic)\s*$} $text -> netlist]} { error "$path: no netlist line" }
     if {![regexp -line {^\* figures: (.+)$} $text -> figures]} { error "$path: no figures line" }
     set samples 0

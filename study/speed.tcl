@@ -36,10 +36,7 @@ proc speed::net {node} {
 
 # Resistors as {name first second ohms} and device terminals as node lists
 proc speed::netlist {path} {
-    if {![file readable $path]} { error "$path: no such netlist" }
-    set file [open $path]
-    set lines [split [read $file] \n]
-    close $file
+    set lines [split [study::text $path netlist] \n]
 
     set resistors {}
     set devices {}
@@ -223,10 +220,7 @@ proc speed::timing {log} {
 # find its line once, or the deck is not the one this was written for.
 
 proc speed::base_deck {tune path} {
-    if {![file readable $tune]} { error "$tune: no such tune bench" }
-    set file [open $tune]
-    set text [read $file]
-    close $file
+    set text [study::text $tune "tune bench"]
     set edits [list \
         {set pass = 0} {set pass = 1} \
         {echo "f_low_mhz = $f_low"} {} \

@@ -15,7 +15,7 @@ proc case {name} {
 }
 
 proc netlist {name} {
-    return [loss::parse [loss::load [case $name.spice]] $name]
+    return [loss::parse [study::text [case $name.spice] netlist] $name]
 }
 
 # A case and its edit by hand differ in their banner line, so both are
@@ -49,7 +49,7 @@ test loss-missing {a missing netlist fails} -body {
 } -returnCodes error -match glob -result {*loss_none.spice: no such netlist}
 
 test loss-net {a node's net is its name up to the first double underscore} -body {
-    lmap node {xring_n2__a_1365_7012n15 tx__label3xt1 pbias xidac_drain_5__a__b} { loss::net $node }
+    lmap node {xring_n2__a_1365_7012n15 tx__label3xt1 pbias xidac_drain_5__a__b} { speed::net $node }
 } -result {xring_n2 tx pbias xidac_drain_5}
 
 # ----------------------------------------------------------------------------
@@ -57,11 +57,11 @@ test loss-net {a node's net is its name up to the first double underscore} -body
 # ----------------------------------------------------------------------------
 
 test loss-short-hand {the resistors of fb at 1m equal the edit by hand} -body {
-    expr {[body [loss::short [netlist loss_extracted] fb]] eq [body [loss::load [case loss_short_fb.spice]]]}
+    expr {[body [loss::short [netlist loss_extracted] fb]] eq [body [study::text [case loss_short_fb.spice] netlist]]}
 } -result 1
 
 test loss-uncap-hand {fb's capacitors removed equal the edit by hand} -body {
-    expr {[body [loss::uncap [netlist loss_extracted] fb]] eq [body [loss::load [case loss_uncap_fb.spice]]]}
+    expr {[body [loss::uncap [netlist loss_extracted] fb]] eq [body [study::text [case loss_uncap_fb.spice] netlist]]}
 } -result 1
 
 test loss-short-all {every resistor goes to 1m and nothing else moves} -body {
@@ -87,7 +87,7 @@ test loss-uncap-absent {removing the capacitance of a net without capacitors fai
 
 test loss-areas-hand {the schematic's areas equal the edit by hand} -body {
     set edited [loss::areas [netlist loss_areas_extracted] [netlist loss_areas_schematic] top]
-    expr {[body $edited] eq [body [loss::load [case loss_areas_restored.spice]]]}
+    expr {[body $edited] eq [body [study::text [case loss_areas_restored.spice] netlist]]}
 } -result 1
 
 test loss-areas-restored {the drain area that differs takes the schematic's value} -body {
@@ -108,20 +108,20 @@ test loss-areas-top {a top that the schematic lacks fails} -body {
 # ----------------------------------------------------------------------------
 
 test loss-pass {the deck runs code 63 alone} -body {
-    set lines [split [loss::pass [loss::load [case loss_deck.sp]] loss_deck] \n]
+    set lines [split [loss::pass [study::text [case loss_deck.sp] deck] loss_deck] \n]
     list [lsearch -all -inline -glob $lines {.param pass_*}] [llength $lines]
 } -result {{{.param pass_from=1 pass_to=1}} 8}
 
 test loss-pass-missing {a deck without the pass line fails} -body {
-    loss::pass [loss::load [case loss_deck_nopass.sp]] loss_deck_nopass
+    loss::pass [study::text [case loss_deck_nopass.sp] deck] loss_deck_nopass
 } -returnCodes error -result {loss_deck_nopass: 0 lines read '.param pass_from=0 pass_to=1', not one}
 
 test loss-included {a deck that includes its cells once passes} -body {
-    loss::included [loss::load [case loss_deck.sp]] loss_deck
+    loss::included [study::text [case loss_deck.sp] deck] loss_deck
 } -result {}
 
 test loss-included-missing {a deck that does not include cells.spice fails} -body {
-    loss::included [loss::load [case loss_deck_inline.sp]] loss_deck_inline
+    loss::included [study::text [case loss_deck_inline.sp] deck] loss_deck_inline
 } -returnCodes error -result {loss_deck_inline: 0 lines include cells.spice, not one}
 
 test loss-fixed {three decimals, zero without a minus sign} -body {
@@ -131,6 +131,22 @@ test loss-fixed {three decimals, zero without a minus sign} -body {
 test loss-rows {the limits file judges tune.f_high_mhz at 1.2 V in one row} -body {
     loss::rows [file join $root signoff pill_uplink.limits.toml] tune.f_high_mhz
 } -result tune_high
+
+test loss-rows-supply {a row at another supply is left out, wherever it stands} -body {
+    loss::rows [case loss_limits.toml] tune.f_high_mhz
+} -result tune_high
+
+test loss-rows-none {a limits file without a row of the figure fails} -body {
+    loss::rows [file join $cases study_limits.toml] tune.f_high_mhz
+} -returnCodes error -match glob -result {*study_limits.toml: no row judges tune.f_high_mhz}
+
+test loss-rows-garbled {a row line that is no key = value fails} -body {
+    loss::rows [case loss_limits_garbled.toml] tune.f_high_mhz
+} -returnCodes error -match glob -result {*loss_limits_garbled.toml: unread spec line 'min 915'}
+
+test loss-rows-missing {a missing limits file fails} -body {
+    loss::rows [case loss_none.toml] tune.f_high_mhz
+} -returnCodes error -match glob -result {*loss_none.toml: no such limits file}
 
 test loss-signed {the sign-off's figure at ss_cold, other supplies aside} -body {
     loss::signed [case loss_values.csv] tune_high ss_cold
