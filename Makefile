@@ -11,9 +11,24 @@ CORE    := 0
 NETLIST := $(CELLS:%=netlist/%.spice) netlist/design.inc
 GDS     := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlist layout signoff lock unit test pending budget study speed loss clean
+.PHONY: all char netlist layout signoff lock unit test pending budget study speed loss char-speed clean
 
-all: signoff
+all: char signoff
+
+# ----------------------------------------------------------------------------
+# Device tables
+# ----------------------------------------------------------------------------
+# brelo char as the sizer needs it: the four devices at the three supplies,
+# every corner of the targets, one ngspice process a process corner.
+
+DEVICES  := nfet_01v8_lvt pfet_01v8_lvt pfet_01v8 nfet_03v3_nvt
+SUPPLIES := 1.05 1.2 1.4
+
+char: build/char/stamp
+
+build/char/stamp: bin/brelo $(wildcard lib/brelo/*.tcl) $(wildcard targets/*.tcl) benches/spiceinit
+	bin/brelo char -dev {$(DEVICES)} -vdd {$(SUPPLIES)}
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -23,10 +38,10 @@ all: signoff
 
 netlist: $(NETLIST)
 
-$(NETLIST) &: $(SIZES) netlist/netlist.tcl
+$(NETLIST) &: $(SIZES) netlist/netlist.tcl lib/brelo/kit.tcl
 	tclsh netlist/netlist.tcl $(SIZES) netlist
 
-build/netlist/stamp: $(SIZES) netlist/netlist.tcl
+build/netlist/stamp: $(SIZES) netlist/netlist.tcl lib/brelo/kit.tcl
 	mkdir -p build/netlist
 	tclsh netlist/netlist.tcl $(SIZES) build/netlist
 	touch $@
@@ -67,8 +82,9 @@ lock:
 # Tests
 # ----------------------------------------------------------------------------
 
-# The area test extracts the drawn cells, so the layout comes first.
-unit: layout
+# The area test extracts the drawn cells and the hand checks read the
+# device tables, so both come first.
+unit: layout char
 	tclsh tests/all.tcl
 
 test: unit lock signoff
@@ -116,6 +132,11 @@ speed: build/netlist/stamp layout
 	$(MAKE) -C build/speed/base layout >/dev/null
 	cd build/speed/base && signoff extract $(CONFIG) >/dev/null
 	tclsh study/speed.tcl build/speed/base/build/extracted build/extracted $(CORES)
+
+# brelo char as typed against the same sweeps with one library load each,
+# side by side on CORES cores while nothing else simulates
+char-speed:
+	taskset -c $$(echo $(CORES) | tr ' ' ,) tclsh study/char_speed.tcl $(words $(CORES))
 
 # Code 63 at ss_cold on the last sign-off run's own tune deck and extracted
 # top, with its wiring edited net by net. `make` must have run first.

@@ -10,7 +10,8 @@ design work and a second review of the plan and the specification, both
 by reading and hand calculation. The first cut was then reviewed on its
 extracted top, the revised plan once more, the second cut from a clean
 clone, and the CI-time work with the prbs tolerance of the plan. The
-ring-layout repair adds its own finding on the extraction loss. The
+ring-layout repair adds its own finding on the extraction loss, and the
+device tables of brelo char add theirs. The
 tables below keep each finding with the case that fails,
 its severity, the fix taken into the design and the test or run of this
 project that covers it. A finding that no test or run covers yet says so.
@@ -60,8 +61,14 @@ The findings of the first review are listed below, most serious first.
      - Row 4 judges the sigma of 40 samples, which a design at exactly
        0.3333 LSB fails in about half of the draws.
      - Size for 0.26 LSB by the Pelgrom fit of at least 200 samples.
-     - Not yet covered. The idac bench and the Pelgrom fit are not built
-       (brelo:bench:idac, brelo:cmd:char).
+     - The char half: ``brelo char`` fits A_VT and A_beta from 200
+       fixed-seed samples of every size into build/char/mismatch.tsv, and
+       tests/handcheck.test holds the fitted sigma of the IDAC unit
+       (0.5 by 12 um) to a direct 200-sample run at another seed and the
+       fitted A_VT to the kit's matching constants (doc/char.md,
+       section 4). The sizing bound and the 40-sample run of row 4 wait
+       for brelo size and the idac bench (brelo:cmd:size-ro,
+       brelo:bench:idac).
    * - R5
      - high
      - A wildcard row in the pending list hides a met row that regresses,
@@ -76,7 +83,15 @@ The findings of the first review are listed below, most serious first.
        27 C tables, and verify names corners the target does not have.
      - char takes temperatures and keys tables by corner, size fails on a
        missing table, verify maps ss to ss_cold.
-     - Not yet covered (brelo:cmd:char, brelo:cmd:verify).
+     - The char half: tests/brelo.test, corner-names (ss at 0 C is
+       ss_cold, a pair no target names gets a name of its own),
+       corner-runs-default and corner-runs-temps (temperatures default to
+       the targets' corners), corner-conflict in both orders, and
+       target-uplink (the target's corners are the specification's).
+       ``make char`` writes one table a device and corner, and the reader
+       fails on a supply, length or width it does not hold
+       (tests/table.test). The verify half waits for brelo verify
+       (brelo:cmd:verify).
    * - R7
      - medium
      - Drawing the layout inside the sign-off step ran the whole sign-off
@@ -464,3 +479,69 @@ are listed below.
        resistor shorted gains 9.0 %. The 10 % target is not met and is
        held open by brelo:layout:extraction-loss. tests/loss.test holds
        the netlist editing.
+
+8. Device Tables
+----------------
+
+Building ``brelo char`` turned up the findings below. Each was measured on
+the tables of ``make char`` or in the hand checks of tests/handcheck.test
+(doc/char.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - A width axis of even log steps crossed the kit's bin edges at 1 and
+       3 um, where the model's slope in W breaks. nfet_01v8_lvt at tt,
+       0.15 um, 0.8 V on the gate and 0.6 V on the drain, interpolated at
+       1.0 um between 0.85 and 1.2 um, read 3.9 % above an .op at 1.0 um,
+       and pfet_01v8 at ff_hot and 3.0 um read 2.0 % high.
+     - Every width where one bin meets the next is charted, and the
+       widths between are spaced evenly in log W, at most 1.5 times
+       apart.
+     - tests/handcheck.test, handcheck-id-width and
+       handcheck-id-width-pfet, within 1 % (doc/char.md, section 4), and
+       plan-widths and plan-spacing in tests/brelo.test.
+   * - D2
+     - medium
+     - nfet_03v3_nvt has model bins from 0.5 to 0.908 um only, so it
+       cannot be an IDAC unit of 4 to 16 um, and a deck at such a length
+       does not run.
+     - Its unit lengths are charted at 0.9 um, and the table says so in
+       a note.
+     - plan-clipped in tests/brelo.test. The sizer must read the note
+       before it offers the native device as a unit
+       (brelo:cmd:size-ro).
+   * - D3
+     - medium
+     - ngspice's operating-point capacitances of the kit's fingers leave
+       the overlap out. A probe read 0.57 fF of cgg by .op against
+       1.06 fF by AC for a 1 by 0.15 um nfet_01v8_lvt finger at 0.6 V on
+       gate and drain.
+     - Capacitances are charted by one AC point a bias point.
+     - handcheck-cgg and handcheck-cdd, against the charge of a 20 mV
+       ramp in a transient, within 2 %.
+   * - D4
+     - medium
+     - A control-language save of more than about 256 words fails with
+       "save: too many args" and no error line, and the run then saves
+       every vector.
+     - Saves go 100 vectors a line, and a log with that complaint fails
+       the run.
+     - The log check of lib/brelo/ngspice.tcl, with log-save and
+       saves-lines in tests/ngspice.test.
+   * - D5
+     - low
+     - The fitted A_VT of pfet_01v8 at its least length is 5.21 mV um
+       against the kit's constant of 5.856 mV um.
+     - None. The fit describes the current spread: a direct 200-sample
+       run of a 0.5 by 0.15 um finger reads within 3 % of it.
+     - handcheck-avt-pfet_01v8, a listed miss, and handcheck-sigma-switch
+       (doc/char.md, section 5).

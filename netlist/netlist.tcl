@@ -9,6 +9,7 @@ set sizes  [expr {[llength $argv] > 0 ? [lindex $argv 0] : "$root/sizes/pill_upl
 set outdir [expr {[llength $argv] > 1 ? [lindex $argv 1] : "$root/netlist"}]
 set design [source $sizes]
 source [file join $root layout idac_plan.tcl]
+source [file join $root lib brelo kit.tcl]
 
 # ----------------------------------------------------------------------------
 # Finger strips
@@ -53,18 +54,17 @@ proc strip {spec items} {
 # ----------------------------------------------------------------------------
 # Ring geometry
 # ----------------------------------------------------------------------------
-# Region lengths of layout/pill_ring.tcl. A gate under 0.185 um is spaced as
-# if it were 0.19 um long, so a column of one contact strip between two
-# gates is 0.33 um long. The logic stages are painted, and a bare end of
-# the generator's rows is one contact column, 0.29 um.
+# Region lengths of layout/pill_ring.tcl. A column of one contact strip
+# between two gates follows the kit's shared-diffusion rule, which brelo
+# char also charts. The logic stages are painted, and a bare end of the
+# generator's rows is one contact column, 0.29 um.
 
 set ring [dict get $design ring]
 foreach name [dict keys $ring] { set spec($name) [dict get $ring $name] }
 
 proc inner {name} {
     global spec
-    set l [dict get $spec($name) l]
-    return [expr {max($l, 0.19) + 0.29 - $l}]
+    return [brelo::kit::inner_column [dict get $spec($name) l]]
 }
 proc bare  {name} { return 0.29 }
 

@@ -1,0 +1,112 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# char_speed.tcl    brelo char against one library load a sweep
+# ============================================================================
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require brelo
+
+namespace eval char_speed {}
+
+# Tables of a char output folder, relative to it
+proc char_speed::tables {folder} {
+    set paths [concat [glob -nocomplain -directory $folder */*.tsv] [glob -nocomplain -directory $folder *.tsv]]
+    return [lsort [lmap path $paths {string range $path [string length $folder]+1 end}]]
+}
+
+# Tables that one folder lacks or that the two hold with other contents;
+# a first folder without tables fails
+proc char_speed::differing {a b} {
+    set tables [char_speed::tables $a]
+    if {[llength $tables] == 0} { error "$a: no tables" }
+    set differ {}
+    foreach table [lsort -unique [concat $tables [char_speed::tables $b]]] {
+        set first [file join $a $table]
+        set second [file join $b $table]
+        if {![file exists $first] || ![file exists $second] || [char_speed::text $first] ne [char_speed::text $second]} {
+            lappend differ $table
+        }
+    }
+    return $differ
+}
+
+proc char_speed::text {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+if {[info script] ne $::argv0} return
+
+set cores   [expr {[llength $argv] > 0 ? [lindex $argv 0] : 2}]
+set devices {nfet_01v8_lvt pfet_01v8_lvt pfet_01v8 nfet_03v3_nvt}
+set vdd     {1.05 1.2 1.4}
+set folder  [file join $root build char_speed]
+file delete -force $folder
+
+# ----------------------------------------------------------------------------
+# brelo char as typed
+# ----------------------------------------------------------------------------
+
+set start [clock milliseconds]
+exec tclsh [file join $root bin brelo] char -dev $devices -vdd $vdd -cores $cores -out [file join $folder typed] >@ stdout 2>@ stderr
+set typed [expr {([clock milliseconds] - $start) / 1000.0}]
+
+# ----------------------------------------------------------------------------
+# One library load a sweep
+# ----------------------------------------------------------------------------
+# A sweep is one device at one temperature over the shared bias grid, with
+# its own deck and ngspice process; the mismatch run is the same as above.
+# Each gives the whole table of its device and corner, so the tables must
+# come out the same.
+
+set start [clock milliseconds]
+set options [dict create dev $devices vdd $vdd temp {} target {} cores $cores seed 1 out [file join $folder split]]
+set plan [brelo::char::plan $options]
+set parts {}
+set folders {}
+dict for {process runs} [dict get $plan runs] {
+    foreach run $runs {
+        dict for {name device} [dict get $plan devices] {
+            set part [dict replace $plan devices [dict create $name $device] runs [dict create $process [list $run]]]
+            set sweeps [brelo::char::sweeps $part $process]
+            set run_folder [file join $folder split run [format %s_%s_%s $process [lindex $run 0] $name]]
+            brelo::ngspice::stage $run_folder [brelo::char::deck $part $process $sweeps]
+            lappend parts [list $part $process $sweeps $run_folder]
+            lappend folders $run_folder
+        }
+    }
+}
+set mismatch [file join $folder split run mismatch]
+set sizes [brelo::mismatch::plan [dict get $plan devices]]
+brelo::ngspice::stage $mismatch [brelo::mismatch::deck $sizes 1 [dict get $plan mismatch_vdd]]
+brelo::ngspice::run [list $mismatch {*}$folders] $cores
+
+foreach entry $parts {
+    lassign $entry part process sweeps run_folder
+    brelo::char::write $part $process [brelo::char::collect $part $process $sweeps $run_folder]
+}
+brelo::mismatch::write [file join $folder split mismatch.tsv] \
+    [brelo::mismatch::collect $sizes $mismatch 1 [dict get $plan mismatch_vdd]]
+set split [expr {([clock milliseconds] - $start) / 1000.0}]
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+set differ [char_speed::differing [file join $folder typed] [file join $folder split]]
+set count [llength [char_speed::tables [file join $folder typed]]]
+puts "cores = $cores"
+puts "typed_processes = [expr {[dict size [dict get $plan runs]] + 1}]"
+puts "split_processes = [expr {[llength $folders] + 1}]"
+puts [format "typed_wall_s = %.1f" $typed]
+puts [format "split_wall_s = %.1f" $split]
+puts [format "ratio = %.2f" [expr {$split / $typed}]]
+puts "tables_compared = $count"
+puts "tables_differing = [llength $differ]"
+if {[llength $differ] > 0} {
+    puts "differing: [join $differ {, }]"
+    exit 1
+}

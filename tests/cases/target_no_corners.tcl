@@ -1,0 +1,14 @@
+# ============================================================================
+# target_no_corners.tcl    test target, no corner
+# ============================================================================
+
+dict create \
+    name        target_no_corners \
+    carrier_mhz 915 \
+    band_mhz    {902 928} \
+    vdd         1.2 \
+    vdd_range   {1.05 1.4} \
+    corners [dict create] \
+    loop        {l_nh 4.3 rs_ohm 1.30 cp_tx_ff 59 cp_fb_ff 59} \
+    idac        {bits 6} \
+    budget      {supply_ua 330 area_um2 3000 ring_um2 540 idac_um2 1800 straps_um2 400}

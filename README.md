@@ -17,8 +17,15 @@ commands below do all set-up from a fresh clone.
 
 | Command | Does |
 |---|---|
-| `make` | Draws the three cells from `sizes/pill_uplink.tcl` into `build/gds/`, runs `signoff run signoff/pill_uplink.toml` once, whole, and prints the open items |
-| `make test` | Runs the tcltest suites, `signoff lock` and then the same whole sign-off run |
+| `make` | Runs `brelo char` into `build/char/`, draws the three cells from `sizes/pill_uplink.tcl` into `build/gds/`, runs `signoff run signoff/pill_uplink.toml` once, whole, and prints the open items |
+| `make test` | Does the same device tables and layout, runs the tcltest suites, `signoff lock` and then the same whole sign-off run |
+
+`bin/brelo` is the sizing tool. `bin/brelo help` lists its commands, and
+`bin/brelo char -help` the options of the first one, which `make char` runs
+as `brelo char -dev {nfet_01v8_lvt pfet_01v8_lvt pfet_01v8 nfet_03v3_nvt}
+-vdd {1.05 1.2 1.4}`. Its tables and their hand checks are described in
+`doc/char.md`. `make char-speed` times that command against the same
+sweeps with one model-library load each.
 
 After a change of `sizes/pill_uplink.tcl`, `make netlist` writes the
 committed netlists again. The sign-off run holds them to a fresh copy, so a
@@ -49,6 +56,8 @@ The sources of the block are listed below.
 | Path | Contents |
 |---|---|
 | `sizes/pill_uplink.tcl` | The design point, a Tcl dict of every width, length, ratio and current |
+| `targets/pill_uplink.tcl` | The target: carrier, supply, corners, loop model, IDAC word and budgets |
+| `bin/brelo`, `lib/brelo/` | The sizing tool and its Tcl package |
 | `netlist/netlist.tcl` | Writes the cell netlists, finger by finger, and `netlist/design.inc` from the design point |
 | `netlist/*.spice` | Generated schematic netlists of pill_ring, pill_idac and pill_uplink |
 | `layout/*.tcl` | Magic scripts that draw each cell with the kit's device generators, and the IDAC row plan |
