@@ -22,6 +22,7 @@
 # its least and greatest F_least and F_greatest, beside the count samples.
 
 namespace eval study {}
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib brelo kit.tcl]
 
 # ----------------------------------------------------------------------------
 # Files
@@ -116,13 +117,8 @@ proc study::options {path} {
 # Cards of one section of the kit's combined library, whole paths, the
 # sections that it calls written out
 proc study::section {library name} {
-    set text [study::text $library "model library"]
-    if {![regexp -line -indices "^\\.lib $name\[ \t\]*\$" $text found]} { error "$library: no section $name" }
-    set body [string range $text [lindex $found 1]+1 end]
-    set end [string first "\n.endl" $body]
-    if {$end < 0} { error "$library: section $name has no .endl" }
     set cards {}
-    foreach line [split [string range $body 0 $end] \n] {
+    foreach line [brelo::kit::section $library $name] {
         set words [lmap word [regexp -all -inline {\S+} $line] {string trim $word "\"'"}]
         if {[string match ".lib *" $line]} {
             lappend cards {*}[study::section [file join [file dirname $library] [lindex $words 1]] [lindex $words 2]]

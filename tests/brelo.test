@@ -176,33 +176,57 @@ test target-budget {the target's supply and area budgets are the specification's
     list [dict get $budget supply_ua] [dict get $budget area_um2] $found
 } -result {330 3000 {supply_current 330 area 3000}}
 
-test target-good {a well-formed copy reads} -body {
-    dict get [brelo::target::parse [case target_good.tcl]] carrier_mhz
+# A copy of the uplink's target named NAME in FOLDER, with the string map
+# EDIT applied; an edit that changes nothing fails the test
+proc edited {folder name edit} {
+    set text [study::text [file join $::root targets pill_uplink.tcl] target]
+    set text [string map [list "name        pill_uplink" "name        $name"] $text]
+    set changed [string map $edit $text]
+    if {[llength $edit] > 0 && $changed eq $text} { error "the edit of $name changes nothing" }
+    file mkdir $folder
+    set path [file join $folder $name.tcl]
+    set file [open $path w]
+    puts -nonewline $file $changed
+    close $file
+    return $path
+}
+
+set targets [file join $scratch targets]
+
+test target-good {a renamed copy reads} -body {
+    dict get [brelo::target::parse [edited $targets target_good {}]] carrier_mhz
 } -result 915
 
+foreach {name edit pattern} [list \
+    target_no_key       [list "    carrier_mhz 915 \\\n" ""]                     {no key carrier_mhz} \
+    target_unknown_key  [list "    vdd         1.2 \\\n" "    vdd         1.2 \\\n    colour      blue \\\n"] {unknown key colour} \
+    target_bad_number   [list "carrier_mhz 915" "carrier_mhz 9l5"]                      {carrier_mhz '9l5' is no positive number} \
+    target_bad_process  [list "ss_cold {process ss " "ss_cold {process nokit "]        {corners.ss_cold.process 'nokit' is none of*} \
+    target_bad_temp     [list "temp 70 " "temp 170 "]                                   {corners.ff_hot.temp '170' is no temperature*} \
+    target_temp_edge    [list "temp 70 " "temp 125.5 "]                                 {corners.ff_hot.temp '125.5' is no temperature*} \
+    target_cold         [list "temp 0  res high" "temp -40.5 res high"]                 {corners.ss_cold.temp '-40.5' is no temperature*} \
+    target_res_alone    [list "res low  cap low}" "res low}"]                           {corners.ff_hot sets one of res and cap alone} \
+    target_bad_loop     [list "cp_tx_ff 59" "cp_tx_ff -59"]                             {loop.cp_tx_ff '-59' is no positive number} \
+    target_outside_band [list "carrier_mhz 915" "carrier_mhz 950"]                      {carrier_mhz 950 lies outside band_mhz} \
+    target_edge         [list "carrier_mhz 915" "carrier_mhz 928"]                      {carrier_mhz 928 lies outside band_mhz} \
+    target_band         [list "{902 928}" "{928 902}"]                                  {band_mhz '928 902' does not rise} \
+    target_vdd          [list "    vdd         1.2 \\" "    vdd         1.41 \\"]  {vdd 1.41 lies outside vdd_range} \
+    target_supply       [list "sf      {process sf vdd 1.2 " "sf      {process sf vdd 1.41 "] {corners.sf.vdd 1.41 lies outside vdd_range} \
+    target_budget       [list "idac_um2 1800" "idac_um2 2061"]                          {budget ring_um2, idac_um2 and straps_um2 add up*} \
+    target_bits_none    [list "{bits 6}" "{bits 0}"]                                    {idac.bits '0' is no word width from 1 to 10} \
+    target_bits_wide    [list "{bits 6}" "{bits 11}"]                                   {idac.bits '11' is no word width from 1 to 10} \
+    target_syntax       [list "{bits 6}" "{bits 6"]                                {does not evaluate*} \
+    target_exec         [list "dict create" "exec touch target_exec_ran\ndict create"] {does not evaluate*} \
+    target_name         [list "name        target_name" "name        pill_uplink"]    {name 'pill_uplink' is not the file's name} \
+] {
+    test target-$name "a garbled target names the file and the key: $name" -body {
+        brelo::target::parse [edited $targets $name $edit]
+    } -returnCodes error -match glob -result "*$name.tcl: $pattern"
+}
+
 foreach {name pattern} {
-    target_no_key.tcl       {*target_no_key.tcl: no key carrier_mhz}
-    target_unknown_key.tcl  {*target_unknown_key.tcl: unknown key colour}
-    target_bad_number.tcl   {*target_bad_number.tcl: carrier_mhz '9l5' is no positive number}
-    target_bad_process.tcl  {*target_bad_process.tcl: corners.ss_cold.process 'nokit' is none of*}
-    target_bad_temp.tcl     {*target_bad_temp.tcl: corners.ff_hot.temp '170' is no temperature*}
-    target_res_alone.tcl    {*target_res_alone.tcl: corners.ff_hot sets one of res and cap alone}
-    target_bad_loop.tcl     {*target_bad_loop.tcl: loop.cp_tx_ff '-59' is no positive number}
-    target_outside_band.tcl {*target_outside_band.tcl: carrier_mhz 950 lies outside band_mhz}
-    target_budget.tcl       {*target_budget.tcl: budget ring_um2, idac_um2 and straps_um2 add up*}
-    target_temp_edge.tcl    {*target_temp_edge.tcl: corners.ff_hot.temp '125.5' is no temperature*}
-    target_supply.tcl       {*target_supply.tcl: corners.sf.vdd 1.41 lies outside vdd_range}
-    target_cold.tcl         {*target_cold.tcl: corners.ss_cold.temp '-40.5' is no temperature*}
-    target_bits_none.tcl    {*target_bits_none.tcl: idac.bits '0' is no word width from 1 to 10}
-    target_bits_wide.tcl    {*target_bits_wide.tcl: idac.bits '11' is no word width from 1 to 10}
-    target_edge.tcl         {*target_edge.tcl: carrier_mhz 928 lies outside band_mhz}
-    target_vdd.tcl          {*target_vdd.tcl: vdd 1.41 lies outside vdd_range}
-    target_band.tcl         {*target_band.tcl: band_mhz '928 902' does not rise}
-    target_no_corners.tcl   {*target_no_corners.tcl: corners holds no corner}
-    target_syntax.tcl       {*target_syntax.tcl: does not evaluate*}
-    target_not_dict.tcl     {*target_not_dict.tcl: returns no dict}
-    target_exec.tcl         {*target_exec.tcl: does not evaluate*}
-    target_name.tcl         {*target_name.tcl: name 'pill_uplink' is not the file's name}
+    target_no_corners.tcl {*target_no_corners.tcl: corners holds no corner}
+    target_not_dict.tcl   {*target_not_dict.tcl: returns no dict}
 } {
     test target-[file rootname $name] "a garbled target names the file and the key: $name" -body {
         brelo::target::parse [case $name]
@@ -210,7 +234,7 @@ foreach {name pattern} {
 }
 
 test target-missing {a missing target file fails} -body {
-    brelo::target::parse [case target_none.tcl]
+    brelo::target::parse [file join $targets target_none.tcl]
 } -returnCodes error -match glob -result {*target_none.tcl: no such target file}
 
 test target-exec-ran {the refused command left no file} -body {
@@ -247,9 +271,14 @@ test corner-runs-temps {with temperatures every process runs at each} -body {
     dict get [brelo::char::runs $uplink {0 27 70}] ss
 } -result {{0 ss_cold} {27 ss_27c} {70 ss_70c}}
 
+# Targets a and b give ss_cold two temperatures
+set conflict [file join $scratch conflict]
+edited $conflict a {}
+edited $conflict b [list "ss_cold {process ss vdd 1.2 temp 0 " "ss_cold {process ss vdd 1.2 temp 27 "]
+
 test corner-conflict {two targets that give one corner name two temperatures fail} -setup {
     rename brelo::target::folder folder_kept
-    proc brelo::target::folder {} { return [file join $::root tests cases targets_conflict] }
+    proc brelo::target::folder {} { return $::conflict }
 } -body {
     brelo::target::corners {a b}
 } -cleanup {
@@ -259,7 +288,7 @@ test corner-conflict {two targets that give one corner name two temperatures fai
 
 test corner-conflict-order {the conflict is found in either order} -setup {
     rename brelo::target::folder folder_kept
-    proc brelo::target::folder {} { return [file join $::root tests cases targets_conflict] }
+    proc brelo::target::folder {} { return $::conflict }
 } -body {
     brelo::target::corners {b a}
 } -cleanup {

@@ -59,7 +59,7 @@ foreach {name pattern} {
     table_none.tsv      {*table_none.tsv: no such table}
     table_garbled.tsv   {*table_garbled.tsv:14: garbled row, 'O.6' is no number}
     table_short.tsv     {*table_short.tsv:16: garbled row}
-    table_truncated.tsv {*table_truncated.tsv:20: garbled row}
+    table_truncated.tsv {*table_truncated.tsv: no end line, the table is cut short}
     table_count.tsv     {*table_count.tsv: end line counts 19 rows, the file holds 18}
     table_columns.tsv   {*table_columns.tsv:10: column line is not vdd w l vgs vds id cgg cdd}
     table_grid.tsv      {*table_grid.tsv: block 1.2 1 0.15 is no full grid of gate and drain voltages}

@@ -25,17 +25,23 @@ proc brelo::kit::read_file {path} {
     return $text
 }
 
-# Files that the section NAME of the library includes directly
-proc brelo::kit::includes {library name} {
+# Lines of the section NAME of the library, between .lib and .endl
+proc brelo::kit::section {library name} {
+    if {![file readable $library]} { error "$library: no such model library" }
     set text [brelo::kit::read_file $library]
     if {![regexp -line -indices "^\\.lib $name\[ \t\]*\$" $text found]} { error "$library: no section $name" }
     set body [string range $text [lindex $found 1]+1 end]
     set end [string first "\n.endl" $body]
     if {$end < 0} { error "$library: section $name has no .endl" }
+    return [split [string range $body 0 $end] \n]
+}
+
+# Files that the section NAME of the library includes directly
+proc brelo::kit::includes {library name} {
     set files {}
-    foreach line [split [string range $body 0 $end] \n] {
-        if {[regexp {^\.include\s+"?([^"\s]+)"?} $line -> name]} {
-            lappend files [file join [file dirname $library] $name]
+    foreach line [brelo::kit::section $library $name] {
+        if {[regexp {^\.include\s+"?([^"\s]+)"?} $line -> file]} {
+            lappend files [file join [file dirname $library] $file]
         }
     }
     return $files

@@ -236,31 +236,16 @@ proc brelo::mismatch::write {path rows} {
             [dict get $row vdd] [dict get $row sigma_vt] [dict get $row sigma_beta] [dict get $row a_vt] [dict get $row a_beta]]
     }
     lappend lines "# end [llength $rows] rows"
-    file mkdir [file dirname $path]
-    set file [open $path.part w]
-    puts $file [join $lines \n]
-    close $file
-    file rename -force $path.part $path
+    brelo::table::save $path $lines
 }
 
 proc brelo::mismatch::read {path} {
     variable columns
-    if {![file readable $path]} { error "$path: no such mismatch table" }
-    set file [open $path]
-    set text [::read $file]
-    close $file
     set rows {}
     set header 0
-    set ended 0
     set number 0
-    foreach line [split [string trimright $text \n] \n] {
+    foreach line [brelo::table::lines $path "mismatch table"] {
         incr number
-        if {$ended} { error "$path:$number: line after the end line" }
-        if {[regexp {^# end (\d+) rows$} $line -> count]} {
-            if {$count != [llength $rows]} { error "$path: end line counts $count rows, the file holds [llength $rows]" }
-            set ended 1
-            continue
-        }
         if {[string match "#*" $line]} continue
         set fields [split $line \t]
         if {!$header} {
@@ -276,7 +261,6 @@ proc brelo::mismatch::read {path} {
         lappend rows [dict create device $device w $w l $l samples $samples seed $seed vdd $vdd \
             sigma_vt $sigma_vt sigma_beta $sigma_beta a_vt $a_vt a_beta $a_beta]
     }
-    if {!$ended} { error "$path: no end line, the table is cut short" }
     if {[llength $rows] == 0} { error "$path: no rows" }
     return $rows
 }

@@ -33,11 +33,32 @@ proc brelo::table::write {path header rows} {
         lappend lines [format "%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6e\t%.6e\t%.6e" $vdd $w $l $vgs $vds $id $cgg $cdd]
     }
     lappend lines "# end [llength $rows] rows"
+    brelo::table::save $path $lines
+}
+
+# LINES into PATH, through a part file, so a reader never sees half a file
+proc brelo::table::save {path lines} {
     file mkdir [file dirname $path]
     set file [open $path.part w]
     puts $file [join $lines \n]
     close $file
     file rename -force $path.part $path
+}
+
+# Lines of the file at PATH ahead of its end line. The end line must be
+# the last line and count the rows, every line but comments and the column
+# line.
+proc brelo::table::lines {path what} {
+    if {![file readable $path]} { error "$path: no such $what" }
+    set file [open $path]
+    set text [::read $file]
+    close $file
+    set lines [split [string trimright $text \n] \n]
+    if {![regexp {^# end (\d+) rows$} [lindex $lines end] -> count]} { error "$path: no end line, the table is cut short" }
+    set lines [lrange $lines 0 end-1]
+    set rows [expr {[llength [lsearch -all -not -glob $lines "#*"]] - 1}]
+    if {$count != $rows} { error "$path: end line counts $count rows, the file holds $rows" }
+    return $lines
 }
 
 # ----------------------------------------------------------------------------
@@ -51,24 +72,12 @@ proc brelo::table::read {path} {
     variable columns
     variable units
     variable keys
-    if {![file readable $path]} { error "$path: no such table" }
-    set file [open $path]
-    set text [::read $file]
-    close $file
-
     set table [dict create notes {} blocks [dict create]]
     set count 0
-    set ended 0
     set header 0
     set number 0
-    foreach line [split [string trimright $text \n] \n] {
+    foreach line [brelo::table::lines $path table] {
         incr number
-        if {$ended} { error "$path:$number: line after the end line" }
-        if {[regexp {^# end (\d+) rows$} $line -> rows]} {
-            if {$rows != $count} { error "$path: end line counts $rows rows, the file holds $count" }
-            set ended 1
-            continue
-        }
         if {[regexp {^# (\S+) ?(.*)$} $line -> key value]} {
             if {$key eq "note"} {
                 dict lappend table notes $value
@@ -98,7 +107,6 @@ proc brelo::table::read {path} {
         dict lappend values $block $id $cgg $cdd
         incr count
     }
-    if {!$ended} { error "$path: no end line, the table is cut short" }
     if {!$header} { error "$path: no column line" }
     foreach key $keys {
         if {![dict exists $table $key]} { error "$path: no $key in the header" }
