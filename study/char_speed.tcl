@@ -15,8 +15,8 @@ proc char_speed::tables {folder} {
     return [lsort [lmap path $paths {string range $path [string length $folder]+1 end}]]
 }
 
-# Tables that one folder lacks or that the two hold with other contents;
-# a first folder without tables fails
+# Tables that one folder lacks or whose values disagree; a first folder
+# without tables fails
 proc char_speed::differing {a b} {
     set tables [char_speed::tables $a]
     if {[llength $tables] == 0} { error "$a: no tables" }
@@ -24,11 +24,38 @@ proc char_speed::differing {a b} {
     foreach table [lsort -unique [concat $tables [char_speed::tables $b]]] {
         set first [file join $a $table]
         set second [file join $b $table]
-        if {![file exists $first] || ![file exists $second] || [char_speed::text $first] ne [char_speed::text $second]} {
+        if {![file exists $first] || ![file exists $second] || ![char_speed::agree $first $second]} {
             lappend differ $table
         }
     }
     return $differ
+}
+
+# Two tables agree when their lines pair up, words that are no numbers are
+# the same, and numbers lie within 10 ppm of the larger or 1e-18 apart.
+# Runs of one deck in a larger or smaller netlist converge to slightly
+# other points, so the last digits may differ.
+proc char_speed::agree {first second} {
+    set lines [split [char_speed::text $first] \n]
+    set others [split [char_speed::text $second] \n]
+    if {[llength $lines] != [llength $others]} { return 0 }
+    foreach line $lines other $others {
+        if {[string match "#*" $line] || [string match "#*" $other]} {
+            if {$line ne $other} { return 0 }
+            continue
+        }
+        set words [split $line \t]
+        set values [split $other \t]
+        if {[llength $words] != [llength $values]} { return 0 }
+        foreach word $words value $values {
+            if {[string is double -strict $word] && [string is double -strict $value]} {
+                if {abs($word - $value) > max(1e-5 * max(abs($word), abs($value)), 1e-18)} { return 0 }
+            } elseif {$word ne $value} {
+                return 0
+            }
+        }
+    }
+    return 1
 }
 
 proc char_speed::text {path} {
@@ -105,8 +132,8 @@ puts [format "typed_wall_s = %.1f" $typed]
 puts [format "split_wall_s = %.1f" $split]
 puts [format "ratio = %.2f" [expr {$split / $typed}]]
 puts "tables_compared = $count"
-puts "tables_differing = [llength $differ]"
+puts "tables_disagreeing = [llength $differ]"
 if {[llength $differ] > 0} {
-    puts "differing: [join $differ {, }]"
+    puts "disagreeing: [join $differ {, }]"
     exit 1
 }

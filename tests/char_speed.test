@@ -32,7 +32,7 @@ test differing-none {the same tables differ nowhere} -body {
     char_speed::differing {*}[folders "id 1" "fit 1"]
 } -result {}
 
-test differing-table {a device table with another value is listed} -body {
+test differing-table {a device table with another word is listed} -body {
     char_speed::differing {*}[folders "id 2" "fit 1"]
 } -result nfet_01v8_lvt/tt.tsv
 
@@ -55,5 +55,49 @@ test differing-empty {a first folder without tables fails} -body {
     file mkdir [file join $scratch empty]
     char_speed::differing [file join $scratch empty] [file join $scratch b]
 } -returnCodes error -match glob -result {*empty: no tables}
+
+# ----------------------------------------------------------------------------
+# Agreement of two tables
+# ----------------------------------------------------------------------------
+
+proc pair {first second} {
+    global scratch
+    file mkdir $scratch
+    foreach {name text} [list one.tsv $first two.tsv $second] {
+        set file [open [file join $scratch $name] w]
+        puts -nonewline $file $text
+        close $file
+    }
+    list [char_speed::agree [file join $scratch one.tsv] [file join $scratch two.tsv]] \
+        [char_speed::agree [file join $scratch two.tsv] [file join $scratch one.tsv]]
+}
+
+test agree-within {values 9 ppm apart agree, in both orders} -body {
+    pair "# corner tt\n1.2\t1\t1.000000e-04\n" "# corner tt\n1.2\t1\t1.000009e-04\n"
+} -result {1 1}
+
+test agree-past {values 11 ppm apart disagree, in both orders} -body {
+    pair "1.2\t1\t1.000000e-04\n" "1.2\t1\t1.000011e-04\n"
+} -result {0 0}
+
+test agree-floor {currents of zero that differ by less than 1e-18 agree} -body {
+    pair "0\t-2.0e-41\n" "0\t9.9e-19\n"
+} -result {1 1}
+
+test agree-floor-past {currents that differ by just over 1e-18 near zero disagree} -body {
+    pair "0\t0\n" "0\t1.1e-18\n"
+} -result {0 0}
+
+test agree-header {another header line disagrees} -body {
+    pair "# corner tt\n1\n" "# corner ss_cold\n1\n"
+} -result {0 0}
+
+test agree-short {a table a line short disagrees} -body {
+    pair "1\n2\n" "1\n"
+} -result {0 0}
+
+test agree-word {another word that is no number disagrees} -body {
+    pair "nfet_01v8_lvt\t1\n" "pfet_01v8\t1\n"
+} -result {0 0}
 
 cleanupTests

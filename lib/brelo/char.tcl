@@ -308,6 +308,10 @@ proc brelo::char::deck {plan process sweeps} {
     set grid [lmap value [brelo::char::grid $plan] {format %.9g $value}]
     set top [lindex $grid end]
     set step [expr {[dict get $plan step] / 1000.0}]
+
+    # At 0 V on the drain BSIM4 swaps source and drain on the sign of a
+    # residue, and the drain charge jumps, so the AC points take 1 mV there
+    set drains [lreplace $grid 0 0 0.001]
     set k 0
     foreach sweep $sweeps {
         incr k
@@ -315,7 +319,7 @@ proc brelo::char::deck {plan process sweeps} {
             "write s$k.dc.raw" "destroy all"
         foreach {driven gate drain} {gate 1 0 drain 0 1} {
             lappend lines "alter @vg\[acmag\] = $gate" "alter @vd\[acmag\] = $drain" \
-                "foreach vgs $grid" "alter vg dc = \$vgs" "foreach vds $grid" "alter vd dc = \$vds" \
+                "foreach vgs $grid" "alter vg dc = \$vgs" "foreach vds $drains" "alter vd dc = \$vds" \
                 "ac lin 1 $frequency $frequency" "write s$k.$driven.raw" "destroy all" "end" "end"
         }
     }
@@ -412,7 +416,8 @@ proc brelo::char::write {plan process tables} {
         lassign $key name corner temp
         set device [dict get [dict get $plan devices] $name]
         set header [dict create device $name subckt [dict get $device subckt] corner $corner process $process temp $temp \
-            notes [list {*}[dict get $device notes] "one finger inside a row, shared-diffusion junctions, body at source"]]
+            notes [list {*}[dict get $device notes] "one finger inside a row, shared-diffusion junctions, body at source" \
+                "capacitances at 0 V on the drain are taken at 1 mV"]]
         brelo::table::write [file join [dict get $plan out] $name $corner.tsv] $header $rows
     }
     return [dict size $tables]
