@@ -507,7 +507,7 @@ the tables of ``make char`` or in the hand checks of tests/handcheck.test
        widths between are spaced evenly in log W, at most 1.5 times
        apart.
      - tests/handcheck.test, handcheck-id-width and
-       handcheck-id-width-pfet, within 1 % (doc/char.md, section 4), and
+       handcheck-id-width-pfet, within 1 % (doc/char.md, section 3), and
        plan-widths and plan-spacing in tests/brelo.test.
    * - D2
      - medium
@@ -522,17 +522,18 @@ the tables of ``make char`` or in the hand checks of tests/handcheck.test
    * - D3
      - medium
      - ngspice's operating-point capacitances of the kit's fingers leave
-       the overlap out. A probe read 0.57 fF of cgg by .op against
-       1.06 fF by AC for a 1 by 0.15 um nfet_01v8_lvt finger at 0.6 V on
-       gate and drain.
-     - Capacitances are charted by one AC point a bias point.
+       the overlap out. For a 1 by 0.15 um nfet_01v8_lvt finger at 0.6 V
+       on gate and drain, .op reads 0.570 fF of cgg against 1.064 fF by
+       AC.
+     - Capacitances are charted by AC analyses at each bias point.
      - handcheck-cgg and handcheck-cdd, against the charge of a 20 mV
-       ramp in a transient, within 2 %.
+       ramp in a transient, within 2 %, and handcheck-cgg-op, which
+       prints the .op figure.
    * - D4
      - medium
-     - A control-language save of more than about 256 words fails with
-       "save: too many args" and no error line, and the run then saves
-       every vector.
+     - A control-language save of the 4400 ammeters of the mismatch run
+       on one line failed with "save: too many args" and no error line,
+       and the run then saved all 22009 vectors.
      - Saves go 100 vectors a line, and a log with that complaint fails
        the run.
      - The log check of lib/brelo/ngspice.tcl, with log-save and
@@ -545,3 +546,15 @@ the tables of ``make char`` or in the hand checks of tests/handcheck.test
        run of a 0.5 by 0.15 um finger reads within 3 % of it.
      - handcheck-avt-pfet_01v8, a listed miss, and handcheck-sigma-switch
        (doc/char.md, section 5).
+   * - D6
+     - medium
+     - At 0 V on the drain BSIM4 swaps source and drain on the sign of a
+       residue. The drain capacitance of a 1.44 by 16 um nfet_01v8_lvt
+       finger at fs and 0 V on the gate read 20.5 fF in one run and
+       -1.1 fF in another, where the same bias converged to -4e-41 and
+       1e-30 A of drain current.
+     - The AC points at 0 V on the drain are taken at 1 mV, and the
+       tables say so in a note.
+     - ``make char-speed`` on commit 0ad72f1, which holds the tables of
+       two runs of different netlists to each other within 10 ppm, and
+       agree-within and agree-past in tests/char_speed.test.

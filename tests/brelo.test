@@ -109,6 +109,32 @@ test cli-out-empty {an empty output folder is a usage error} -body {
     list $status $stderr
 } -result {2 {brelo: char: -out is empty}}
 
+test cli-out-foreign {an output folder that holds other files is a usage error and keeps them} -body {
+    set folder [file join $scratch foreign]
+    file delete -force $folder
+    file mkdir [file join $folder nfet_01v8_lvt]
+    foreach name {nfet_01v8_lvt/tt.tsv nfet_01v8_lvt/notes.txt} { close [open [file join $folder $name] w] }
+    lassign [brelo char -out $folder] status stdout stderr
+    list $status [regexp {holds nfet_01v8_lvt, which brelo char did not write} $stderr] \
+        [file exists [file join $folder nfet_01v8_lvt notes.txt]]
+} -result {2 1 1}
+
+test cli-out-hidden {a hidden file in the output folder is a usage error} -body {
+    set folder [file join $scratch hidden]
+    file delete -force $folder
+    file mkdir $folder
+    close [open [file join $folder .keep] w]
+    lindex [brelo char -out $folder] 2
+} -match glob -result {*holds .keep, which brelo char did not write}
+
+test cli-out-owned {an output folder of an earlier run passes the check} -body {
+    set folder [file join $scratch owned]
+    file delete -force $folder
+    file mkdir [file join $folder run tt] [file join $folder pfet_01v8]
+    foreach name {mismatch.tsv stamp pfet_01v8/ss_27c.tsv run/tt/deck.sp} { close [open [file join $folder $name] w] }
+    brelo::char::owned $folder
+} -result {}
+
 test cli-step {supplies that share no bias step of 25 mV or more are a usage error} -body {
     lindex [refused char -vdd {1.2 1.176}] 4
 } -result {brelo: char: the supplies 1.176 1.2 share no bias step of 25 to 50 mV}

@@ -42,7 +42,7 @@ brelo::command char "device tables over width, length, bias, supply and corner, 
     {target {}  "targets in targets/ whose corners are charted, by default all"}
     {cores  {}  "ngspice processes at once, by default the cores this process may use"}
     {seed   1   "seed of the mismatch samples"}
-    {out    build/char "folder of the tables, under the project root when relative"}
+    {out    build/char "folder of the tables, under the project root when relative, emptied first"}
 }
 
 proc brelo::help {{name {}}} {

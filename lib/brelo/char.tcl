@@ -75,8 +75,38 @@ proc brelo::char::plan {options} {
 
     set out [dict get $options out]
     if {$out eq ""} { brelo::usage "char: -out is empty" }
-    dict set plan out [file normalize [file join $::brelo::root $out]]
+    set out [file normalize [file join $::brelo::root $out]]
+    brelo::char::owned $out
+    dict set plan out $out
     return $plan
+}
+
+# The output folder is emptied before a run, so it may hold only what char
+# writes: the run folder, the mismatch table, the make stamp and folders of
+# tables
+proc brelo::char::owned {out} {
+    if {![file exists $out]} return
+    if {![file isdirectory $out]} { brelo::usage "char: -out $out is no folder" }
+    foreach entry [brelo::char::entries $out] {
+        set name [file tail $entry]
+        if {$name in {run mismatch.tsv stamp}} continue
+        set owned [file isdirectory $entry]
+        if {$owned} {
+            foreach inner [brelo::char::entries $entry] {
+                if {![string match *.tsv $inner] || [file isdirectory $inner]} { set owned 0 }
+            }
+        }
+        if {!$owned} { brelo::usage "char: -out $out holds $name, which brelo char did not write" }
+    }
+}
+
+# Everything in FOLDER, hidden entries included
+proc brelo::char::entries {folder} {
+    set entries [glob -nocomplain -directory $folder *]
+    foreach entry [glob -nocomplain -directory $folder -types hidden *] {
+        if {[file tail $entry] ni {. ..}} { lappend entries $entry }
+    }
+    return $entries
 }
 
 proc brelo::char::numbers {option values least greatest} {

@@ -35,8 +35,8 @@ proc brelo::ngspice::cores {} {
     return $count
 }
 
-# Save commands for VECTORS. The control language takes about 256 words a
-# command, so they go 100 a line.
+# Save commands for VECTORS, 100 a line, since a save of thousands of
+# vectors on one line fails with only a complaint
 proc brelo::ngspice::saves {vectors} {
     set lines {}
     for {set k 0} {$k < [llength $vectors]} {incr k 100} {

@@ -65,7 +65,7 @@ The sources of the block are listed below.
 | `study/` | Study decks outside CI and the runner that takes them over the corners |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |
 | `tests/` | tcltest suites, with their inputs in `tests/cases` |
-| `doc/` | Design notes, the CI budget and the design review table |
+| `doc/` | Design notes, the brelo char datasheet, the CI budget and the design review table |
 
 Generated files are committed with their generator. GDS, extracted
 netlists and waveforms stay under `build/` and are never committed.

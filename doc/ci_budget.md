@@ -162,3 +162,30 @@ at tt by 3.4 % and gained the ring 0.1 % at ss_cold and code 63 (design
 note, section 8.4) for a third more cost per keyed nanosecond, and
 brelo:ci:budget holds the new figure.
 
+
+## 5. Device Tables
+
+`make test` now runs `brelo char` as typed ahead of the tcltest suites,
+and the suites hold the tables to second simulations in
+tests/handcheck.test. The cost was measured on commit 0ad72f1 against
+commit d219097, the commit before brelo char, on one 8-core machine on
+2026-12-25. Each `.ci/run` ran on a clean clone held to cores 0 and 1 with
+an empty HOME while nothing else simulated, the two back to back. The
+steps are timed by the files that each writes, and the ratio is to the
+`.ci/run` of commit d219097.
+
+| Step | Commit d219097 | Commit 0ad72f1 | Ratio |
+|---|---|---|---|
+| Install and layout | 3 s | 3 s | 0.01 |
+| `brelo char`, 6 ngspice processes on 2 cores | | 121 s | 0.33 |
+| tcltest suites | 45 s | 103 s | 0.12 and 0.28 |
+| `signoff lock` and the whole sign-off run | 319 s | 318 s | 0.87 |
+| Whole `.ci/run` | 367 s | 546 s | 1 and 1.49 |
+
+Both runs ended SIGNOFF OPEN, as the open list expects, and the spec
+check took 318 s in each. The tables and their hand checks add 179 s,
+0.49 of the run before them. Taking that run as about R, since it runs
+the benches of commit a1970f3 with the ring redraw's cost (section 4),
+the release projects at about 15.7 R instead of 15.2 R. brelo:ci:budget
+holds the new figure. The tables are made once a run, and `brelo size`
+and the later benches read them without running them again.
