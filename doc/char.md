@@ -219,7 +219,7 @@ sweeps of the second run pay some 100 s more CPU than the five process
 runs, and still end together with them. ngspice's cost of one AC analysis
 grows faster than the netlist. In a probe of this work, 100 AC points of
 50, 100, 200 and 400 nfet_01v8_lvt fingers took 0.18, 0.95, 2.58 and 9.61 s
-of analysis time; the probe decks are not kept. A deck of one device
+of analysis time. The probe decks are not kept. A deck of one device
 therefore runs its AC points more cheaply than the deck of four, and that
 gain pays for its extra loads. For the same reason char holds one finger
 a size and drives gate and drain in turn. An earlier form with a second
