@@ -26,7 +26,8 @@ SUPPLIES := 1.05 1.2 1.4
 
 char: build/char/stamp
 
-build/char/stamp: bin/brelo $(wildcard lib/brelo/*.tcl) $(wildcard targets/*.tcl) benches/spiceinit
+build/char/stamp: Makefile bin/brelo $(wildcard lib/brelo/*.tcl) $(wildcard targets/*.tcl) benches/spiceinit
+	rm -rf build/char
 	bin/brelo char -dev {$(DEVICES)} -vdd {$(SUPPLIES)}
 	touch $@
 
@@ -133,8 +134,8 @@ speed: build/netlist/stamp layout
 	cd build/speed/base && signoff extract $(CONFIG) >/dev/null
 	tclsh study/speed.tcl build/speed/base/build/extracted build/extracted $(CORES)
 
-# brelo char as typed against the same sweeps with one library load each,
-# side by side on CORES cores while nothing else simulates
+# brelo char as typed, then the same sweeps with one library load each,
+# on the cores CORES while nothing else simulates
 char-speed:
 	taskset -c $$(echo $(CORES) | tr ' ' ,) tclsh study/char_speed.tcl $(words $(CORES))
 

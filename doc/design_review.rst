@@ -11,10 +11,9 @@ by reading and hand calculation. The first cut was then reviewed on its
 extracted top, the revised plan once more, the second cut from a clean
 clone, and the CI-time work with the prbs tolerance of the plan. The
 ring-layout repair adds its own finding on the extraction loss, and the
-device tables of brelo char add theirs. The
-tables below keep each finding with the case that fails,
-its severity, the fix taken into the design and the test or run of this
-project that covers it. A finding that no test or run covers yet says so.
+device tables of brelo char add theirs. The tables below keep each finding
+with the case that fails, its severity, the fix taken into the design and
+the test or run of this project that covers it. A finding that no test or run covers yet says so.
 
 1. First Review
 ---------------
@@ -483,9 +482,10 @@ are listed below.
 8. Device Tables
 ----------------
 
-Building ``brelo char`` turned up the findings below. Each was measured on
-the tables of ``make char`` or in the hand checks of tests/handcheck.test
-(doc/char.md).
+Building ``brelo char`` turned up the findings below. The figures of D1,
+D4 and D6 come from runs of earlier forms of brelo char during this work,
+whose outputs are not kept, and the others from the ``.ci/run`` of commit
+0ad72f1 (doc/char.md).
 
 .. list-table::
    :header-rows: 1
@@ -531,19 +531,20 @@ the tables of ``make char`` or in the hand checks of tests/handcheck.test
        prints the .op figure.
    * - D4
      - medium
-     - A control-language save of the 4400 ammeters of the mismatch run
-       on one line failed with "save: too many args" and no error line,
-       and the run then saved all 22009 vectors.
+     - A control-language save of 4400 ammeters on one line, in the
+       mismatch run of an earlier form of char, failed with "save: too
+       many args" and no error line, and the run then saved all 22009
+       vectors.
      - Saves go 100 vectors a line, and a log with that complaint fails
        the run.
      - The log check of lib/brelo/ngspice.tcl, with log-save and
        saves-lines in tests/ngspice.test.
    * - D5
      - low
-     - The fitted A_VT of pfet_01v8 at its least length is 5.21 mV um
+     - The fitted A_VT of pfet_01v8 at its least length is 5.20 mV um
        against the kit's constant of 5.856 mV um.
-     - None. The fit describes the current spread: a direct 200-sample
-       run of a 0.5 by 0.15 um finger reads within 3 % of it.
+     - None. The fit describes the current spread, and a direct
+       200-sample run of a 0.5 by 0.15 um finger reads within 3 % of it.
      - handcheck-avt-pfet_01v8, a listed miss, and handcheck-sigma-switch
        (doc/char.md, section 5).
    * - D6
@@ -555,6 +556,7 @@ the tables of ``make char`` or in the hand checks of tests/handcheck.test
        1e-30 A of drain current.
      - The AC points at 0 V on the drain are taken at 1 mV, and the
        tables say so in a note.
-     - ``make char-speed`` on commit 0ad72f1, which holds the tables of
-       two runs of different netlists to each other within 10 ppm, and
-       agree-within and agree-past in tests/char_speed.test.
+     - deck-process in tests/brelo.test holds the 1 mV column of the AC
+       points and collect-write in tests/collect.test the note. ``make
+       char-speed`` on commit 0ad72f1 held the tables of two runs of
+       different netlists to each other within 10 ppm.

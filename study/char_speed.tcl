@@ -15,8 +15,8 @@ proc char_speed::tables {folder} {
     return [lsort [lmap path $paths {string range $path [string length $folder]+1 end}]]
 }
 
-# Tables that one folder lacks or whose values disagree; a first folder
-# without tables fails
+# Tables that one folder lacks or whose values disagree. A first folder
+# without tables fails.
 proc char_speed::differing {a b} {
     set tables [char_speed::tables $a]
     if {[llength $tables] == 0} { error "$a: no tables" }
@@ -32,13 +32,15 @@ proc char_speed::differing {a b} {
 }
 
 # Two tables agree when their lines pair up, words that are no numbers are
-# the same, and numbers lie within 10 ppm of the larger or 1e-18 apart.
-# Runs of one deck in a larger or smaller netlist converge to slightly
-# other points, so the last digits may differ.
+# the same, and numbers lie within 10 ppm of the larger. Runs of one deck
+# in a larger or smaller netlist converge to slightly other points, so the
+# last digits may differ. A drain current, in the column id, also agrees
+# within 1e-18 A, where an off finger reads noise about zero.
 proc char_speed::agree {first second} {
     set lines [split [char_speed::text $first] \n]
     set others [split [char_speed::text $second] \n]
     if {[llength $lines] != [llength $others]} { return 0 }
+    set columns {}
     foreach line $lines other $others {
         if {[string match "#*" $line] || [string match "#*" $other]} {
             if {$line ne $other} { return 0 }
@@ -47,9 +49,15 @@ proc char_speed::agree {first second} {
         set words [split $line \t]
         set values [split $other \t]
         if {[llength $words] != [llength $values]} { return 0 }
-        foreach word $words value $values {
+        if {$columns eq ""} {
+            if {$words ne $values} { return 0 }
+            set columns $words
+            continue
+        }
+        foreach word $words value $values column $columns {
             if {[string is double -strict $word] && [string is double -strict $value]} {
-                if {abs($word - $value) > max(1e-5 * max(abs($word), abs($value)), 1e-18)} { return 0 }
+                set floor [expr {$column eq "id" ? 1e-18 : 0}]
+                if {abs($word - $value) > max(1e-5 * max(abs($word), abs($value)), $floor)} { return 0 }
             } elseif {$word ne $value} {
                 return 0
             }

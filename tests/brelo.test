@@ -10,7 +10,7 @@ lappend auto_path [file join $root lib]
 package require brelo
 source [file join $root study run.tcl]
 
-set scratch [file join $root build tests brelo]
+set scratch [file join $root build scratch brelo]
 file delete -force $scratch
 file mkdir $scratch
 
@@ -109,31 +109,50 @@ test cli-out-empty {an empty output folder is a usage error} -body {
     list $status $stderr
 } -result {2 {brelo: char: -out is empty}}
 
-test cli-out-foreign {an output folder that holds other files is a usage error and keeps them} -body {
+test cli-out-foreign {an output folder that holds files and no mark of char is a usage error and keeps them} -body {
     set folder [file join $scratch foreign]
     file delete -force $folder
-    file mkdir [file join $folder nfet_01v8_lvt]
-    foreach name {nfet_01v8_lvt/tt.tsv nfet_01v8_lvt/notes.txt} { close [open [file join $folder $name] w] }
+    file mkdir [file join $folder run precious] [file join $folder data]
+    foreach name {run/precious/thesis.tex data/results.tsv} { close [open [file join $folder $name] w] }
     lassign [brelo char -out $folder] status stdout stderr
-    list $status [regexp {holds nfet_01v8_lvt, which brelo char did not write} $stderr] \
-        [file exists [file join $folder nfet_01v8_lvt notes.txt]]
-} -result {2 1 1}
+    list $status [regexp {holds data and no mark of an earlier char run} $stderr] \
+        [file exists [file join $folder run precious thesis.tex]] [file exists [file join $folder data results.tsv]]
+} -result {2 1 1 1}
 
-test cli-out-hidden {a hidden file in the output folder is a usage error} -body {
+test cli-out-hidden {an output folder that holds only a hidden file is a usage error} -body {
     set folder [file join $scratch hidden]
     file delete -force $folder
     file mkdir $folder
     close [open [file join $folder .keep] w]
     lindex [brelo char -out $folder] 2
-} -match glob -result {*holds .keep, which brelo char did not write}
+} -match glob -result {*holds .keep and no mark of an earlier char run}
 
-test cli-out-owned {an output folder of an earlier run passes the check} -body {
-    set folder [file join $scratch owned]
-    file delete -force $folder
-    file mkdir [file join $folder run tt] [file join $folder pfet_01v8]
-    foreach name {mismatch.tsv stamp pfet_01v8/ss_27c.tsv run/tt/deck.sp} { close [open [file join $folder $name] w] }
-    brelo::char::owned $folder
-} -result {}
+test cli-out-file {an output path that is a file is a usage error} -body {
+    set path [file join $scratch plain]
+    close [open $path w]
+    lindex [brelo char -out $path] 2
+} -match glob -result {*plain is no folder}
+
+test cli-out-owned {a folder with the mark of an earlier run, or an empty one, passes the check} -body {
+    set marked [file join $scratch marked]
+    set empty [file join $scratch empty]
+    file delete -force $marked $empty
+    file mkdir [file join $marked tt] $empty
+    foreach name {.brelo-char mismatch.tsv tt/notes.txt} { close [open [file join $marked $name] w] }
+    list [brelo::char::owned $marked] [brelo::char::owned $empty]
+} -result {{} {}}
+
+test cli-vdd-nan {a supply of NaN is a usage error} -body {
+    lindex [refused char -vdd {1.2 NaN}] 4
+} -result {brelo: char: -vdd 'NaN' is no number from 0.5 to 1.95}
+
+test cli-seed-hex {a seed written in hexadecimal is a usage error} -body {
+    lindex [refused char -seed 0x10] 4
+} -result {brelo: char: -seed '0x10' is no whole number from 1}
+
+test cli-option-twice {an option given twice is a usage error} -body {
+    lindex [refused char -vdd 1.2 -vdd 1.4] 4
+} -result {brelo: char: option -vdd given twice}
 
 test cli-step {supplies that share no bias step of 25 mV or more are a usage error} -body {
     lindex [refused char -vdd {1.2 1.176}] 4
@@ -289,6 +308,11 @@ test corner-shared-temps {with temperatures the shared pair still names both cor
     dict get [brelo::char::runs [shared_corners] {0 27}] tt
 } -result {{0 tt_0c} {27 {tt tt_low}}}
 
+test corner-made-clash {a made name that a target gives another process is a usage error} -body {
+    set corners [dict create ss_27c {process ff temp 27 vdd 1.2} ss_cold {process ss temp 0 vdd 1.2}]
+    brelo::char::runs $corners {0 27}
+} -returnCodes error -result {char: corner name ss_27c stands for ff at 27 C and for ss at 27 C}
+
 test corner-runs-default {by default each process runs at its corners' temperatures} -body {
     brelo::char::runs $uplink {}
 } -result {tt {{27 tt}} ss {{0 ss_cold}} ff {{70 ff_hot}} sf {{27 sf}} fs {{27 fs}}}
@@ -328,7 +352,7 @@ test corner-conflict-order {the conflict is found in either order} -setup {
 
 proc typed {args} {
     set options [dict create dev {nfet_01v8_lvt pfet_01v8_lvt pfet_01v8 nfet_03v3_nvt} vdd {} temp {} \
-        target {} cores 2 seed 1 out build/tests/brelo/plan]
+        target {} cores 2 seed 1 out build/scratch/brelo/plan]
     return [brelo::char::plan [dict merge $options $args]]
 }
 
@@ -393,9 +417,9 @@ test plan-clipped {unit lengths past the native device's longest bin are noted} 
 } -result {{lengths 4 8 12 16 um lie past the kit's longest bin and are charted at 0.9 um}}
 
 test plan-nothing-written {a plan writes nothing} -body {
-    file delete -force [file join $root build tests brelo plan]
+    file delete -force [file join $root build scratch brelo plan]
     typed
-    file exists [file join $root build tests brelo plan]
+    file exists [file join $root build scratch brelo plan]
 } -result 0
 
 test deck-process {a process deck loads its section once and holds one finger a size} -body {
@@ -404,8 +428,8 @@ test deck-process {a process deck loads its section once and holds one finger a 
     list [regexp -all -line {^\.lib .*sky130\.lib\.spice ss$} $deck] [regexp -all -line {^\.lib } $deck] \
         [regexp -all -line {^xa\d+ } $deck] [regexp -all -line {^option temp=0$} $deck] \
         [regexp -all -line {^dc vd 0 1\.4 0\.05 vg 0 1\.4 0\.05$} $deck] [regexp -all -line {^foreach vgs 0 0\.05 } $deck] \
-        [regexp -all -line {^write s1\.(gate|drain)\.raw$} $deck]
-} -result {1 1 99 1 1 2 2}
+        [regexp -all -line {^write s1\.(gate|drain)\.raw$} $deck] [regexp -all -line {^foreach vds 0\.001 0\.05 } $deck]
+} -result {1 1 99 1 1 2 2 2}
 
 test deck-pfet {a p-channel finger hangs from ground with gate and drain on the negated nodes} -body {
     set plan [typed dev pfet_01v8]
@@ -413,6 +437,11 @@ test deck-pfet {a p-channel finger hangs from ground with gate and drain on the 
     regexp -line {^xa1 .*$} $deck line
     set line
 } -result {xa1 da1 ga1 0 0 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75}
+
+test deck-mismatch-wide {a device whose least width exceeds both sample widths is sampled at its least width} -body {
+    set sizes [brelo::mismatch::plan [dict create wide {subckt x polarity n wmin 3 lengths {0.5 1}}]]
+    lmap size $sizes {list [dict get $size w] [dict get $size l]}
+} -result {{3 0.5} {3 1}}
 
 test deck-mismatch {the mismatch deck loads tt_mm with the seed and holds 200 fingers a size} -body {
     set plan [typed dev {nfet_01v8_lvt pfet_01v8}]

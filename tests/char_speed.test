@@ -8,7 +8,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root study char_speed.tcl]
 
-set scratch [file join $root build tests char_speed]
+set scratch [file join $root build scratch char_speed]
 
 # Two output folders, each with a device table and the mismatch table
 proc folders {b_table b_mismatch} {
@@ -73,31 +73,43 @@ proc pair {first second} {
 }
 
 test agree-within {values 9 ppm apart agree, in both orders} -body {
-    pair "# corner tt\n1.2\t1\t1.000000e-04\n" "# corner tt\n1.2\t1\t1.000009e-04\n"
+    pair "# corner tt\nvdd\tw\tid\n1.2\t1\t1.000000e-04\n" "# corner tt\nvdd\tw\tid\n1.2\t1\t1.000009e-04\n"
 } -result {1 1}
 
 test agree-past {values 11 ppm apart disagree, in both orders} -body {
-    pair "1.2\t1\t1.000000e-04\n" "1.2\t1\t1.000011e-04\n"
+    pair "vdd\tw\tid\n1.2\t1\t1.000000e-04\n" "vdd\tw\tid\n1.2\t1\t1.000011e-04\n"
 } -result {0 0}
 
-test agree-floor {currents of zero that differ by less than 1e-18 agree} -body {
-    pair "0\t-2.0e-41\n" "0\t9.9e-19\n"
+test agree-floor {drain currents about zero that differ by less than 1e-18 A agree} -body {
+    pair "vds\tid\n0\t-2.0e-41\n" "vds\tid\n0\t9.9e-19\n"
 } -result {1 1}
 
-test agree-floor-past {currents that differ by just over 1e-18 near zero disagree} -body {
-    pair "0\t0\n" "0\t1.1e-18\n"
+test agree-floor-past {drain currents about zero that differ by just over 1e-18 A disagree} -body {
+    pair "vds\tid\n0\t0\n" "vds\tid\n0\t1.1e-18\n"
+} -result {0 0}
+
+test agree-capacitance {capacitances take no floor, so 0.9 % apart disagree} -body {
+    pair "vds\tcgg\n0\t1.000e-16\n" "vds\tcgg\n0\t1.009e-16\n"
+} -result {0 0}
+
+test agree-capacitance-within {capacitances 9 ppm apart agree} -body {
+    pair "vds\tcgg\n0\t1.000000e-16\n" "vds\tcgg\n0\t1.000009e-16\n"
+} -result {1 1}
+
+test agree-columns {another column line disagrees} -body {
+    pair "vds\tid\n0\t1\n" "vds\tcgg\n0\t1\n"
 } -result {0 0}
 
 test agree-header {another header line disagrees} -body {
-    pair "# corner tt\n1\n" "# corner ss_cold\n1\n"
+    pair "# corner tt\nvds\n1\n" "# corner ss_cold\nvds\n1\n"
 } -result {0 0}
 
 test agree-short {a table a line short disagrees} -body {
-    pair "1\n2\n" "1\n"
+    pair "vds\n1\n2\n" "vds\n1\n"
 } -result {0 0}
 
 test agree-word {another word that is no number disagrees} -body {
-    pair "nfet_01v8_lvt\t1\n" "pfet_01v8\t1\n"
+    pair "device\tw\nnfet_01v8_lvt\t1\n" "device\tw\npfet_01v8\t1\n"
 } -result {0 0}
 
 cleanupTests

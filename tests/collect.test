@@ -9,7 +9,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require brelo
 
-set scratch [file join $root build tests collect]
+set scratch [file join $root build scratch collect]
 set omega [expr {2 * acos(-1) * 1e6}]
 
 # ----------------------------------------------------------------------------
@@ -113,6 +113,35 @@ test collect-off-grid {a DC point off the grid fails} -body {
     brelo::char::collect [plan] tt $sweeps [sweep_files [file join $scratch shifted] 0.001]
 } -returnCodes error -match glob -result {*s1.dc.raw: point 4 is off the grid at 0.05, 0.05 V}
 
+test collect-grid-near {a DC point 0.5 uV off the grid passes} -body {
+    dict size [brelo::char::collect [plan] tt $sweeps [sweep_files [file join $scratch near] 5e-7]]
+} -result 4
+
+test collect-grid-past {a DC point 2 uV off the grid fails} -body {
+    brelo::char::collect [plan] tt $sweeps [sweep_files [file join $scratch past] 2e-6]
+} -returnCodes error -match glob -result {*s1.dc.raw: point 4 is off the grid at 0.05, 0.05 V}
+
+test collect-dc-points {a DC sweep a point short fails} -body {
+    set folder [sweep_files [file join $scratch dc_short]]
+    set plot [lindex [brelo::ngspice::raw [file join $folder s1.dc.raw]] 0]
+    set names [dict keys $plot]
+    set points {}
+    for {set k 0} {$k < 8} {incr k} { lappend points [lmap name $names {lindex [dict get $plot $name] $k}] }
+    raw [file join $folder s1.dc.raw] [list [list real $names $points]]
+    brelo::char::collect [plan] tt $sweeps $folder
+} -returnCodes error -match glob -result {*s1.dc.raw: 8 points, not 9}
+
+test collect-dc-plots {a DC file of two plots fails} -body {
+    set folder [sweep_files [file join $scratch dc_twice]]
+    set file [open [file join $folder s1.dc.raw]]
+    set text [read $file]
+    close $file
+    set file [open [file join $folder s1.dc.raw] w]
+    puts -nonewline $file "$text\n$text"
+    close $file
+    brelo::char::collect [plan] tt $sweeps $folder
+} -returnCodes error -match glob -result {*s1.dc.raw: 2 plots, not one}
+
 test collect-plots {an AC file one plot short fails} -body {
     brelo::char::collect [plan] tt $sweeps [sweep_files [file join $scratch short] 0 8]
 } -returnCodes error -match glob -result {*s1.gate.raw: 8 plots, not 9}
@@ -128,8 +157,9 @@ test collect-write {tables are written one file a device and corner} -body {
     set tables [brelo::char::collect $plan tt $sweeps [sweep_files [file join $scratch good]]]
     brelo::char::write $plan tt $tables
     set table [brelo::table::read [file join $scratch out pch tt_low.tsv]]
-    list [dict get $table corner] [dict get $table process] [format %.4g [brelo::table::value $table id 0.1 2 0.15 0.1 0.05]]
-} -result {tt_low tt 1.4e-05}
+    list [dict get $table corner] [dict get $table process] [format %.4g [brelo::table::value $table id 0.1 2 0.15 0.1 0.05]] \
+        [expr {"capacitances at 0 V on the drain are taken at 1 mV" in [dict get $table notes]}]
+} -result {tt_low tt 1.4e-05 1}
 
 # ----------------------------------------------------------------------------
 # Mismatch samples
@@ -158,6 +188,18 @@ test mismatch-collect {the sigma of the parts' shifts comes back in mV, within 3
     list [expr {abs([dict get $row sigma_vt] / 4.0 - 1) < 0.03}] [expr {[dict get $row sigma_beta] < 0.1}] \
         [dict get $row seed] [dict get $row samples]
 } -result {1 1 3 3}
+
+test mismatch-plots {a mismatch file of two plots fails} -body {
+    set sizes [mismatch_files [file join $scratch mismatch_twice]]
+    set path [file join $scratch mismatch_twice mismatch.raw]
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set file [open $path w]
+    puts -nonewline $file "$text\n$text"
+    close $file
+    brelo::mismatch::collect $sizes [file join $scratch mismatch_twice] 3 1.2
+} -returnCodes error -match glob -result {*mismatch.raw: 2 plots, not one}
 
 test mismatch-points {a sweep with a gate voltage missing fails} -body {
     set sizes [mismatch_files [file join $scratch mismatch_short] 48]

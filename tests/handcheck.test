@@ -10,7 +10,7 @@ lappend auto_path [file join $root lib]
 package require brelo
 
 set tables  [file join $root build char]
-set scratch [file join $root build tests handcheck]
+set scratch [file join $root build scratch handcheck]
 
 # ----------------------------------------------------------------------------
 # Listed misses

@@ -26,9 +26,10 @@ test kit-bins {polarity and the least and greatest width and length come from ev
     lmap key {polarity bins lmin lmax wmin wmax width_edges} {dict get $device $key}
 } -result {n 2 0.15 20.0 0.42 100.0 {0.42 0.7 100.0}}
 
-test kit-bins-order {the least width is found in the second bin as well as the first} -body {
-    dict get [device kit_fake pfet_good] wmin
-} -result 0.55
+test kit-bins-order {the least width and length are found in whichever bin holds them} -body {
+    set device [device kit_fake pfet_good]
+    lmap key {bins wmin lmin lmax} {dict get $device $key}
+} -result {2 0.55 0.35 20.0}
 
 test kit-pmos {a p-channel model reads as polarity p} -body {
     dict get [device kit_fake pfet_good] polarity

@@ -11,7 +11,14 @@ package require brelo
 
 proc case {name} { return [file join $::root tests cases $name] }
 
-set scratch [file join $root build tests mismatch]
+proc study_text {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+set scratch [file join $root build scratch mismatch]
 file mkdir $scratch
 
 # ----------------------------------------------------------------------------
@@ -75,6 +82,25 @@ test parts-one-slope {a pure exponential gives one slope and fails} -body {
     brelo::mismatch::parts $gates [list $part [lmap current $part {expr {1.01 * $current}}]]
 } -returnCodes error -result {mismatch: the gate voltages give one slope only}
 
+# A gate voltage counts where the nominal current and both its neighbours
+# lie above the floor, so five points in a row above it give three
+set seven {0.3 0.4 0.5 0.6 0.7 0.8 0.9}
+
+test parts-three {three gate voltages that count are enough} -body {
+    set parts [lmap shift {0.004 -0.004} {lmap v $seven {expr {$v < 0.35 || $v > 0.85 ? 1e-12 : ($v - 0.2 - $shift) ** 2}}}]
+    llength [lindex [brelo::mismatch::parts $seven $parts] 0]
+} -result 2
+
+test parts-two {two gate voltages that count fail} -body {
+    set parts [lmap shift {0.004 -0.004} {lmap v $seven {expr {$v < 0.35 || $v > 0.75 ? 1e-12 : ($v - 0.2 - $shift) ** 2}}}]
+    brelo::mismatch::parts $seven $parts
+} -returnCodes error -result {mismatch: fewer than three gate voltages above 1e-09 A}
+
+test parts-near-one-slope {slopes that spread just over the one-slope limit pass} -body {
+    set part [lmap v $gates {expr {1e-6 * exp(20 * $v + 0.05 * $v * $v)}}]
+    llength [lindex [brelo::mismatch::parts $gates [list $part [lmap current $part {expr {1.01 * $current}}]]] 0]
+} -result 2
+
 test sigma-hand {sample sigma of 1 2 3 4} -body {
     format %.5f [brelo::mismatch::sigma {1 2 3 4}]
 } -result 1.29099
@@ -133,6 +159,24 @@ test file-predict {the prediction of a size is A / sqrt(W L)} -body {
 test file-predict-device {the prediction of a device without a fit fails} -body {
     brelo::mismatch::predict [brelo::mismatch::read [case mismatch_small.tsv]] nokit 1 1
 } -returnCodes error -result {no mismatch fit of nokit}
+
+test file-no-columns {a mismatch table whose column line is garbled fails} -body {
+    set text [string map [list "sigma_vt_mv" "sigma_mv"] [study_text [case mismatch_small.tsv]]]
+    set path [file join $::scratch columns.tsv]
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+    brelo::mismatch::read $path
+} -returnCodes error -match glob -result {*columns.tsv:3: column line is not*}
+
+test file-no-rows {a mismatch table with no rows fails} -body {
+    set lines [split [string trimright [study_text [case mismatch_small.tsv]] \n] \n]
+    set path [file join $::scratch no_rows.tsv]
+    set file [open $path w]
+    puts $file [join [concat [lrange $lines 0 2] {{# end 0 rows}}] \n]
+    close $file
+    brelo::mismatch::read $path
+} -returnCodes error -match glob -result {*no_rows.tsv: no rows}
 
 foreach {name pattern} {
     mismatch_none.tsv      {*mismatch_none.tsv: no such mismatch table}

@@ -47,7 +47,7 @@ test saves-lines {save commands take 100 vectors a line} -body {
 # ----------------------------------------------------------------------------
 # Small decks without the kit, each in its own folder.
 
-set scratch [file join $root build tests ngspice]
+set scratch [file join $root build scratch ngspice]
 
 proc staged {name deck} {
     set folder [file join $::scratch $name]

@@ -18,7 +18,7 @@ proc study_text {path} {
     return $text
 }
 
-set scratch [file join $root build tests table]
+set scratch [file join $root build scratch table]
 file mkdir $scratch
 set small [brelo::table::read [case table_small.tsv]]
 
@@ -68,6 +68,59 @@ foreach {name pattern} {
         brelo::table::read [case $name]
     } -returnCodes error -match glob -result $pattern
 }
+
+# A copy of the small case with the string map EDIT applied
+proc variant {name edit} {
+    set text [study_text [case table_small.tsv]]
+    set changed [string map $edit $text]
+    if {$changed eq $text} { error "the edit of $name changes nothing" }
+    set path [file join $::scratch $name.tsv]
+    set file [open $path w]
+    puts -nonewline $file $changed
+    close $file
+    return $path
+}
+
+set units "# units V\tum\tum\tV\tV\tA\tF\tF\n"
+set columns "vdd\tw\tl\tvgs\tvds\tid\tcgg\tcdd\n"
+
+foreach {name edit pattern} [list \
+    no_units   [list $units ""]                                 {no units line} \
+    units      [list "\tA\tF\tF\n" "\tmA\tF\tF\n"]              {units are not*} \
+    twice      [list "# corner tt\n" "# corner tt\n# corner ss_cold\n"] {header key corner given twice} \
+    no_corner  [list "# corner tt\n" ""]                        {no corner in the header} \
+    unknown    [list "# corner tt\n" "# corner tt\n# colour blue\n"] {unknown header key colour} \
+] {
+    test table-header-$name "a table with a garbled header fails: $name" -body {
+        brelo::table::read [variant $name $edit]
+    } -returnCodes error -match glob -result "*$name.tsv*: $pattern"
+}
+
+test table-no-columns {a table without its column line fails} -body {
+    set lines [split [string trimright [study_text [case table_small.tsv]] \n] \n]
+    set path [file join $::scratch no_columns.tsv]
+    set file [open $path w]
+    puts $file [join [concat [lrange $lines 0 8] {{# end 0 rows}}] \n]
+    close $file
+    brelo::table::read $path
+} -returnCodes error -match glob -result {*no_columns.tsv: no column line}
+
+test table-no-rows {a table with its column line and no rows fails} -body {
+    set lines [split [string trimright [study_text [case table_small.tsv]] \n] \n]
+    set path [file join $::scratch no_rows.tsv]
+    set file [open $path w]
+    puts $file [join [concat [lrange $lines 0 9] {{# end 0 rows}}] \n]
+    close $file
+    brelo::table::read $path
+} -returnCodes error -match glob -result {*no_rows.tsv: no rows}
+
+test table-charted-near {a supply 0.9 ppm off a charted one reads as it} -body {
+    format %.6g [brelo::table::value $small id 1.2000011 1 0.15 0.6 0.3]
+} -result 0.00012
+
+test table-charted-past {a supply 1.1 ppm off a charted one fails} -body {
+    brelo::table::value $small id 1.2000013 1 0.15 0.6 0.3
+} -returnCodes error -match glob -result {*no supply 1.2000013 in the table}
 
 test table-no-end {a table cut after a whole row, with no end line, fails} -body {
     set lines [split [string trimright [study_text [case table_small.tsv]] \n] \n]

@@ -83,8 +83,11 @@ proc brelo::options {name arguments} {
         dict set values $option $default
     }
     lappend known help
+    set given {}
     while {[set status [cmdline::getopt arguments $known option value]] > 0} {
         if {$option eq "help"} { return {} }
+        if {$option in $given} { brelo::usage "$name: option -$option given twice" }
+        lappend given $option
         dict set values $option $value
     }
     if {$status < 0} {

@@ -26,8 +26,7 @@ namespace eval brelo::char {
 # ----------------------------------------------------------------------------
 # Plan
 # ----------------------------------------------------------------------------
-# Every option is checked, every device found in the kit and every target
-# read before a file is written.
+# All options, devices and targets are checked before a file is written.
 
 proc brelo::char::plan {options} {
     set plan [dict create]
@@ -63,11 +62,11 @@ proc brelo::char::plan {options} {
 
     set cores [dict get $options cores]
     if {$cores eq ""} { set cores [brelo::ngspice::cores] }
-    if {![string is integer -strict $cores] || $cores < 1} { brelo::usage "char: -cores '$cores' is no count from 1" }
+    if {![regexp {^[0-9]+$} $cores] || $cores < 1} { brelo::usage "char: -cores '$cores' is no count from 1" }
     dict set plan cores $cores
 
     set seed [dict get $options seed]
-    if {![string is integer -strict $seed] || $seed < 1} { brelo::usage "char: -seed '$seed' is no whole number from 1" }
+    if {![regexp {^[0-9]+$} $seed] || $seed < 1} { brelo::usage "char: -seed '$seed' is no whole number from 1" }
     dict set plan seed $seed
 
     # Mismatch samples at the first target's nominal supply
@@ -81,26 +80,19 @@ proc brelo::char::plan {options} {
     return $plan
 }
 
-# The output folder is emptied before a run, so it may hold only what char
-# writes: the run folder, the mismatch table, the make stamp and folders of
-# tables
+# A run empties its output folder, which must therefore be empty or carry
+# the mark that char writes first
 proc brelo::char::owned {out} {
     if {![file exists $out]} return
     if {![file isdirectory $out]} { brelo::usage "char: -out $out is no folder" }
-    foreach entry [brelo::char::entries $out] {
-        set name [file tail $entry]
-        if {$name in {run mismatch.tsv stamp}} continue
-        set owned [file isdirectory $entry]
-        if {$owned} {
-            foreach inner [brelo::char::entries $entry] {
-                if {![string match *.tsv $inner] || [file isdirectory $inner]} { set owned 0 }
-            }
-        }
-        if {!$owned} { brelo::usage "char: -out $out holds $name, which brelo char did not write" }
+    if {[file exists [file join $out .brelo-char]]} return
+    set entries [brelo::char::entries $out]
+    if {[llength $entries] > 0} {
+        brelo::usage "char: -out $out holds [file tail [lindex [lsort $entries] 0]] and no mark of an earlier char run"
     }
 }
 
-# Everything in FOLDER, hidden entries included
+# Entries of FOLDER, hidden ones included
 proc brelo::char::entries {folder} {
     set entries [glob -nocomplain -directory $folder *]
     foreach entry [glob -nocomplain -directory $folder -types hidden *] {
@@ -113,7 +105,7 @@ proc brelo::char::numbers {option values least greatest} {
     if {[catch {llength $values}] || [llength $values] == 0} { brelo::usage "char: -$option is no list of numbers" }
     set numbers {}
     foreach value $values {
-        if {![string is double -strict $value] || $value < $least || $value > $greatest} {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] || $value < $least || $value > $greatest} {
             brelo::usage "char: -$option '$value' is no number from $least to $greatest"
         }
         if {[lsearch -real $numbers $value] >= 0} { brelo::usage "char: -$option $value given twice" }
@@ -122,7 +114,7 @@ proc brelo::char::numbers {option values least greatest} {
     return [lsort -real $numbers]
 }
 
-# Supplies of the targets' corners and the ends of their supply ranges
+# Corner supplies and supply range ends
 proc brelo::char::supplies {targets} {
     set supplies {}
     foreach name $targets {
@@ -153,9 +145,8 @@ proc brelo::char::corner_names {corners process temp} {
     return [list ${process}_${text}c]
 }
 
-# Runs as process -> list of {temp names}: the temperatures of the targets'
-# corners, or with TEMPS each of those at every process of the targets.
-# Corners that share a process and temperature share one sweep.
+# Runs as process -> list of {temp names}. Corners of one process and
+# temperature share a sweep.
 proc brelo::char::runs {corners temps} {
     set pairs [dict create]
     dict for {name entry} $corners {
@@ -166,8 +157,18 @@ proc brelo::char::runs {corners temps} {
         }
     }
     set runs [dict create]
+    set owners [dict create]
     dict for {process list} $pairs {
-        dict set runs $process [lmap temp $list {list $temp [brelo::char::corner_names $corners $process $temp]}]
+        foreach temp $list {
+            set names [brelo::char::corner_names $corners $process $temp]
+            foreach name $names {
+                if {[dict exists $owners $name]} {
+                    brelo::usage "char: corner name $name stands for [dict get $owners $name] and for $process at $temp C"
+                }
+                dict set owners $name "$process at $temp C"
+            }
+            dict lappend runs $process [list $temp $names]
+        }
     }
     return $runs
 }
@@ -175,11 +176,8 @@ proc brelo::char::runs {corners temps} {
 # ----------------------------------------------------------------------------
 # Geometry
 # ----------------------------------------------------------------------------
-# Widths run from the kit's least width to 5 um. The widths where one of
-# the kit's bins meets the next are charted, because the model's slope in W
-# breaks there, and those between are spaced evenly in log W. Lengths
-# outside the kit's bins are noted; one past the longest bin is charted at
-# the kit's longest length, rounded down to 10 nm.
+# The model's slope in W breaks where one of the kit's bins meets the next,
+# so those widths are on the axis and interpolation never crosses them.
 
 proc brelo::char::geometry {device} {
     variable lengths
@@ -248,9 +246,8 @@ proc brelo::char::number {value} {
 # ----------------------------------------------------------------------------
 # Bias grid
 # ----------------------------------------------------------------------------
-# The supplies share one grid, in steps of the largest whole number of mV
-# up to 50 that divides each supply, from 0 to the highest supply. A step
-# under 25 mV would make the grid too fine to run, so it is refused.
+# One grid serves every supply. A step under 25 mV would give too many AC
+# points to run, and is refused.
 
 proc brelo::char::step {supplies} {
     variable coarsest
@@ -288,11 +285,9 @@ proc brelo::char::grid {plan} {
 # ----------------------------------------------------------------------------
 # Process deck
 # ----------------------------------------------------------------------------
-# One finger a device, width and length, each behind its own gate and
-# drain ammeters. p-channel fingers hang from ground with gate and drain
-# at minus the swept voltages. Each temperature is one sweep: a nested DC
-# analysis over the grid, then one AC analysis a grid point with the gate
-# driven and one with the drain driven.
+# p-channel fingers hang from ground with gate and drain at minus the swept
+# voltages. One AC analysis costs more than its share of a larger netlist,
+# so each size is one finger and gate and drain are driven in turn.
 
 proc brelo::char::instances {devices} {
     set instances {}
@@ -325,9 +320,9 @@ proc brelo::char::deck {plan process sweeps} {
     foreach instance [brelo::char::instances $devices] {
         dict with instance {}
         set device [dict get $devices $device]
-        set p [expr {[dict get $device polarity] eq "p"}]
+        set pchannel [expr {[dict get $device polarity] eq "p"}]
         lassign [brelo::kit::inner_finger $w $l] ad as pd ps
-        lappend lines "vga$index [expr {$p ? "gp" : "g"}] ga$index 0" "vda$index [expr {$p ? "dp" : "d"}] da$index 0" \
+        lappend lines "vga$index [expr {$pchannel ? "gp" : "g"}] ga$index 0" "vda$index [expr {$pchannel ? "dp" : "d"}] da$index 0" \
             [format "xa%d da%d ga%d 0 0 %s w=%s l=%s ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
                 $index $index $index [dict get $device subckt] $w $l $ad $as $pd $ps]
         lappend saved i(vga$index) i(vda$index)
@@ -361,8 +356,7 @@ proc brelo::char::deck {plan process sweeps} {
 # Tables
 # ----------------------------------------------------------------------------
 # A driven terminal sits at +1 V of AC on an n-channel finger and -1 V on
-# a p-channel one, so the polarity's sign turns the drain current and the
-# imaginary part of the driven ammeter's current into magnitudes.
+# a p-channel one, and the polarity's sign makes every value a magnitude.
 
 proc brelo::char::collect {plan process sweeps folder} {
     variable frequency
@@ -440,7 +434,7 @@ proc brelo::char::sign {devices instance} {
     return [expr {[dict get $devices [dict get $instance device] polarity] eq "p" ? -1 : 1}]
 }
 
-# Writes TABLES, as collected, one file a device and corner
+# One file a device and corner
 proc brelo::char::write {plan process tables} {
     dict for {key rows} $tables {
         lassign $key name corner temp
@@ -456,13 +450,14 @@ proc brelo::char::write {plan process tables} {
 # ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
-# The output folder holds one run only, so tables of an earlier run with
-# other corners or devices are removed first.
+# Tables of an earlier run with other corners or devices go first.
 
 proc brelo::char {options} {
     set plan [brelo::char::plan $options]
     set out [dict get $plan out]
     file delete -force $out
+    file mkdir $out
+    close [open [file join $out .brelo-char] w]
     set folders {}
     set work [dict create]
     dict for {process runs} [dict get $plan runs] {

@@ -16,8 +16,8 @@ namespace eval brelo::mismatch {
 # ----------------------------------------------------------------------------
 # Samples
 # ----------------------------------------------------------------------------
-# Every charted length of a device at two widths, each size 200 fingers
-# in one netlist. The kit draws each finger's threshold shift on its own,
+# Every charted length of a device at two widths, or at the kit's least
+# width where that is wider, each size 200 fingers in one netlist. The kit draws each finger's threshold shift on its own,
 # so one sweep of the tt_mm section gives 200 parts of every size.
 
 proc brelo::mismatch::plan {devices} {
@@ -26,9 +26,9 @@ proc brelo::mismatch::plan {devices} {
     set sizes {}
     set first 1
     dict for {name device} $devices {
+        set drawn [lsort -real -unique [lmap w $widths {expr {max($w, [dict get $device wmin])}}]]
         foreach l [dict get $device lengths] {
-            foreach w $widths {
-                if {$w < [dict get $device wmin]} continue
+            foreach w $drawn {
                 lappend sizes [dict create device $name subckt [dict get $device subckt] \
                     polarity [dict get $device polarity] w $w l $l first $first samples $samples]
                 incr first $samples
@@ -46,11 +46,11 @@ proc brelo::mismatch::deck {sizes seed vdd} {
         "vg g 0 dc 0" "vd d 0 dc $vdd" "egp gp 0 g 0 -1" "edp dp 0 d 0 -1"]
     foreach size $sizes {
         dict with size {}
-        set p [expr {$polarity eq "p"}]
+        set pchannel [expr {$polarity eq "p"}]
         lassign [brelo::kit::inner_finger $w $l] ad as pd ps
         set geometry [format "w=%s l=%s ad=%.6g as=%.6g pd=%.6g ps=%.6g" $w $l $ad $as $pd $ps]
         for {set k $first} {$k < $first + $samples} {incr k} {
-            lappend lines "vm$k [expr {$p ? "dp" : "d"}] m$k 0" "xm$k m$k [expr {$p ? "gp" : "g"}] 0 0 $subckt $geometry"
+            lappend lines "vm$k [expr {$pchannel ? "dp" : "d"}] m$k 0" "xm$k m$k [expr {$pchannel ? "gp" : "g"}] 0 0 $subckt $geometry"
         }
     }
     set step [expr {$vdd / double($steps)}]
@@ -228,8 +228,9 @@ namespace eval brelo::mismatch {
 
 proc brelo::mismatch::write {path rows} {
     variable columns
+    variable temp
     set lines [list "# brelo mismatch fit, written by brelo char; do not edit" \
-        "# one finger inside a row, tt_mm at 27 C, drain at the supply; sigma of one finger" [join $columns \t]]
+        "# one finger inside a row, tt_mm at $temp C, drain at the supply, sigma of one finger" [join $columns \t]]
     foreach row $rows {
         lappend lines [format "%s\t%s\t%s\t%d\t%d\t%s\t%.4f\t%.4f\t%.4f\t%.4f" \
             [dict get $row device] [dict get $row w] [dict get $row l] [dict get $row samples] [dict get $row seed] \

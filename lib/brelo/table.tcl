@@ -56,7 +56,7 @@ proc brelo::table::lines {path what} {
     set lines [split [string trimright $text \n] \n]
     if {![regexp {^# end (\d+) rows$} [lindex $lines end] -> count]} { error "$path: no end line, the table is cut short" }
     set lines [lrange $lines 0 end-1]
-    set rows [expr {[llength [lsearch -all -not -glob $lines "#*"]] - 1}]
+    set rows [expr {max([llength [lsearch -all -not -glob $lines "#*"]] - 1, 0)}]
     if {$count != $rows} { error "$path: end line counts $count rows, the file holds $rows" }
     return $lines
 }
@@ -76,15 +76,18 @@ proc brelo::table::read {path} {
     set count 0
     set header 0
     set number 0
+    set united 0
     foreach line [brelo::table::lines $path table] {
         incr number
         if {[regexp {^# (\S+) ?(.*)$} $line -> key value]} {
             if {$key eq "note"} {
                 dict lappend table notes $value
             } elseif {$key in $keys} {
+                if {[dict exists $table $key]} { error "$path:$number: header key $key given twice" }
                 dict set table $key $value
             } elseif {$key eq "units"} {
                 if {[split $value \t] ne $units} { error "$path:$number: units are not $units" }
+                set united 1
             } elseif {$key ne "brelo"} {
                 error "$path:$number: unknown header key $key"
             }
@@ -108,6 +111,7 @@ proc brelo::table::read {path} {
         incr count
     }
     if {!$header} { error "$path: no column line" }
+    if {!$united} { error "$path: no units line" }
     foreach key $keys {
         if {![dict exists $table $key]} { error "$path: no $key in the header" }
     }

@@ -20,8 +20,12 @@ Msky130_fd_pr__pfet_good  d g s b pgood_model l = {l} w = {w}
 .ends sky130_fd_pr__pfet_good
 
 .model pgood_model.0 pmos
-+ level = 54 lmin = 3.5E-7 lmax = 2E-5 wmin = 5.5E-7
++ level = 54 lmin = 3.5E-7 lmax = 2E-5 wmin = 1E-6
 + wmax = 1E-4
+
+.model pgood_model.1 pmos
++ level = 54 lmin = 5E-7 lmax = 1E-5 wmin = 5.5E-7
++ wmax = 1E-6
 
 .subckt  sky130_fd_pr__nfet_nomodel  d g s b  mult=1
 Rsky130_fd_pr__nfet_nomodel  d s 1k

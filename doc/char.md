@@ -31,8 +31,8 @@ one sweep and get a table each. The columns are listed below.
 
 Each finger is charted as one finger inside a row. Its drain and source
 each hold half of a shared contact column, with the area and perimeter
-that the netlist generator gives an inner finger (`brelo::kit::inner_finger`,
-which `netlist/netlist.tcl` also calls). The body is tied to the source.
+that the netlist generator gives an inner finger. Both take the column from
+`brelo::kit::inner_column`. The body is tied to the source.
 The header of a file names the device, the kit's subcircuit, the corner,
 its process and temperature, and any note. The last line counts the rows,
 and a table that is cut short, garbled or not a full grid of gate and
@@ -53,14 +53,15 @@ given below.
 | pfet_01v8 | 0.42 0.55 0.74 1 1.44 2.08 3 3.87 5 | 0.15 |
 | nfet_03v3_nvt | 0.42 0.54 0.7 1 1.41 2 2.83 4 5 | 0.5 0.9 |
 
-The kit models nfet_03v3_nvt from 0.5 to 0.908 um only, so its IDAC unit
-lengths are charted at 0.9 um, and its tables carry a note that says so.
+The kit models nfet_03v3_nvt from 0.5 to 0.908 um only. Its IDAC unit
+lengths are therefore charted at 0.9 um, and its tables carry a note that
+says so.
 
 The supplies share one bias grid. Its step is the largest whole number of
 mV up to 50 that divides each supply, 50 mV for 1.05, 1.2 and 1.4 V, and
 it runs from 0 to the highest supply on both the gate and the drain.
 Supplies that share no step of 25 mV or more are refused. The block of a
-supply holds the grid up to that supply, so the 1.4 V block has 29 by 29
+supply holds the grid up to that supply. The 1.4 V block has 29 by 29
 points and the 1.05 V block 22 by 22. The half-supply point of 1.05 V,
 0.525 V, falls between two grid points and is interpolated.
 
@@ -95,8 +96,9 @@ brelo joins them again.
 
 An unknown command or option, a missing value, a device the kit does not
 have or a value out of range stops brelo with one line on stderr and
-status 2 before anything is written. So does an output folder that holds
-anything that char does not write, since char empties it. A garbled target file stops it with
+status 2 before anything is written. Because char empties its output
+folder, it also refuses a folder that holds anything and lacks the mark,
+`.brelo-char`, that char writes there first. A garbled target file stops it with
 status 1 and a line that names the file and the key.
 
 The kit's combined library is loaded once for each process, with
@@ -108,8 +110,8 @@ drain driven. Each device, width and length is one finger behind its own
 gate and drain ammeters, and a capacitance is the imaginary part of the
 driven ammeter's current over the angular frequency at 1 MHz, signed by
 the polarity. At 0 V on the drain BSIM4 swaps source and drain on the sign
-of a residue and the drain charge of a long finger jumps, so the AC
-points of that column are taken at 1 mV. A second process loads the tt_mm
+of a residue and the drain charge of a long finger jumps. The AC points
+of that column are taken at 1 mV. A second process loads the tt_mm
 section for the mismatch samples of section 4.
 
 Each ngspice process has its own folder under `build/char/run`, starts
@@ -179,24 +181,25 @@ listed below.
 
 The kit models mismatch as a threshold shift only, so A_beta is what the
 straight line leaves over from the threshold, and the sizer takes it as a
-margin. nfet_03v3_nvt scales its shift by 1.37 (0.26 / W + 0.974), so a
+margin. nfet_03v3_nvt scales its shift by 1.37 (0.26 / W + 0.974), and a
 single A_VT describes it only roughly. Its sigma_VT runs from 10.1 mV at
 2 by 0.5 um to 27.8 mV at 0.5 by 0.5 um.
 
 ## 5. Listed Misses and Limits
 
 handcheck-avt-pfet_01v8 misses. The fitted A_VT of pfet_01v8 at 0.15 um
-is 11 % below the kit's constant, in both of its sizes. The fit is still
-the figure for the sizer, because it describes the current spread:
+is 11 % below the kit's constant, and its two sizes read 10 % and 14 %
+below. The fit is still the figure for the sizer, because it describes
+the current spread.
 handcheck-sigma-switch holds the fitted sigma of a 0.5 by 0.15 um finger
 to a direct 200-sample run within 3 %. Why the current of the short
 p-channel finger follows only 89 % of its threshold shift was not traced.
 The test prints the figures and passes while the miss stands, and fails
-once the fit meets the constant, so that the list is kept true.
+once the fit meets the constant.
 
 No body bias is charted, although stage 2's switch and the NAND's series
 devices run with their sources off the rail. Lengths are not
-interpolated, so the sizer must pick a charted length. Temperatures other
+interpolated, and the sizer must pick a charted length. Temperatures other
 than those of the targets' corners run only with -temp.
 
 ## 6. Speed
@@ -214,9 +217,9 @@ listed below.
 | brelo char as typed | 6 | 130.9 s | 1 |
 | one library load a sweep | 21 | 131.4 s | 1.00 |
 
-All 21 tables agreed. The library takes about 5 s to load, so the 20
-sweeps of the second run pay some 100 s more CPU than the five process
-runs, and still end together with them. ngspice's cost of one AC analysis
+All 21 tables agreed. The library takes about 5 s to load, and the 20
+sweeps of the second run pay some 75 s more CPU for their loads than the
+five process runs, yet end together with them. ngspice's cost of one AC analysis
 grows faster than the netlist. In a probe of this work, 100 AC points of
 50, 100, 200 and 400 nfet_01v8_lvt fingers took 0.18, 0.95, 2.58 and 9.61 s
 of analysis time. The probe decks are not kept. A deck of one device

@@ -162,7 +162,6 @@ at tt by 3.4 % and gained the ring 0.1 % at ss_cold and code 63 (design
 note, section 8.4) for a third more cost per keyed nanosecond, and
 brelo:ci:budget holds the new figure.
 
-
 ## 5. Device Tables
 
 `make test` now runs `brelo char` as typed ahead of the tcltest suites,
@@ -184,8 +183,9 @@ steps are timed by the files that each writes, and the ratio is to the
 
 Both runs ended SIGNOFF OPEN, as the open list expects, and the spec
 check took 318 s in each. The tables and their hand checks add 179 s,
-0.49 of the run before them. Taking that run as about R, since it runs
-the benches of commit a1970f3 with the ring redraw's cost (section 4),
-the release projects at about 15.7 R instead of 15.2 R. brelo:ci:budget
-holds the new figure. The tables are made once a run, and `brelo size`
-and the later benches read them without running them again.
+0.49 of the run before them. The `.ci/run` of commit d219097 was not run
+beside R on one day. It runs the benches of commit a1970f3 with the ring
+redraw's cost (section 4), and taking it as about R, the release projects
+at about 15.7 R instead of 15.2 R. brelo:ci:budget holds the new figure.
+The tables are made once a run, and `brelo size` and the later benches
+are to read them from `build/char`.
