@@ -558,5 +558,5 @@ whose outputs are not kept, and the others from the ``.ci/run`` of commit
        tables say so in a note.
      - deck-process in tests/brelo.test holds the 1 mV column of the AC
        points and collect-write in tests/collect.test the note. ``make
-       char-speed`` on commit 0ad72f1 held the tables of two runs of
+       char-speed`` on commit 2f4a350 held the tables of two runs of
        different netlists to each other within 10 ppm.

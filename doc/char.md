@@ -207,24 +207,25 @@ than those of the targets' corners run only with -temp.
 `make char-speed` runs `brelo char` as typed and then the same sweeps with
 one library load a sweep, a sweep being one device at one temperature,
 on the same two cores in one run. It then holds the tables of the two to
-each other within 10 ppm, since the same bias point converges to slightly
-other last digits in a larger or a smaller netlist. The figures of the run
-on commit 0ad72f1, on cores 0 and 1 while nothing else simulated, are
-listed below.
+each other within 10 ppm, and drain currents about zero within 1e-18 A,
+since the same bias point converges to slightly other last digits in a
+larger or a smaller netlist. The figures of the run on commit 2f4a350, on
+cores 0 and 1 while nothing else simulated, are listed below.
 
 | Run | ngspice processes | Wall time | Ratio |
 |---|---|---|---|
-| brelo char as typed | 6 | 130.9 s | 1 |
-| one library load a sweep | 21 | 131.4 s | 1.00 |
+| brelo char as typed | 6 | 106.1 s | 1 |
+| one library load a sweep | 21 | 114.8 s | 1.08 |
 
-All 21 tables agreed. The library takes about 5 s to load, and the 20
-sweeps of the second run pay some 75 s more CPU for their loads than the
-five process runs, yet end together with them. ngspice's cost of one AC analysis
-grows faster than the netlist. In a probe of this work, 100 AC points of
-50, 100, 200 and 400 nfet_01v8_lvt fingers took 0.18, 0.95, 2.58 and 9.61 s
-of analysis time. The probe decks are not kept. A deck of one device
-therefore runs its AC points more cheaply than the deck of four, and that
-gain pays for its extra loads. For the same reason char holds one finger
+All 21 tables agreed. A run on commit 0ad72f1, earlier the same morning,
+read 130.9 s against 131.4 s, a ratio of 1.00. The library takes about 5 s
+to load, and the 20 sweeps of the second run pay some 75 s more CPU for
+their loads than the five process runs, yet end close to them. ngspice's
+cost of one AC analysis grows faster than the netlist. In a probe of this
+work, 100 AC points of 50, 100, 200 and 400 nfet_01v8_lvt fingers took
+0.18, 0.95, 2.58 and 9.61 s of analysis time. The probe decks are not
+kept. A deck of one device therefore runs its AC points more cheaply than
+the deck of four, which pays for most of its extra loads. For the same reason char holds one finger
 a size and drives gate and drain in turn. An earlier form with a second
 finger a size for the drain capacitance, which was not committed, took
 155.1 s as typed against 136.1 s split in a run of this work on the same
