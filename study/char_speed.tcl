@@ -37,8 +37,8 @@ proc char_speed::differing {a b} {
 # last digits may differ. A drain current, in the column id, also agrees
 # within 1e-18 A, where an off finger reads noise about zero.
 proc char_speed::agree {first second} {
-    set lines [split [char_speed::text $first] \n]
-    set others [split [char_speed::text $second] \n]
+    set lines [split [brelo::text $first table] \n]
+    set others [split [brelo::text $second table] \n]
     if {[llength $lines] != [llength $others]} { return 0 }
     set columns {}
     foreach line $lines other $others {
@@ -66,12 +66,6 @@ proc char_speed::agree {first second} {
     return 1
 }
 
-proc char_speed::text {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
 
 if {[info script] ne $::argv0} return
 

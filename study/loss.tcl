@@ -297,7 +297,7 @@ proc loss::rows {limits figure} {
 proc loss::signed {values rows corner} {
     package require csv
     set found {}
-    foreach line [split [study::text $values "values file, run the sign-off first (make)"] \n] {
+    foreach line [split [brelo::text $values "values file, run the sign-off first (make)"] \n] {
         if {[string trim $line] eq "" || [string match #* $line]} continue
         lassign [csv::split $line] row where value
         if {$row in $rows && $where eq $corner} { lappend found $value }
@@ -351,10 +351,10 @@ proc loss::study {root} {
     }
     lassign $sources deck_path cells_path
 
-    set deck   [loss::pass [study::text $deck_path deck] $deck_path]
+    set deck   [loss::pass [brelo::text $deck_path deck] $deck_path]
     loss::included $deck $deck_path
     set signed [loss::signed $values [loss::rows [file join $root signoff pill_uplink.limits.toml] tune.f_high_mhz] ss_cold]
-    set text   [study::text $cells_path netlist]
+    set text   [brelo::text $cells_path netlist]
     set extracted [loss::parse $text $cells_path]
 
     set base [file join $root build loss]
@@ -378,7 +378,7 @@ proc loss::study {root} {
         if {[catch {loss::uncap $extracted $net} edited]} { error "uncap_$net: $edited" }
         dict set cells uncap_$net $edited
     }
-    if {[catch {loss::areas $extracted [loss::parse [study::text $schematic netlist] $schematic] pill_uplink} edited]} {
+    if {[catch {loss::areas $extracted [loss::parse [brelo::text $schematic netlist] $schematic] pill_uplink} edited]} {
         error "areas: $edited"
     }
     dict set cells areas $edited

@@ -27,15 +27,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] l
 # ----------------------------------------------------------------------------
 # Files
 # ----------------------------------------------------------------------------
-
-# Text of the file at PATH; WHAT names it when it is missing
-proc study::text {path what} {
-    if {![file readable $path]} { error "$path: no such $what" }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
+# Whole files are read by brelo::text of the brelo package.
 
 # Entries of every [TABLE] and [[TABLE]] of the TOML file at PATH, each a
 # dict of its key = value lines with the quotes trimmed from the values.
@@ -43,7 +35,7 @@ proc study::text {path what} {
 proc study::tables {path table what} {
     set entries {}
     set inside 0
-    foreach line [split [study::text $path $what] \n] {
+    foreach line [split [brelo::text $path $what] \n] {
         set line [string trim [regsub {#.*$} $line ""]]
         if {$line eq ""} continue
         if {[regexp {^\[\[?([a-z_.]+)\]\]?$} $line -> name]} {
@@ -101,7 +93,7 @@ proc study::add_corner {var corner path} {
 proc study::options {path} {
     set inside 0
     set options ""
-    foreach line [split [study::text $path configuration] \n] {
+    foreach line [split [brelo::text $path configuration] \n] {
         set line [string trim [regsub {#.*$} $line ""]]
         if {[regexp {^\[\[?([a-z_.]+)\]\]?$} $line -> table]} {
             set inside [expr {$table eq "spice"}]
@@ -172,7 +164,7 @@ proc study::startup {root folder} {
 # ----------------------------------------------------------------------------
 
 proc study::deck_settings {path} {
-    set text [study::text $path deck]
+    set text [brelo::text $path deck]
     if {![regexp -line {^\* netlist: (extracted|schematic)\s*$} $text -> netlist]} { error "$path: no netlist line" }
     if {![regexp -line {^\* figures: (.+)$} $text -> figures]} { error "$path: no figures line" }
     set samples 0

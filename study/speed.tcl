@@ -36,7 +36,7 @@ proc speed::net {node} {
 
 # Resistors as {name first second ohms} and device terminals as node lists
 proc speed::netlist {path} {
-    set lines [split [study::text $path netlist] \n]
+    set lines [split [brelo::text $path netlist] \n]
 
     set resistors {}
     set devices {}
@@ -220,7 +220,7 @@ proc speed::timing {log} {
 # find its line once, or the deck is not the one this was written for.
 
 proc speed::base_deck {tune path} {
-    set text [study::text $tune "tune bench"]
+    set text [brelo::text $tune "tune bench"]
     set edits [list \
         {set pass = 0} {set pass = 1} \
         {echo "f_low_mhz = $f_low"} {} \

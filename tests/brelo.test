@@ -30,7 +30,7 @@ proc brelo {args} {
         set status [lindex $::errorCode 2]
         if {[lindex $::errorCode 0] ne "CHILDSTATUS"} { set status $::errorCode }
     }
-    return [list $status [string trim [study::text $out output]] [string trim [study::text $err output]]]
+    return [list $status [string trim [brelo::text $out output]] [string trim [brelo::text $err output]]]
 }
 
 # A usage error: status 2, one line on stderr, nothing on stdout, and no
@@ -224,7 +224,7 @@ test target-budget {the target's supply and area budgets are the specification's
 # A copy of the uplink's target named NAME in FOLDER, with the string map
 # EDIT applied; an edit that changes nothing fails the test
 proc edited {folder name edit} {
-    set text [study::text [file join $::root targets pill_uplink.tcl] target]
+    set text [brelo::text [file join $::root targets pill_uplink.tcl] target]
     set text [string map [list "name        pill_uplink" "name        $name"] $text]
     set changed [string map $edit $text]
     if {[llength $edit] > 0 && $changed eq $text} { error "the edit of $name changes nothing" }
@@ -458,7 +458,7 @@ test deck-mismatch {the mismatch deck loads tt_mm with the seed and holds 200 fi
 # holds what char gives one finger inside a row.
 
 test diffusion-netlist {a charted finger's drain junction is the netlist's inner drain} -body {
-    set text [study::text [file join $root netlist pill_ring.spice] netlist]
+    set text [brelo::text [file join $root netlist pill_ring.spice] netlist]
     regexp -line {^Xstage2_n_1 n2 .* w=(\S+) l=(\S+) ad=(\S+) as=\S+ pd=(\S+) ps=\S+$} $text -> w l ad pd
     lassign [brelo::kit::inner_finger $w $l] area - perimeter
     list [expr {abs($area - $ad) < 1e-4}] [expr {abs($perimeter - $pd) < 1e-4}]

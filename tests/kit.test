@@ -66,7 +66,7 @@ test kit-no-end {a section without its end fails} -body {
 
 test kit-unreadable {an include that is not there fails} -body {
     device kit_broken nfet_good
-} -returnCodes error -match glob -result {*missing.spice: included by section tt, not readable}
+} -returnCodes error -match glob -result {*missing.spice: no such file that section tt includes}
 
 test kit-no-root {PDK_ROOT unset fails} -body {
     unset ::env(PDK_ROOT)

@@ -15,7 +15,7 @@ proc case {name} {
 }
 
 proc netlist {name} {
-    return [loss::parse [study::text [case $name.spice] netlist] $name]
+    return [loss::parse [brelo::text [case $name.spice] netlist] $name]
 }
 
 # A case and its edit by hand differ in their banner line, so both are
@@ -57,11 +57,11 @@ test loss-net {a node's net is its name up to the first double underscore} -body
 # ----------------------------------------------------------------------------
 
 test loss-short-hand {the resistors of fb at 1m equal the edit by hand} -body {
-    expr {[body [loss::short [netlist loss_extracted] fb]] eq [body [study::text [case loss_short_fb.spice] netlist]]}
+    expr {[body [loss::short [netlist loss_extracted] fb]] eq [body [brelo::text [case loss_short_fb.spice] netlist]]}
 } -result 1
 
 test loss-uncap-hand {fb's capacitors removed equal the edit by hand} -body {
-    expr {[body [loss::uncap [netlist loss_extracted] fb]] eq [body [study::text [case loss_uncap_fb.spice] netlist]]}
+    expr {[body [loss::uncap [netlist loss_extracted] fb]] eq [body [brelo::text [case loss_uncap_fb.spice] netlist]]}
 } -result 1
 
 test loss-short-all {every resistor goes to 1m and nothing else moves} -body {
@@ -87,7 +87,7 @@ test loss-uncap-absent {removing the capacitance of a net without capacitors fai
 
 test loss-areas-hand {the schematic's areas equal the edit by hand} -body {
     set edited [loss::areas [netlist loss_areas_extracted] [netlist loss_areas_schematic] top]
-    expr {[body $edited] eq [body [study::text [case loss_areas_restored.spice] netlist]]}
+    expr {[body $edited] eq [body [brelo::text [case loss_areas_restored.spice] netlist]]}
 } -result 1
 
 test loss-areas-restored {the drain area that differs takes the schematic's value} -body {
@@ -108,20 +108,20 @@ test loss-areas-top {a top that the schematic lacks fails} -body {
 # ----------------------------------------------------------------------------
 
 test loss-pass {the deck runs code 63 alone} -body {
-    set lines [split [loss::pass [study::text [case loss_deck.sp] deck] loss_deck] \n]
+    set lines [split [loss::pass [brelo::text [case loss_deck.sp] deck] loss_deck] \n]
     list [lsearch -all -inline -glob $lines {.param pass_*}] [llength $lines]
 } -result {{{.param pass_from=1 pass_to=1}} 8}
 
 test loss-pass-missing {a deck without the pass line fails} -body {
-    loss::pass [study::text [case loss_deck_nopass.sp] deck] loss_deck_nopass
+    loss::pass [brelo::text [case loss_deck_nopass.sp] deck] loss_deck_nopass
 } -returnCodes error -result {loss_deck_nopass: 0 lines read '.param pass_from=0 pass_to=1', not one}
 
 test loss-included {a deck that includes its cells once passes} -body {
-    loss::included [study::text [case loss_deck.sp] deck] loss_deck
+    loss::included [brelo::text [case loss_deck.sp] deck] loss_deck
 } -result {}
 
 test loss-included-missing {a deck that does not include cells.spice fails} -body {
-    loss::included [study::text [case loss_deck_inline.sp] deck] loss_deck_inline
+    loss::included [brelo::text [case loss_deck_inline.sp] deck] loss_deck_inline
 } -returnCodes error -result {loss_deck_inline: 0 lines include cells.spice, not one}
 
 test loss-fixed {three decimals, zero without a minus sign} -body {

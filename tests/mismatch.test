@@ -11,12 +11,6 @@ package require brelo
 
 proc case {name} { return [file join $::root tests cases $name] }
 
-proc study_text {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
 
 set scratch [file join $root build scratch mismatch]
 file mkdir $scratch
@@ -161,7 +155,7 @@ test file-predict-device {the prediction of a device without a fit fails} -body 
 } -returnCodes error -result {no mismatch fit of nokit}
 
 test file-no-columns {a mismatch table whose column line is garbled fails} -body {
-    set text [string map [list "sigma_vt_mv" "sigma_mv"] [study_text [case mismatch_small.tsv]]]
+    set text [string map [list "sigma_vt_mv" "sigma_mv"] [brelo::text [case mismatch_small.tsv] case]]
     set path [file join $::scratch columns.tsv]
     set file [open $path w]
     puts -nonewline $file $text
@@ -170,7 +164,7 @@ test file-no-columns {a mismatch table whose column line is garbled fails} -body
 } -returnCodes error -match glob -result {*columns.tsv:3: column line is not*}
 
 test file-no-rows {a mismatch table with no rows fails} -body {
-    set lines [split [string trimright [study_text [case mismatch_small.tsv]] \n] \n]
+    set lines [split [string trimright [brelo::text [case mismatch_small.tsv] case] \n] \n]
     set path [file join $::scratch no_rows.tsv]
     set file [open $path w]
     puts $file [join [concat [lrange $lines 0 2] {{# end 0 rows}}] \n]

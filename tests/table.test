@@ -11,12 +11,6 @@ package require brelo
 
 proc case {name} { return [file join $::root tests cases $name] }
 
-proc study_text {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
 
 set scratch [file join $root build scratch table]
 file mkdir $scratch
@@ -71,7 +65,7 @@ foreach {name pattern} {
 
 # A copy of the small case with the string map EDIT applied
 proc variant {name edit} {
-    set text [study_text [case table_small.tsv]]
+    set text [brelo::text [case table_small.tsv] case]
     set changed [string map $edit $text]
     if {$changed eq $text} { error "the edit of $name changes nothing" }
     set path [file join $::scratch $name.tsv]
@@ -97,7 +91,7 @@ foreach {name edit pattern} [list \
 }
 
 test table-no-columns {a table without its column line fails} -body {
-    set lines [split [string trimright [study_text [case table_small.tsv]] \n] \n]
+    set lines [split [string trimright [brelo::text [case table_small.tsv] case] \n] \n]
     set path [file join $::scratch no_columns.tsv]
     set file [open $path w]
     puts $file [join [concat [lrange $lines 0 8] {{# end 0 rows}}] \n]
@@ -106,7 +100,7 @@ test table-no-columns {a table without its column line fails} -body {
 } -returnCodes error -match glob -result {*no_columns.tsv: no column line}
 
 test table-no-rows {a table with its column line and no rows fails} -body {
-    set lines [split [string trimright [study_text [case table_small.tsv]] \n] \n]
+    set lines [split [string trimright [brelo::text [case table_small.tsv] case] \n] \n]
     set path [file join $::scratch no_rows.tsv]
     set file [open $path w]
     puts $file [join [concat [lrange $lines 0 9] {{# end 0 rows}}] \n]
@@ -123,7 +117,7 @@ test table-charted-past {a supply 1.1 ppm off a charted one fails} -body {
 } -returnCodes error -match glob -result {*no supply 1.2000013 in the table}
 
 test table-no-end {a table cut after a whole row, with no end line, fails} -body {
-    set lines [split [string trimright [study_text [case table_small.tsv]] \n] \n]
+    set lines [split [string trimright [brelo::text [case table_small.tsv] case] \n] \n]
     set path [file join $::scratch cut.tsv]
     set file [open $path w]
     puts $file [join [lrange $lines 0 end-3] \n]

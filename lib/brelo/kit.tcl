@@ -2,6 +2,8 @@
 # kit.tcl    the kit's model library, devices and diffusion rule
 # ============================================================================
 
+source [file join [file dirname [file normalize [info script]]] text.tcl]
+
 namespace eval brelo::kit {
     variable devices [dict create]
 }
@@ -18,17 +20,10 @@ proc brelo::kit::library {} {
     return $path
 }
 
-proc brelo::kit::read_file {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
 
 # Lines of the section NAME of the library, between .lib and .endl
 proc brelo::kit::section {library name} {
-    if {![file readable $library]} { error "$library: no such model library" }
-    set text [brelo::kit::read_file $library]
+    set text [brelo::text $library "model library"]
     if {![regexp -line -indices "^\\.lib $name\[ \t\]*\$" $text found]} { error "$library: no section $name" }
     set body [string range $text [lindex $found 1]+1 end]
     set end [string first "\n.endl" $body]
@@ -61,8 +56,7 @@ proc brelo::kit::device {name} {
     if {![regexp {^[a-z0-9_]+$} $name]} { return -code error -errorcode {BRELO KIT DEVICE} "no device '$name' in the kit" }
     set subckt sky130_fd_pr__$name
     foreach path [brelo::kit::includes [brelo::kit::library] tt] {
-        if {![file readable $path]} { error "$path: included by section tt, not readable" }
-        set text [brelo::kit::read_file $path]
+        set text [brelo::text $path "file that section tt includes"]
         if {![regexp -indices -line "^\\.subckt\\s+$subckt\\s" $text found]} continue
         set start [lindex $found 0]
         set end [string first "\n.ends" $text $start]

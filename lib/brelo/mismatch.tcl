@@ -237,7 +237,7 @@ proc brelo::mismatch::write {path rows} {
             [dict get $row vdd] [dict get $row sigma_vt] [dict get $row sigma_beta] [dict get $row a_vt] [dict get $row a_beta]]
     }
     lappend lines "# end [llength $rows] rows"
-    brelo::table::save $path $lines
+    brelo::save $path $lines
 }
 
 proc brelo::mismatch::read {path} {

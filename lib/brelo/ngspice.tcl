@@ -130,10 +130,7 @@ proc brelo::ngspice::check {log} {
 # is {re im}. A plot whose points or values fall short does not read.
 
 proc brelo::ngspice::raw {path} {
-    if {![file readable $path]} { error "$path: no such raw file" }
-    set file [open $path]
-    set text [read $file]
-    close $file
+    set text [brelo::text $path "raw file"]
     set plots {}
     set position 0
     set end [string length [string trimright $text]]

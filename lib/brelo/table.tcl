@@ -33,27 +33,14 @@ proc brelo::table::write {path header rows} {
         lappend lines [format "%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6e\t%.6e\t%.6e" $vdd $w $l $vgs $vds $id $cgg $cdd]
     }
     lappend lines "# end [llength $rows] rows"
-    brelo::table::save $path $lines
-}
-
-# LINES into PATH, through a part file, so a reader never sees half a file
-proc brelo::table::save {path lines} {
-    file mkdir [file dirname $path]
-    set file [open $path.part w]
-    puts $file [join $lines \n]
-    close $file
-    file rename -force $path.part $path
+    brelo::save $path $lines
 }
 
 # Lines of the file at PATH ahead of its end line. The end line must be
 # the last line and count the rows, every line but comments and the column
 # line.
 proc brelo::table::lines {path what} {
-    if {![file readable $path]} { error "$path: no such $what" }
-    set file [open $path]
-    set text [::read $file]
-    close $file
-    set lines [split [string trimright $text \n] \n]
+    set lines [split [string trimright [brelo::text $path $what] \n] \n]
     if {![regexp {^# end (\d+) rows$} [lindex $lines end] -> count]} { error "$path: no end line, the table is cut short" }
     set lines [lrange $lines 0 end-1]
     set rows [expr {max([llength [lsearch -all -not -glob $lines "#*"]] - 1, 0)}]

@@ -42,10 +42,7 @@ proc brelo::target::load {name} {
 # key by key. Every error names the file and the key.
 proc brelo::target::parse {path} {
     variable schema
-    if {![file readable $path]} { error "$path: no such target file" }
-    set file [open $path]
-    set text [read $file]
-    close $file
+    set text [brelo::text $path "target file"]
     set interp [interp create -safe]
     set status [catch {$interp eval $text} target]
     interp delete $interp
