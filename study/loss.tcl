@@ -337,7 +337,7 @@ proc loss::held {value signed} {
 proc loss::stage {root folder deck} {
     file delete -force $folder
     file mkdir $folder
-    study::startup $root $folder
+    brelo::ngspice::startup $root $folder
     loss::save [file join $folder deck.sp] $deck
 }
 
@@ -386,11 +386,11 @@ proc loss::study {root} {
         loss::save [file join [dict get $folders $name] cells.spice] $edited
     }
 
-    study::batch [dict values $folders] [expr {max(1, [exec nproc])}]
+    brelo::ngspice::batch [dict values $folders] [brelo::ngspice::cores]
 
     set figures [dict create]
     dict for {name folder} $folders {
-        if {[catch {study::log $folder} log]} { error "$name: $log" }
+        if {[catch {brelo::ngspice::log $folder} log]} { error "$name: $log" }
         if {[catch {study::figures $log f_high_mhz} found]} { error "$name: $found (see $folder/run.log)" }
         dict set figures $name [dict get $found f_high_mhz]
     }

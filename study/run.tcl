@@ -23,6 +23,7 @@
 
 namespace eval study {}
 source [file join [file dirname [file dirname [file normalize [info script]]]] lib brelo kit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib brelo ngspice.tcl]
 
 # ----------------------------------------------------------------------------
 # Files
@@ -152,13 +153,6 @@ proc study::header {corner options {seed {}}} {
     return [join $lines \n]\n
 }
 
-# The project's ngspice start-up, as .spiceinit of a run folder
-proc study::startup {root folder} {
-    set path [file join $root benches spiceinit]
-    if {![file readable $path]} { error "$path: no ngspice start-up file" }
-    file copy -force $path [file join $folder .spiceinit]
-}
-
 # ----------------------------------------------------------------------------
 # Deck and log
 # ----------------------------------------------------------------------------
@@ -173,12 +167,6 @@ proc study::deck_settings {path} {
         if {![string is integer -strict $samples] || $samples < 2} { error "$path: samples '$samples' is no count from 2" }
     }
     return [dict create netlist $netlist figures [regexp -all -inline {\S+} $figures] samples $samples]
-}
-
-# A log of a run that ngspice started without the kit's compatibility
-# mode fails
-proc study::started {log} {
-    if {[string match "*No compatibility mode selected*" $log]} { error "ngspice ran without the start-up file" }
 }
 
 # Figures printed as "name = number"; an error line or a missing or
@@ -238,7 +226,7 @@ proc study::stage {root folder deck corner source {seed {}}} {
     set text [study::header $corner [study::options [file join $root signoff pill_uplink.toml]] $seed]
     file delete -force $folder
     file mkdir $folder
-    study::startup $root $folder
+    brelo::ngspice::startup $root $folder
     set header [open [file join $folder header.spice] w]
     puts -nonewline $header $text
     close $header
@@ -259,51 +247,6 @@ proc study::stage {root folder deck corner source {seed {}}} {
         puts $out $line
     }
     close $out
-}
-
-# One ngspice run in FOLDER with one thread, in the background. WRAPPER,
-# such as taskset, goes before ngspice. The run leaves run.log and status.
-proc study::launch {folder {wrapper {}}} {
-    if {![file exists [file join $folder .spiceinit]]} { error "$folder: no .spiceinit" }
-    file delete -force [file join $folder status]
-    exec sh -c "cd '$folder' && OMP_NUM_THREADS=1 $wrapper ngspice -b deck.sp >run.log 2>&1; echo \$? >status" &
-}
-
-proc study::finished {folder} {
-    set status [file join $folder status]
-    return [expr {[file exists $status] && [file size $status] > 0}]
-}
-
-# Log of a finished run; a run that ngspice failed or started without the
-# start-up file fails
-proc study::log {folder} {
-    set file [open [file join $folder status]]
-    set status [string trim [read $file]]
-    close $file
-    if {$status ne "0"} { error "ngspice exited with $status (see $folder/run.log)" }
-    set file [open [file join $folder run.log]]
-    set log [read $file]
-    close $file
-    study::started $log
-    return $log
-}
-
-# Runs of FOLDERS, at most SLOTS at a time, until all have finished
-proc study::batch {folders slots {wrapper {}}} {
-    set pending $folders
-    set running {}
-    while {[llength $pending] > 0 || [llength $running] > 0} {
-        while {[llength $running] < $slots && [llength $pending] > 0} {
-            set pending [lassign $pending folder]
-            study::launch $folder $wrapper
-            lappend running $folder
-        }
-        after 500
-        set running [lmap folder $running {
-            if {[study::finished $folder]} continue
-            set folder
-        }]
-    }
 }
 
 # Mean, sample sigma, least and greatest of each figure over the parts
@@ -330,7 +273,7 @@ proc study::spread {parts wanted} {
 proc study::run {root deck names {core {}}} {
     set settings [study::deck_settings $deck]
     set wrapper {}
-    set slots [expr {max(1, [exec nproc])}]
+    set slots [brelo::ngspice::cores]
     if {$core ne ""} {
         if {![string is integer -strict $core] || $core < 0} { error "core '$core' is no core number" }
         set wrapper "taskset -c $core /usr/bin/time -f 'cpu_s = %U\nwall_s = %e'"
@@ -349,14 +292,14 @@ proc study::run {root deck names {core {}}} {
     }
 
     # As many runs as cores, or one at a time on the given core
-    study::batch [lmap {name folder} $folders {set folder}] $slots $wrapper
+    brelo::ngspice::batch [lmap {name folder} $folders {set folder}] $slots $wrapper
 
     set table [dict create]
     dict for {name staged} $parts {
         set rows {}
         foreach folder $staged {
             set where [expr {$samples == 0 ? $name : "$name, part [file tail $folder]"}]
-            if {[catch {study::log $folder} log]} { error "$where: $log" }
+            if {[catch {brelo::ngspice::log $folder} log]} { error "$where: $log" }
             if {[catch {study::figures $log [dict get $settings figures]} figures]} { error "$where: $figures" }
             lappend rows $figures
         }

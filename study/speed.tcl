@@ -254,8 +254,8 @@ proc speed::figures {source} {
 
 # Log of one run, once it has finished
 proc speed::finish {folder} {
-    while {![study::finished $folder]} { after 500 }
-    set log [study::log $folder]
+    while {![brelo::ngspice::finished $folder]} { after 500 }
+    set log [brelo::ngspice::log $folder]
     if {[catch {speed::timing $log} timing]} { error "$timing, see [file join $folder run.log]" }
     return $timing
 }
@@ -271,7 +271,7 @@ proc speed::rounds {root name decks corner sources first second} {
         foreach side {before after} core $cores {
             set folder [file join $root build study speed ${name}_${side}_$round]
             study::stage $root $folder [dict get $decks $side] $corner [dict get $sources $side]
-            study::launch $folder "taskset -c $core /usr/bin/time -f 'cpu_s = %U'"
+            brelo::ngspice::launch $folder "taskset -c $core /usr/bin/time -f 'cpu_s = %U'"
         }
         foreach side {before after} {
             set folder [file join $root build study speed ${name}_${side}_$round]

@@ -48,7 +48,7 @@ proc speed_run {stub} {
     set kept [linsert $kept $at {.param vdd=1.2} {*}$lines]
 
     set folder [makeDirectory speed_$stub]
-    study::startup $root $folder
+    brelo::ngspice::startup $root $folder
     file copy -force [file join $root benches loop.inc] [file join $root netlist design.inc] $folder
     set file [open [file join $folder deck.sp] w]
     puts $file [join $kept \n]
@@ -58,7 +58,7 @@ proc speed_run {stub} {
     cd $folder
     catch {exec env OMP_NUM_THREADS=1 /usr/bin/time -f "cpu_s = %U" ngspice -b deck.sp 2>@1} log
     cd $here
-    study::started $log
+    brelo::ngspice::started $log
     return [speed::timing $log]
 }
 

@@ -34,7 +34,7 @@ proc study_run {deck case {drop {dut|loop|ring|idac}} {header {.param vdd=1.2}}}
     set kept [linsert $kept $at {*}[split $header \n] {*}$stub]
 
     set folder [makeDirectory ${deck}_$case]
-    study::startup $root $folder
+    brelo::ngspice::startup $root $folder
     file copy -force [file join $root benches loop.inc] [file join $root netlist design.inc] $folder
     set file [open [file join $folder deck.sp] w]
     puts $file [join $kept \n]
@@ -44,7 +44,7 @@ proc study_run {deck case {drop {dut|loop|ring|idac}} {header {.param vdd=1.2}}}
     cd $folder
     catch {exec env OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} log
     cd $here
-    study::started $log
+    brelo::ngspice::started $log
     return [study::figures $log [dict get [study::deck_settings [file join $root study $deck]] figures]]
 }
 
@@ -139,7 +139,7 @@ test study-figures-error {an ngspice error line fails} -body {
 } -returnCodes error -match glob -result {ngspice: Error*}
 
 test study-started {a run without the kit's compatibility mode fails} -body {
-    study::started "Note: No compatibility mode selected!\nf_mhz = 1"
+    brelo::ngspice::started "Note: No compatibility mode selected!\nf_mhz = 1"
 } -returnCodes error -result {ngspice ran without the start-up file}
 
 test study-started-log {the log of a finished run without the start-up file fails} -body {
@@ -150,7 +150,7 @@ test study-started-log {the log of a finished run without the start-up file fail
     set file [open [file join $folder run.log] w]
     puts $file "Note: No compatibility mode selected!\nf_mhz = 1"
     close $file
-    study::log $folder
+    brelo::ngspice::log $folder
 } -returnCodes error -result {ngspice ran without the start-up file}
 
 # ----------------------------------------------------------------------------
@@ -232,11 +232,11 @@ test study-startup {a staged run folder starts from benches/spiceinit} -body {
 } -result {1 1 1}
 
 test study-startup-missing {a project without the start-up file fails} -body {
-    study::startup [makeDirectory noproject] [makeDirectory nostartup]
+    brelo::ngspice::startup [makeDirectory noproject] [makeDirectory nostartup]
 } -returnCodes error -match glob -result {*benches/spiceinit: no ngspice start-up file}
 
 test study-launch-bare {a run folder without .spiceinit is not launched} -body {
-    study::launch [makeDirectory bare]
+    brelo::ngspice::launch [makeDirectory bare]
 } -returnCodes error -match glob -result {*: no .spiceinit}
 
 test study-timed {a run on one core prints its CPU and wall seconds} -body {
@@ -405,7 +405,7 @@ set models ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n
 proc replica_vdsat {} {
     global models root
     set folder [makeDirectory replica_vdsat]
-    study::startup $root $folder
+    brelo::ngspice::startup $root $folder
     set file [open [file join $folder deck.sp] w]
     puts $file "* replica finger at a gate 0.6 V below vdd\n$models"
     puts $file "Xrep d g s s sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=1.16 as=1.16 pd=16.29 ps=16.29"
@@ -416,7 +416,7 @@ proc replica_vdsat {} {
     cd $folder
     catch {exec env OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} log
     cd $here
-    study::started $log
+    brelo::ngspice::started $log
     return [dict get [study::figures $log vdsat] vdsat]
 }
 

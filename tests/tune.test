@@ -60,7 +60,7 @@ proc stub_run {name kept extra case wanted} {
     set kept [linsert $kept $at {*}$extra {*}$lines]
 
     set folder [makeDirectory $name]
-    study::startup $root $folder
+    brelo::ngspice::startup $root $folder
     set file [open [file join $folder deck.sp] w]
     puts $file [join $kept \n]
     close $file
@@ -68,7 +68,7 @@ proc stub_run {name kept extra case wanted} {
     cd $folder
     catch {exec env OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} output
     cd $here
-    study::started $output
+    brelo::ngspice::started $output
     set figures [dict create errors [regexp -line -nocase {^\s*error} $output]]
     foreach name $wanted {
         if {[regexp -line "^$name = (\\S+)\$" $output -> value] && [string is double -strict $value]} {

@@ -2,26 +2,25 @@
 # ngspice.tcl    run folders, parallel batch runs and their data files
 # ============================================================================
 
-namespace eval brelo::ngspice {
-    variable queue   {}
-    variable running 0
-    variable logs    [dict create]
-    variable failed  {}
-    variable done    0
-}
+namespace eval brelo::ngspice {}
 
 # ----------------------------------------------------------------------------
 # Run folders
 # ----------------------------------------------------------------------------
-# Every run starts from benches/spiceinit, copied as .spiceinit into its own
-# folder, which holds the kit's compatibility mode and one thread.
+# Every run starts from benches/spiceinit of the project at ROOT, copied as
+# .spiceinit into its own folder, which holds the kit's compatibility mode
+# and one thread.
+
+proc brelo::ngspice::startup {root folder} {
+    set path [file join $root benches spiceinit]
+    if {![file readable $path]} { error "$path: no ngspice start-up file" }
+    file copy -force $path [file join $folder .spiceinit]
+}
 
 proc brelo::ngspice::stage {folder deck} {
-    set startup [file join $::brelo::root benches spiceinit]
-    if {![file readable $startup]} { error "$startup: no ngspice start-up file" }
     file delete -force $folder
     file mkdir $folder
-    file copy $startup [file join $folder .spiceinit]
+    brelo::ngspice::startup $::brelo::root $folder
     set file [open [file join $folder deck.sp] w]
     puts -nonewline $file $deck
     close $file
@@ -48,77 +47,83 @@ proc brelo::ngspice::saves {vectors} {
 # ----------------------------------------------------------------------------
 # Batch runs
 # ----------------------------------------------------------------------------
-# Each folder's deck.sp runs in that folder, CORES of them at once. A run
-# that exits non-zero, prints an error or runs without the compatibility
-# mode fails, and the first failure is raised once every run has ended.
 
+# One ngspice run in FOLDER with one thread, in the background. WRAPPER,
+# such as taskset, goes before ngspice. The run leaves run.log and status.
+proc brelo::ngspice::launch {folder {wrapper {}}} {
+    if {![file exists [file join $folder .spiceinit]]} { error "$folder: no .spiceinit" }
+    file delete -force [file join $folder status]
+    if {[catch {exec sh -c "cd '$folder' && OMP_NUM_THREADS=1 $wrapper ngspice -b deck.sp >run.log 2>&1; echo \$? >status" &} message]} {
+        error "$folder: ngspice does not start: $message"
+    }
+}
+
+proc brelo::ngspice::finished {folder} {
+    set status [file join $folder status]
+    return [expr {[file exists $status] && [file size $status] > 0}]
+}
+
+# Runs of FOLDERS, at most SLOTS at a time, until all have finished
+proc brelo::ngspice::batch {folders slots {wrapper {}}} {
+    set pending $folders
+    set running {}
+    while {[llength $pending] > 0 || [llength $running] > 0} {
+        while {[llength $running] < $slots && [llength $pending] > 0} {
+            set pending [lassign $pending folder]
+            brelo::ngspice::launch $folder $wrapper
+            lappend running $folder
+        }
+        after 500
+        set running [lmap folder $running {
+            if {[brelo::ngspice::finished $folder]} continue
+            set folder
+        }]
+    }
+}
+
+# Log of a finished run; a run that ngspice failed or started without the
+# start-up file fails
+proc brelo::ngspice::log {folder} {
+    set status [string trim [brelo::text [file join $folder status] "run status"]]
+    if {$status ne "0"} { error "ngspice exited with $status (see $folder/run.log)" }
+    set log [brelo::text [file join $folder run.log] "run log"]
+    brelo::ngspice::started $log
+    return $log
+}
+
+proc brelo::ngspice::started {log} {
+    if {[string match "*No compatibility mode selected*" $log]} { error "ngspice ran without the start-up file" }
+}
+
+# Each folder's deck.sp, CORES at once. A run that exits non-zero, prints
+# an error or one of the control language's complaints, or runs without
+# the compatibility mode fails, and the first failure is raised once all
+# have ended. The result is folder -> log.
 proc brelo::ngspice::run {folders cores} {
-    variable queue $folders
-    variable running 0
-    variable logs [dict create]
-    variable failed {}
-    variable done 0
-    if {[llength $folders] == 0} return
-    set ::env(OMP_NUM_THREADS) 1
-    while {$running < $cores && [llength $queue] > 0} { brelo::ngspice::start }
-
-    # Runs that could not start may have ended the queue already
-    if {$running > 0} { vwait ::brelo::ngspice::done }
+    brelo::ngspice::batch $folders $cores
+    set logs [dict create]
+    set failed {}
+    foreach folder $folders {
+        if {[catch {brelo::ngspice::check [brelo::ngspice::log $folder]} log]} {
+            lappend failed "$folder: $log"
+        } else {
+            dict set logs $folder $log
+        }
+    }
     if {[llength $failed] > 0} { error [lindex $failed 0] }
     return $logs
 }
 
-proc brelo::ngspice::start {} {
-    variable queue
-    variable running
-    set queue [lassign $queue folder]
-    set here [pwd]
-    cd $folder
-    set status [catch {open [list |ngspice -b deck.sp 2>@1] r} channel]
-    cd $here
-    if {$status} {
-        variable failed
-        lappend failed "$folder: ngspice does not start: $channel"
-        if {$running == 0 && [llength $queue] == 0} { set ::brelo::ngspice::done 1 }
-        return
-    }
-    incr running
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list brelo::ngspice::drain $channel $folder]
-}
-
-proc brelo::ngspice::drain {channel folder} {
-    variable logs
-    variable running
-    variable queue
-    variable failed
-    dict append logs $folder [read $channel]
-    if {![eof $channel]} return
-    fconfigure $channel -blocking 1
-    set status [catch {close $channel} message]
-    set log [dict get $logs $folder]
-    set file [open [file join $folder ngspice.log] w]
-    puts -nonewline $file $log
-    close $file
-    if {$status} {
-        lappend failed "$folder: ngspice failed: [lindex [split $message \n] 0]"
-    } elseif {[catch {brelo::ngspice::check $log} message]} {
-        lappend failed "$folder: $message"
-    }
-    incr running -1
-    if {[llength $queue] > 0} { brelo::ngspice::start }
-    if {$running == 0 && [llength $queue] == 0} { set ::brelo::ngspice::done 1 }
-}
-
-# A log without the compatibility mode, or with an error line or one of
-# the control language's own complaints, fails
+# A log with an error line or one of the control language's own complaints
+# fails; the log comes back
 proc brelo::ngspice::check {log} {
-    if {[string match "*No compatibility mode selected*" $log]} { error "ngspice ran without the start-up file" }
+    brelo::ngspice::started $log
     foreach line [split $log \n] {
         if {[regexp -nocase {^\s*(error|fatal)\y|too many args|no such vector|can't|cannot|not found|unknown} $line]} {
             error "ngspice: [string trim $line]"
         }
     }
+    return $log
 }
 
 # ----------------------------------------------------------------------------

@@ -1,4 +1,4 @@
-* raw case: written by ngspice from tests/cases/raw_deck.sp
+* raw case: an RC swept in DC and at two AC points
 v1 a 0 dc 0 ac 1
 r1 a b 1k
 c1 b 0 1p
