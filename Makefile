@@ -11,7 +11,7 @@ CORE    := 0
 NETLIST := $(CELLS:%=netlist/%.spice) netlist/design.inc
 GDS     := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all char netlist layout signoff lock unit test pending budget study speed loss char-speed clean
+.PHONY: all char size predict netlist layout signoff lock unit test pending budget study speed loss char-speed clean
 
 all: char signoff
 
@@ -30,6 +30,47 @@ build/char/stamp: Makefile bin/brelo $(wildcard lib/brelo/*.tcl) $(wildcard targ
 	rm -rf build/char
 	bin/brelo char -dev {$(DEVICES)} -vdd {$(SUPPLIES)}
 	touch $@
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+# brelo size ro fits its model to schematic runs of the committed design
+# point and back-annotates the wiring of the drawn layout's extracted top.
+# The search writes its point into build/pill_uplink/search. The committed
+# point is judged and predicted into build/pill_uplink, where the predict
+# bench reads it. Exit 3 means a constraint is unmet at the point written,
+# and each such constraint must stand in signoff/pending as
+# brelo:size:NAME (search) or brelo:size:drawn:NAME (committed point).
+
+SIZE_DEPS := $(SIZES) $(NETLIST) $(GDS) build/char/stamp bin/brelo $(wildcard lib/brelo/*.tcl) \
+             targets/pill_uplink.tcl study/ring_fit.sp study/run.tcl benches/frequency.inc benches/tune_circuit.inc
+
+size: build/pill_uplink/stamp
+
+build/pill_uplink/stamp: $(SIZE_DEPS)
+	signoff extract $(CONFIG) >/dev/null
+	bin/brelo size ro -target pill_uplink -out build/pill_uplink/search; \
+	  status=$$?; $(call unmet,$$status,build/pill_uplink/search,brelo:size)
+	$(MAKE) --no-print-directory predict
+	$(call unmet,3,build/pill_uplink,brelo:size:drawn)
+	touch $@
+
+# The committed point judged and predicted again from the coefficients of
+# the search, with no fit; an unmet constraint is judged by the rule above
+predict:
+	bin/brelo size ro -target pill_uplink -search no -model build/pill_uplink/search/model.tsv \
+	  || [ $$? -eq 3 ]
+
+# Status 0 passes, 3 passes where every failing constraint of the report
+# in folder $(2) has its row $(3):NAME in signoff/pending, any other fails
+define unmet
+if [ $(1) -ne 0 ]; then \
+  [ $(1) -eq 3 ] || exit $(1); \
+  for name in $$(awk '/FAILS/ {print $$1}' $(2)/size.txt); do \
+    grep -q "^$(3):$$name " signoff/pending || { echo "brelo size: $$name is unmet and not in signoff/pending"; exit 1; }; \
+  done; \
+fi
+endef
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -69,7 +110,7 @@ build/gds/pill_uplink.gds: build/gds/pill_ring.gds build/gds/pill_idac.gds
 # Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 and
 # leaves the open items of signoff/pending, which are printed after it.
 
-signoff: build/netlist/stamp layout
+signoff: build/netlist/stamp layout size
 	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 pending:
@@ -83,9 +124,9 @@ lock:
 # Tests
 # ----------------------------------------------------------------------------
 
-# The area test extracts the drawn cells and the hand checks read the
-# device tables, so both come first.
-unit: layout char
+# The area test extracts the drawn cells, the hand checks read the device
+# tables and the sizing tests the fit runs, so all three come first.
+unit: layout char size
 	tclsh tests/all.tcl
 
 test: unit lock signoff

@@ -315,27 +315,6 @@ foreach {name x0} [list stage2_n $stage2_x0 stage2_p $stage2_x0 stage3_n $stage3
 set mirror_nf [expr {$finger_count(tail) + $finger_count(tail_diode)}]
 place mirror [dict get $spec(tail) device] $finger_height(tail) [dict get $spec(tail) l] $mirror_nf $mirror_x0 $mirror_bottom
 
-set width [expr {max(45.0, ceil([column mirror $mirror_nf] + 1.0))}]
-
-# ----------------------------------------------------------------------------
-# Rails, taps and well
-# ----------------------------------------------------------------------------
-
-rect nwell 0 $well_edge $width $height
-
-foreach {y0 diffusion contact} [list 0 psd psc $vdd_rail nsd nsc] {
-    set y1     [expr {$y0 + $rail}]
-    set middle [expr {($y0 + $y1) / 2.0}]
-    rect metal1     0    $y0                      $width                 $y1
-    rect metal2     0    $y0                      $width                 $y1
-    rect $diffusion 0.25 [expr {$middle - 0.25}]  [expr {$width - 0.25}] [expr {$middle + 0.25}]
-    rect $contact   0.4  [expr {$middle - 0.085}] [expr {$width - 0.4}]  [expr {$middle + 0.085}]
-    rect locali     0.32 [expr {$middle - 0.17}]  [expr {$width - 0.32}] [expr {$middle + 0.17}]
-    rect mcon       0.4  [expr {$middle - 0.085}] [expr {$width - 0.4}]  [expr {$middle + 0.085}]
-    via1            0.3  [expr {$y0 + 0.1}]       [expr {$width - 0.3}]  [expr {$y0 + 0.36}]
-    via1            0.3  [expr {$y1 - 0.36}]      [expr {$width - 0.3}]  [expr {$y1 - 0.1}]
-}
-
 # vss plate under the stages, vdd plate over stage 3
 rect metal1 [expr {$stage2_x0 - 0.295}] $rail [expr {$stage3_end + 0.295}] [expr {[device_value stage3_n bottom] - 0.3}]
 rect metal1 [expr {$stage3_x0 - 0.295}] [expr {[device_value stage3_p top] + 0.3}] [expr {$stage3_end + 0.295}] $vdd_rail
@@ -489,8 +468,6 @@ foreach name {steer reservoir} {
 if {$reservoir_y + $finger_height(reservoir) > [lindex $tail_bar 0] - 0.1} { error "reservoir fingers reach the tail bar" }
 if {$steer_y + $finger_height(steer) > [lindex $tail_bar 0] - 0.1} { error "steer fingers reach the tail bar" }
 
-rect nwell $island_x0 $island_low $width $well_edge
-
 # Reservoir, gates on vss through a contact strip under the fingers
 set reservoir_x0 [expr {$mirror_x0 + 0.5}]
 set reservoir_l  [dict get $spec(reservoir) l]
@@ -530,8 +507,35 @@ rect polycont [expr {$steer_gate - 0.085}] [expr {$steer_y - 0.405}] [expr {$ste
 rect mcon     [expr {$steer_gate - 0.085}] [expr {$en_y - 0.085}]   [expr {$steer_gate + 0.085}] [expr {$en_y + 0.085}]
 via1 [expr {$steer_gate - 0.16}] [expr {$en_y - 0.16}] [expr {$steer_gate + 0.16}] [expr {$en_y + 0.16}]
 
-# Tail bar and its drop from the tail strap, over the pbias bar
-set drop_x [column mirror [lindex $tail_cols 0]]
+# ----------------------------------------------------------------------------
+# Cell width, rails, taps and wells
+# ----------------------------------------------------------------------------
+# The cell reaches past the mirror or past the steer, whichever ends
+# further east.
+
+set width [expr {max(45.0, ceil([column mirror $mirror_nf] + 1.0), ceil([column steer 1] + 1.5))}]
+rect nwell $island_x0 $island_low $width $well_edge
+rect nwell 0 $well_edge $width $height
+
+foreach {y0 diffusion contact} [list 0 psd psc $vdd_rail nsd nsc] {
+    set y1     [expr {$y0 + $rail}]
+    set middle [expr {($y0 + $y1) / 2.0}]
+    rect metal1     0    $y0                      $width                 $y1
+    rect metal2     0    $y0                      $width                 $y1
+    rect $diffusion 0.25 [expr {$middle - 0.25}]  [expr {$width - 0.25}] [expr {$middle + 0.25}]
+    rect $contact   0.4  [expr {$middle - 0.085}] [expr {$width - 0.4}]  [expr {$middle + 0.085}]
+    rect locali     0.32 [expr {$middle - 0.17}]  [expr {$width - 0.32}] [expr {$middle + 0.17}]
+    rect mcon       0.4  [expr {$middle - 0.085}] [expr {$width - 0.4}]  [expr {$middle + 0.085}]
+    via1            0.3  [expr {$y0 + 0.1}]       [expr {$width - 0.3}]  [expr {$y0 + 0.36}]
+    via1            0.3  [expr {$y1 - 0.36}]      [expr {$width - 0.3}]  [expr {$y1 - 0.1}]
+}
+
+# Tail bar and its drop from the tail strap, over the pbias bar, at the
+# first tail column over the bar
+foreach col $tail_cols {
+    set drop_x [column mirror $col]
+    if {$drop_x - 0.13 >= $reservoir_x0 - 0.115} break
+}
 rect metal1 [expr {$reservoir_x0 - 0.115}] [lindex $tail_bar 0] [expr {[column steer 0] + 0.115}] [lindex $tail_bar 1]
 via1 [expr {$drop_x - 0.13}] [lindex $tail_bar 0] [expr {$drop_x + 0.13}] [lindex $tail_bar 1]
 rect metal2 [expr {$drop_x - 0.15}] [lindex $tail_bar 0] [expr {$drop_x + 0.15}] [lindex $tail_strap 1]

@@ -15,6 +15,7 @@
 # this tree (study/speed_bench.sp).
 
 namespace eval speed {}
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib brelo parasitics.tcl]
 
 # ----------------------------------------------------------------------------
 # Extracted netlist
@@ -114,42 +115,14 @@ proc speed::resistance {path net {roles {d g s b}}} {
     }
 
     # Factor
-    set remaining [dict create]
-    foreach node [array names diagonal] {
-        dict set remaining $node 1
-        set scale($node) $diagonal($node)
+    try {
+        set factors [brelo::parasitics::eliminate [array get diagonal] [array get links] {}]
+    } trap {BRELO ISOLATED} {message options} {
+        error "$path: node [lindex [dict get $options -errorcode] end] of net $net is not connected to the port"
     }
-    set order {}
-    while {[dict size $remaining] > 0} {
-        set next ""
-        set least Inf
-        foreach node [dict keys $remaining] {
-            if {[dict size $links($node)] < $least} {
-                set next $node
-                set least [dict size $links($node)]
-            }
-        }
-        set pivot $diagonal($next)
-        if {$pivot <= 1e-12 * $scale($next)} { error "$path: node $next of net $net is not connected to the port" }
-        set column $links($next)
-        dict for {node value} $column {
-            dict unset links($node) $next
-        }
-        dict for {node value} $column {
-            set factor [expr {$value / $pivot}]
-            set diagonal($node) [expr {$diagonal($node) - $factor * $value}]
-            dict for {other entry} $column {
-                if {$other eq $node} continue
-                set old [expr {[dict exists $links($node) $other] ? [dict get $links($node) $other] : 0.0}]
-                dict set links($node) $other [expr {$old - $factor * $entry}]
-            }
-        }
-        set position($next) [llength $order]
-        lappend order $next
-        set pivots($next) $pivot
-        set lower($next) [dict map {node value} $column { expr {$value / $pivot} }]
-        dict unset remaining $next
-    }
+    set order  [dict get $factors order]
+    set pivots [dict get $factors pivots]
+    set lower  [dict get $factors lower]
 
     # Solve for each terminal node
     set distance($net) 0.0
@@ -157,11 +130,11 @@ proc speed::resistance {path net {roles {d g s b}}} {
         if {$target eq $net} continue
         set y [dict create $target 1.0]
         set sum 0.0
-        foreach node [lrange $order $position($target) end] {
+        foreach node [lrange $order [lsearch -exact $order $target] end] {
             if {![dict exists $y $node]} continue
             set value [dict get $y $node]
-            set sum [expr {$sum + $value * $value / $pivots($node)}]
-            dict for {other factor} $lower($node) {
+            set sum [expr {$sum + $value * $value / [dict get $pivots $node]}]
+            dict for {other factor} [dict get $lower $node] {
                 set old [expr {[dict exists $y $other] ? [dict get $y $other] : 0.0}]
                 dict set y $other [expr {$old - $factor * $value}]
             }

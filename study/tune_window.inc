@@ -9,7 +9,7 @@
 * periods, crossings 9 to 14). short_pct is 100 (f_short - f_long) /
 * f_long. A ring that gives fewer than 31 crossings in 70 ns fails.
 
-.param code=1
+.param code=63
 .csparam vhalf={vdd/2}
 .csparam last_run={lowbat}
 

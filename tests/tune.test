@@ -1,5 +1,5 @@
 # ============================================================================
-# tune.test    frequency measurement of the tune bench
+# tune.test    frequency measurement of the tune and predict benches
 # ============================================================================
 
 package require tcltest
@@ -31,19 +31,19 @@ proc inlined {path names} {
     return $lines
 }
 
-proc tune_run {case {deck tune}} {
+proc tune_run {case {deck tune} {wanted {f_low_mhz f_high_mhz}}} {
     global root
 
     # The body of the deck is inlined, so that its cell can be left out
     set kept {}
-    foreach line [inlined [file join $root benches $deck.sp] {tune.inc tune_circuit.inc}] {
+    foreach line [inlined [file join $root benches $deck.sp] {tune.inc frequency.inc tune_circuit.inc}] {
         if {[regexp -nocase {^\s*(xdut|xloop)\s} $line]} continue
         if {[regexp -nocase {^\.include\s+(\S+)} $line -> name]} {
             set line ".include [file join $root benches $name]"
         }
         lappend kept $line
     }
-    return [stub_run ${deck}_$case $kept {} $case {f_low_mhz f_high_mhz}]
+    return [stub_run ${deck}_$case $kept {} $case $wanted]
 }
 
 # Runs the deck lines KEPT with the lines EXTRA and the case file CASE put
@@ -146,6 +146,35 @@ test tune-garbled {a tx source that cannot be read fails with an ngspice error} 
     set figures [tune_run tune_garbled]
     dict get $figures errors
 } -result 1
+
+# ----------------------------------------------------------------------------
+# Predict bench with a stimulus in place of the cell
+# ----------------------------------------------------------------------------
+
+set codes {0 16 32 48 63}
+
+proc predict_run {case} {
+    global codes
+    set wanted [lmap code $codes { string cat f_code$code _mhz }]
+    return [tune_run $case predict $wanted]
+}
+
+test predict-bits {each code drives its own bits, read back as 500 MHz plus 5 MHz a step} -body {
+    set figures [predict_run predict_bits]
+    list {*}[lmap code $codes { near [dict get $figures f_code${code}_mhz] [expr {500 + 5 * $code}] 0.001 }] \
+        [dict get $figures errors]
+} -result {1 1 1 1 1 0}
+
+test predict-flat {a ring that never starts reads 0 at every code} -body {
+    set figures [predict_run tune_flat]
+    list {*}[lmap code $codes { dict get $figures f_code${code}_mhz }] [dict get $figures errors]
+} -result {0 0 0 0 0 0}
+
+test predict-11-crossings {code 0 takes the long window and every other code the short one} -body {
+    set figures [predict_run tune_11_crossings]
+    list [dict get $figures f_code0_mhz] \
+        {*}[lmap code [lrange $codes 1 end] { near [dict get $figures f_code${code}_mhz] 1000 0.002 }]
+} -result {0 1 1 1 1}
 
 # ----------------------------------------------------------------------------
 # Window study with a stimulus in place of the cell

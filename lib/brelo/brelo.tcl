@@ -11,14 +11,16 @@ namespace eval brelo {
     variable commands [dict create]
 }
 
-foreach part {kit target ngspice table mismatch char} {
+foreach part {kit target ngspice table mismatch char parasitics ring size} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 
 # ----------------------------------------------------------------------------
 # Errors
 # ----------------------------------------------------------------------------
-# A usage error exits 2 before anything is written; any other error exits 1.
+# A usage error exits 2 before anything is written, a sizing that leaves a
+# constraint unmet exits 3 after writing its point, and any other error
+# exits 1.
 
 proc brelo::usage {message} {
     return -code error -errorcode {BRELO USAGE} $message
@@ -43,6 +45,16 @@ brelo::command char "device tables over width, length, bias, supply and corner, 
     {cores  {}  "ngspice processes at once, by default the cores this process may use"}
     {seed   1   "seed of the mismatch samples"}
     {out    build/char "folder of the tables, under the project root when relative, emptied first"}
+}
+
+brelo::command size "brelo size ro: ring, tail and IDAC sized from the tables for a target" {
+    {target    {}          "target in targets/, required"}
+    {char      build/char  "folder of the device tables"}
+    {fit       run         "run: fit runs of the committed design point's schematic; or a fit table to read"}
+    {model     {}          "coefficients of a former fit to read in place of the fit"}
+    {extracted {}          "extracted top whose wiring is back-annotated, by default build/extracted/TARGET.spice where it exists"}
+    {search    yes         "yes: search the grid; no: judge and predict the committed design point"}
+    {out       {}          "output folder, by default build/TARGET"}
 }
 
 proc brelo::help {{name {}}} {
@@ -137,7 +149,16 @@ proc brelo::main {arguments} {
     }
     set message [lindex [split $result \n] 0]
     puts stderr "brelo: $message"
-    return [expr {[dict get $options -errorcode] eq {BRELO USAGE} ? 2 : 1}]
+    switch -- [dict get $options -errorcode] {
+        {BRELO USAGE}      { return 2 }
+        {BRELO INFEASIBLE} { return 3 }
+    }
+    return 1
+}
+
+proc brelo::size {options} {
+    if {[dict get $options out] eq ""} { dict set options out [file join build [dict get $options target]] }
+    return [brelo::size::command $options]
 }
 
 proc brelo::dispatch {arguments} {
@@ -149,6 +170,12 @@ proc brelo::dispatch {arguments} {
         return [brelo::help [lindex $arguments 0]]
     }
     if {![dict exists $commands $name]} { brelo::usage "unknown command '$name'; brelo help lists them" }
+    if {$name eq "size"} {
+        set arguments [lassign $arguments kind]
+        if {$kind in {-help --help}} { return [brelo::help size] }
+        if {$kind eq "relax"} { brelo::usage "size relax is not built" }
+        if {$kind ne "ro"} { brelo::usage "size: kind is ro or relax, not '$kind'" }
+    }
     set values [brelo::options $name $arguments]
     if {$values eq ""} { return [brelo::help $name] }
     return [brelo::$name $values]

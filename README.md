@@ -17,8 +17,8 @@ commands below do all set-up from a fresh clone.
 
 | Command | Does |
 |---|---|
-| `make` | Runs `brelo char` into `build/char/`, draws the three cells from `sizes/pill_uplink.tcl` into `build/gds/`, runs `signoff run signoff/pill_uplink.toml` once, whole, and prints the open items |
-| `make test` | Does the same device tables and layout, runs the tcltest suites, `signoff lock` and then the same whole sign-off run |
+| `make` | Runs `brelo char` into `build/char/`, draws the three cells from `sizes/pill_uplink.tcl` into `build/gds/`, runs `brelo size ro` into `build/pill_uplink/`, runs `signoff run signoff/pill_uplink.toml` once, whole, and prints the open items |
+| `make test` | Does the same device tables, layout and sizing, runs the tcltest suites, `signoff lock` and then the same whole sign-off run |
 
 `bin/brelo` is the sizing tool. `bin/brelo help` lists its commands, and
 `bin/brelo char -help` the options of the first one, which `make char` runs
@@ -26,6 +26,18 @@ as `brelo char -dev {nfet_01v8_lvt pfet_01v8_lvt pfet_01v8 nfet_03v3_nvt}
 -vdd {1.05 1.2 1.4}`. Its tables and their hand checks are described in
 `doc/char.md`. `make char-speed` times that command against the same
 sweeps with one model-library load each.
+
+`make size` extracts the drawn top with `signoff extract` and runs
+`brelo size ro -target pill_uplink` twice. The first run fits the delay
+model to schematic runs of the committed design point at codes 0, 32 and
+63, back-annotates the extracted wiring and searches the sizing grid into
+`build/pill_uplink/search/`. The second (`make predict`) judges and
+predicts the committed point from the same coefficients into
+`build/pill_uplink/`, where the predict bench of row 6 reads
+`predict.tsv`. brelo size exits 3 when a constraint is unmet at the point
+it writes, and `make size` passes then only if each such constraint
+stands in `signoff/pending`. The model and its figures are described in
+`doc/sizing.md`.
 
 After a change of `sizes/pill_uplink.tcl`, `make netlist` writes the
 committed netlists again. The sign-off run holds them to a fresh copy, so a
@@ -65,7 +77,7 @@ The sources of the block are listed below.
 | `study/` | Study decks outside CI and the runner that takes them over the corners |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |
 | `tests/` | tcltest suites, with their inputs in `tests/cases` |
-| `doc/` | Design notes, the brelo char datasheet, the CI budget and the design review table |
+| `doc/` | Design notes, the brelo char and brelo size datasheets, the CI budget and the design review table |
 
 Generated files are committed with their generator. GDS, extracted
 netlists and waveforms stay under `build/` and are never committed.
