@@ -11,7 +11,7 @@ by reading and hand calculation. The first cut was then reviewed on its
 extracted top, the revised plan once more, the second cut from a clean
 clone, and the CI-time work with the prbs tolerance of the plan. The
 ring-layout repair adds its own finding on the extraction loss, and the
-device tables of brelo char add theirs. The tables below keep each finding
+device tables of brelo char and the sizer of brelo size add theirs. The tables below keep each finding
 with the case that fails, its severity, the fix taken into the design and
 the test or run of this project that covers it. A finding that no test or run covers yet says so.
 
@@ -45,16 +45,25 @@ The findings of the first review are listed below, most serious first.
      - The starved rise is the tail-on rise plus C V_trip / I_tail, the
        margin is the model error plus 3 %, and extracted R and C are
        back-annotated.
-     - Partly. Row 1 is measured at ss_cold on the extracted top in every
-       sign-off run. The model test and the schematic runs at three codes
-       wait for brelo size (brelo:cmd:size-ro).
+     - ``brelo size ro`` fits its model to schematic runs at codes 0, 32
+       and 63 at every corner (study/ring_fit.sp), takes m as the largest
+       fit error plus 3 % and back-annotates the extracted wiring
+       (doc/sizing.md, sections 1 to 3). tests/size.test, size-tail-on and
+       size-tail-on-run, holds f(63) below the tail-on bound of the model
+       and below the simulated ring with its tail gate on vss at every
+       corner. Row 1 is measured at ss_cold on the extracted top in every
+       sign-off run. The annotation still misses about 8 % of the loss at
+       code 63, so the sizer's point is not drawn (brelo:cmd:size-ro).
    * - R3
      - high
      - A least-current sizing leaves the tail too little of the ss_cold
        period, so halving the tail width does not fail row 1.
      - The tail sets at least 15 % of the ss_cold period at code 63.
-     - Not yet covered. The tail_width_tune fault and the model test wait
-       for brelo size (brelo:fault:tail-width).
+     - The sizer's tail_share constraint (0.634 at the drawn point),
+       size-half-tail in tests/size.test (f(63) of a half-width tail below
+       915 MHz at ss_cold in the model), and the tail_width_tune fault of
+       every sign-off run, caught by tune_high at 691.8 MHz (doc/sizing.md,
+       section 8).
    * - R4
      - high
      - Row 4 judges the sigma of 40 samples, which a design at exactly
@@ -99,7 +108,11 @@ The findings of the first review are listed below, most serious first.
      - Layout is its own step, and sizes/pill_uplink.tcl is the one design
        point that netlist and layout read.
      - Partly. ``make`` draws the layout from sizes/pill_uplink.tcl before
-       one ``signoff run``. brelo layout and the tail faults are not built.
+       one ``signoff run``, and the tail faults patch that file and build
+       with ``make netlist layout``, never a sign-off. The file is not
+       held to the sizer by [[rebuilt]], because the sizer's point misses
+       row 1 under mismatch (brelo:cmd:size-ro), and brelo layout is not
+       built (brelo:cmd:layout).
    * - R8
      - medium
      - The 40-minute sign-off slot rested on no measured count, and ten
@@ -142,8 +155,12 @@ specification. Each entry says which simulation was run on it.
        and f(0) at ff_hot, on the extracted top. The sizer must keep this
        spread inside its margin.
      - Rows tune_high_mismatch and tune_low_mismatch of the project's
-       configuration gate every sign-off run. The sizer's rule waits for
-       brelo size (brelo:cmd:size-ro).
+       configuration gate every sign-off run. ``brelo size ro`` holds f(63)
+       less 3 sigma and f(0) plus 3 sigma of the Pelgrom spread of the tail
+       mirror, its diode and the IDAC inside its margin (doc/sizing.md,
+       section 5). The spread reads 1.7 to 2.3 times the sampled one, so
+       the drawn point misses the low end in the sizer while it meets the
+       row (brelo:size:drawn:tune_low_mismatch).
    * - C2
      - high
      - A sizing that keeps only 15 % of the ss_cold period in the tail
@@ -154,10 +171,13 @@ specification. Each entry says which simulation was run on it.
      - The hand-chosen point sets the step at ff_hot with the LSB
        (0.47 uA) and places f(0) there with B = 20. The sizer must hold the
        step within 26 MHz less its model margin at every corner.
-     - Partly. study/carrier.sp (``make study``) gives the step from the
-       trimmed code to the code below at tt, ss_cold and ff_hot. Row T
-       waits for the ook bench (brelo:bench:ook) and the sizer's rule for
-       brelo size (brelo:cmd:size-ro).
+     - Partly. ``brelo size ro`` holds the model's step below the code
+       nearest 915 MHz within (1 - m) 26 MHz at every corner; the drawn
+       point reads 24.39 MHz at ff_hot against 24.30 MHz
+       (brelo:size:drawn:trim_step), and size-step-ff-hot holds the
+       model's step to two schematic runs (28.70 against 30.68 MHz).
+       study/carrier.sp (``make study``) gives the step on the extracted
+       top. Row T waits for the ook bench (brelo:bench:ook).
 
 3. Review of the First Cut
 --------------------------
@@ -516,9 +536,9 @@ whose outputs are not kept, and the others from the ``.ci/run`` of commit
        does not run.
      - Its unit lengths are charted at 0.9 um, and the table says so in
        a note.
-     - plan-clipped in tests/brelo.test. The sizer must read the note
-       before it offers the native device as a unit
-       (brelo:cmd:size-ro).
+     - plan-clipped in tests/brelo.test. ``brelo size ro`` keeps the
+       IDAC unit an nfet_01v8_lvt of 0.5 by 12 um and offers no native
+       device, so the clipped tables are not read.
    * - D3
      - medium
      - ngspice's operating-point capacitances of the kit's fingers leave
@@ -560,3 +580,77 @@ whose outputs are not kept, and the others from the ``.ci/run`` of commit
        points and collect-write in tests/collect.test the note. ``make
        char-speed`` on commit 2f4a350 held the tables of two runs of
        different netlists to each other within 10 ppm.
+
+9. Sizing
+---------
+
+Building ``brelo size ro`` turned up the findings below. The figures come
+from the ``.ci/run`` of commit e8d0fe2 and from scratch copies drawn from
+the sizer's points during this work (doc/sizing.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - high
+     - The back-annotated model reads the extracted top high at code 63 by
+       5.5 to 9.7 %, so the sizer trusts a point that the extracted top
+       does not give. Its point of a 20-finger tail at LSB 0.69 uA, drawn
+       in a scratch copy, read 914.2 MHz in tune_high_mismatch.
+     - The sizer's point is not drawn, and sizes/pill_uplink.tcl stays
+       hand-chosen. The extraction-loss study puts the loss that the
+       annotation misses in the supplies, the device terminals and the
+       tail node (design note, section 8.2).
+     - brelo:cmd:size-ro, and row 6 in every sign-off run, met by
+       0.35 % at ss_cold.
+   * - E2
+     - high
+     - One pair of coefficients for all corners left fit errors of up to
+       9.7 %, following process and temperature, and the starved term at
+       half the supply over the uncorrected tail current left 21 % at
+       ss_cold and code 0.
+     - The starved term charges n2 to the tail node's trip level with the
+       tail's drain correction, and each corner has its own pair of
+       coefficients. The largest error is 3.56 %.
+     - build/pill_uplink/search/size.txt of every ``make size``, the
+       fit table of doc/sizing.md, section 2, and size-fit-recovers.
+   * - E3
+     - medium
+     - A prediction fitted again after the Cp fault takes up most of the
+       missing Cp in its edge coefficient, so coil_cp_dropped would pass
+       row 6.
+     - The prediction of the drawn point runs from the coefficients that
+       the search stored (``make predict``), and the fault builds with
+       that.
+     - The coil_cp_dropped fault, caught by model_error at +24.5 %.
+   * - E4
+     - medium
+     - The ring script drew the mirror for 30 tail fingers only. With 20
+       the reservoir and steer ran past the cell's east edge (DRC), and
+       with 15 the tail bar's drop fell off the bar (LVS).
+     - The cell's width takes the steer's end, and the drop sits on the
+       first tail column over the bar. The drawn point's layout is
+       unchanged shape for shape.
+     - The tail_width faults, drawn at 15 fingers in every sign-off run.
+   * - E5
+     - medium
+     - At 1.05 V, ss_cold and code 63 the stage-2 switch cannot pass the
+       tail current with its source below the supply, so no point of the
+       grid keeps the tail saturated at the target's lowest supply.
+     - None yet. The sizer sets the constraint aside as out of reach and
+       names it.
+     - brelo:size:saturation and brelo:design:tail-saturation.
+   * - E6
+     - low
+     - In the supply probe's deck, a measure named ``last`` given as the
+       ``to=`` bound of a mean ended the window 16 ps after its start, and
+       the mean current read 0.
+     - Measure names of the test decks carry a prefix (t_first, t_last).
+     - size-supply-probe, which fails on a mean current of 0.
+

@@ -2,10 +2,10 @@
 # pill_uplink.tcl    hand-chosen design point of the uplink
 # ============================================================================
 # Chosen by hand from ring runs with the loop model (design note, section
-# 1); `brelo size` will generate this file once it exists. The file returns
-# one dict, so a Tcl reader takes it with [source FILE]. Widths and lengths
-# are in um, currents in uA, and w is the total width of nf fingers of equal
-# width.
+# 1). brelo size ro judges it but its own point is not drawn (brelo size
+# datasheet, section 4). The file returns one dict, so a Tcl reader takes
+# it with [source FILE]. Widths and lengths are in um, currents in uA, and
+# w is the total width of nf fingers of equal width.
 
 dict create \
     target pill_uplink \

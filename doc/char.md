@@ -5,7 +5,7 @@ target corner and supply it writes a table of drain current, gate
 capacitance and drain capacitance over the finger width, the length and
 the gate and drain voltages, and it fits the Pelgrom coefficients of each
 device from mismatch samples. These tables are the device data that
-`brelo size` is to read. A finger of a charted width is read at its own
+`brelo size` reads. A finger of a charted width is read at its own
 width, and one between two charted widths is interpolated between them,
 never scaled from a single width.
 

@@ -188,4 +188,35 @@ beside R on one day. It runs the benches of commit a1970f3 with the ring
 redraw's cost (section 4), and taking it as about R, the release projects
 at about 15.7 R instead of 15.2 R. brelo:ci:budget holds the new figure.
 The tables are made once a run, and `brelo size` and the later benches
-are to read them from `build/char`.
+read them from `build/char`.
+
+## 6. Sizing, Row 6 and the Faults
+
+`make test` now runs `brelo size ro` ahead of the tcltest suites, and the
+sign-off run gains the predict bench of row 6 and three faults. The cost
+was measured on commit e8d0fe2 against commit 598a972, the commit before
+it, on one 8-core machine on 2026-12-25. Each `.ci/run` ran on a clean
+clone held to cores 0 and 1 with an empty HOME while nothing else
+simulated, the two back to back. The steps are timed by the files that
+each writes, and the ratio is to the `.ci/run` of commit 598a972.
+
+| Step | Commit 598a972 | Commit e8d0fe2 | Ratio |
+|---|---|---|---|
+| Install and layout | 3 s | 3 s | 0.01 |
+| `brelo char` | 117 s | 129 s | 0.21 and 0.23 |
+| `make size`: extraction, 15 fit runs, search and prediction | | 102 s | 0.18 |
+| tcltest suites | 102 s | 178 s | 0.18 and 0.31 |
+| spec check of the sign-off run | 348 s | 496 s | 0.61 and 0.87 |
+| faults check, three faults | | 371 s | 0.65 |
+| Whole `.ci/run` | 570 s | 1279 s | 1 and 2.24 |
+
+Both runs ended SIGNOFF OPEN, as the open list expects. The predict bench
+adds 148 s to the spec check, 0.26, and the three faults 0.65, each
+fault remaking what its patch touches and then simulating its row at all
+five corners. On this machine the run takes 21 minutes of the 60 that CI
+allows, and twice that, 43 minutes, with other simulations on the
+remaining cores. A machine 2.5 times slower would take 53 minutes alone,
+and brelo:ci:budget keeps that in view. The largest new items are the faults and the
+predict bench, and both run on the extracted top, whose cost per
+simulated nanosecond section 2 describes.
+
