@@ -42,6 +42,7 @@ build/char/stamp: Makefile bin/brelo $(wildcard lib/brelo/*.tcl) $(wildcard targ
 # and each such constraint must stand in signoff/pending as
 # brelo:size:NAME (search) or brelo:size:drawn:NAME (committed point).
 
+EXTRACTED := build/extracted/pill_uplink.spice
 SIZE_DEPS := $(SIZES) $(NETLIST) $(GDS) build/char/stamp bin/brelo $(wildcard lib/brelo/*.tcl) \
              targets/pill_uplink.tcl study/ring_fit.sp study/run.tcl benches/frequency.inc benches/tune_circuit.inc
 
@@ -49,7 +50,7 @@ size: build/pill_uplink/stamp
 
 build/pill_uplink/stamp: $(SIZE_DEPS)
 	signoff extract $(CONFIG) >/dev/null
-	bin/brelo size ro -target pill_uplink -out build/pill_uplink/search; \
+	bin/brelo size ro -target pill_uplink -extracted $(EXTRACTED) -out build/pill_uplink/search; \
 	  status=$$?; $(call unmet,$$status,build/pill_uplink/search,brelo:size)
 	$(MAKE) --no-print-directory predict
 	$(call unmet,3,build/pill_uplink,brelo:size:drawn)
@@ -58,7 +59,7 @@ build/pill_uplink/stamp: $(SIZE_DEPS)
 # The committed point judged and predicted again from the coefficients of
 # the search, with no fit; an unmet constraint is judged by the rule above
 predict:
-	bin/brelo size ro -target pill_uplink -search no -model build/pill_uplink/search/model.tsv \
+	bin/brelo size ro -target pill_uplink -extracted $(EXTRACTED) -search no -model build/pill_uplink/search/model.tsv \
 	  || [ $$? -eq 3 ]
 
 # Status 0 passes, 3 passes where every failing constraint of the report
@@ -66,6 +67,7 @@ predict:
 define unmet
 if [ $(1) -ne 0 ]; then \
   [ $(1) -eq 3 ] || exit $(1); \
+  test -s $(2)/size.txt || { echo "brelo size: no report in $(2)"; exit 1; }; \
   for name in $$(awk '/FAILS/ {print $$1}' $(2)/size.txt); do \
     grep -q "^$(3):$$name " signoff/pending || { echo "brelo size: $$name is unmet and not in signoff/pending"; exit 1; }; \
   done; \

@@ -6,14 +6,15 @@ Design Review of pill_uplink
 ============================
 
 The plan of the first release went through a design review before any
-design work and a second review of the plan and the specification, both
-by reading and hand calculation. The first cut was then reviewed on its
+design work and a second review of the plan and the specification, both by
+reading and hand calculation. The first cut was then reviewed on its
 extracted top, the revised plan once more, the second cut from a clean
 clone, and the CI-time work with the prbs tolerance of the plan. The
 ring-layout repair adds its own finding on the extraction loss, and the
-device tables of brelo char and the sizer of brelo size add theirs. The tables below keep each finding
-with the case that fails, its severity, the fix taken into the design and
-the test or run of this project that covers it. A finding that no test or run covers yet says so.
+device tables of brelo char and the sizer of brelo size add theirs. The
+tables below keep each finding with the case that fails, its severity, the
+fix taken into the design and the test or run of this project that covers
+it. A finding that no test or run covers yet says so.
 
 1. First Review
 ---------------
@@ -48,18 +49,19 @@ The findings of the first review are listed below, most serious first.
      - ``brelo size ro`` fits its model to schematic runs at codes 0, 32
        and 63 at every corner (study/ring_fit.sp), takes m as the largest
        fit error plus 3 % and back-annotates the extracted wiring
-       (doc/sizing.md, sections 1 to 3). tests/size.test, size-tail-on and
-       size-tail-on-run, holds f(63) below the tail-on bound of the model
-       and below the simulated ring with its tail gate on vss at every
-       corner. Row 1 is measured at ss_cold on the extracted top in every
-       sign-off run. The annotation still misses about 8 % of the loss at
-       code 63, so the sizer's point is not drawn (brelo:cmd:size-ro).
+       (doc/sizing.md, sections 1 to 3). size-tail-on-run in
+       tests/size.test holds the predicted f(63) below the simulated ring
+       with its tail gate on vss at every corner. Row 1 is measured at
+       ss_cold on the extracted top in every sign-off run. The annotation
+       still misses up to 9.6 % of the loss at code 63, and the sizer's
+       point, drawn in a scratch copy, missed row 1 under mismatch, so it
+       is not drawn (brelo:cmd:size-ro).
    * - R3
      - high
      - A least-current sizing leaves the tail too little of the ss_cold
        period, so halving the tail width does not fail row 1.
      - The tail sets at least 15 % of the ss_cold period at code 63.
-     - The sizer's tail_share constraint (0.634 at the drawn point),
+     - The sizer's tail_share constraint (0.640 at the drawn point),
        size-half-tail in tests/size.test (f(63) of a half-width tail below
        915 MHz at ss_cold in the model), and the tail_width_tune fault of
        every sign-off run, caught by tune_high at 691.8 MHz (doc/sizing.md,
@@ -169,12 +171,12 @@ specification. Each entry says which simulation was run on it.
        whose widest ring is too slow at ss_cold to leave room for both
        the range and the step.
      - The hand-chosen point sets the step at ff_hot with the LSB
-       (0.47 uA) and places f(0) there with B = 20. The sizer must hold the
+       (0.46 uA) and places f(0) there with B = 20. The sizer must hold the
        step within 26 MHz less its model margin at every corner.
      - Partly. ``brelo size ro`` holds the model's step below the code
-       nearest 915 MHz within (1 - m) 26 MHz at every corner; the drawn
-       point reads 24.39 MHz at ff_hot against 24.30 MHz
-       (brelo:size:drawn:trim_step), and size-step-ff-hot holds the
+       nearest 915 MHz within (1 - m) 26 MHz at every corner. The drawn
+       point reads 24.39 MHz at ff_hot against 24.31 MHz
+       (brelo:size:drawn:trim_step), and and size-step-ff-hot holds the
        model's step to two schematic runs (28.70 against 30.68 MHz).
        study/carrier.sp (``make study``) gives the step on the extracted
        top. Row T waits for the ook bench (brelo:bench:ook).
@@ -183,8 +185,8 @@ specification. Each entry says which simulation was run on it.
 --------------------------
 
 The first cut (commit 66802c0) was reviewed by running short decks on its
-extracted top (Design Review of the First Release, section 3). The findings and their coverage in this project are listed
-below.
+extracted top (Design Review of the First Release, section 3). The
+findings and their coverage in this project are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -276,7 +278,8 @@ below.
 ----------------------------
 
 The revised plan was reviewed once more by reading and short schematic
-runs (Design Review of the First Release, section 4). The findings and their coverage are listed below.
+runs (Design Review of the First Release, section 4). The findings and
+their coverage are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -585,8 +588,9 @@ whose outputs are not kept, and the others from the ``.ci/run`` of commit
 ---------
 
 Building ``brelo size ro`` turned up the findings below. The figures come
-from the ``.ci/run`` of commit e8d0fe2 and from scratch copies drawn from
-the sizer's points during this work (doc/sizing.md).
+from the ``.ci/run`` of commit COMMIT, and those of the sizer's points on
+the extracted top from scratch copies drawn during this work, which are
+not kept (doc/sizing.md, section 4).
 
 .. list-table::
    :header-rows: 1
@@ -600,15 +604,14 @@ the sizer's points during this work (doc/sizing.md).
    * - E1
      - high
      - The back-annotated model reads the extracted top high at code 63 by
-       5.5 to 9.7 %, so the sizer trusts a point that the extracted top
+       5.5 to 9.6 %, so the sizer trusts a point that the extracted top
        does not give. Its point of a 20-finger tail at LSB 0.69 uA, drawn
        in a scratch copy, read 914.2 MHz in tune_high_mismatch.
      - The sizer's point is not drawn, and sizes/pill_uplink.tcl stays
        hand-chosen. The extraction-loss study puts the loss that the
        annotation misses in the supplies, the device terminals and the
        tail node (design note, section 8.2).
-     - brelo:cmd:size-ro, and row 6 in every sign-off run, met by
-       0.35 % at ss_cold.
+     - brelo:cmd:size-ro, and row 6 in every sign-off run.
    * - E2
      - high
      - One pair of coefficients for all corners left fit errors of up to
@@ -617,7 +620,7 @@ the sizer's points during this work (doc/sizing.md).
        ss_cold and code 0.
      - The starved term charges n2 to the tail node's trip level with the
        tail's drain correction, and each corner has its own pair of
-       coefficients. The largest error is 3.56 %.
+       coefficients. The largest error is 3.50 %.
      - build/pill_uplink/search/size.txt of every ``make size``, the
        fit table of doc/sizing.md, section 2, and size-fit-recovers.
    * - E3
@@ -638,15 +641,30 @@ the sizer's points during this work (doc/sizing.md).
        first tail column over the bar. The drawn point's layout is
        unchanged shape for shape.
      - The tail_width faults, drawn at 15 fingers in every sign-off run.
+       The 20-finger tail passed DRC and LVS in a scratch copy during this
+       work, which no CI run repeats.
    * - E5
      - medium
-     - At 1.05 V, ss_cold and code 63 the stage-2 switch cannot pass the
-       tail current with its source below the supply, so no point of the
-       grid keeps the tail saturated at the target's lowest supply.
+     - At 1.05 V, ss_cold and code 63 the stage-2 switch passes the tail
+       current only with the tail node close to the supply, so no point of
+       the grid keeps the tail saturated at the target's lowest supply
+       (138 mV short at the search's point).
      - None yet. The sizer sets the constraint aside as out of reach and
        names it.
      - brelo:size:saturation and brelo:design:tail-saturation.
    * - E6
+     - medium
+     - The first form of the trip level took two passes between the
+       switch and the tail and did not converge where the switch was
+       weak. It kept the ideal tail current with the tail node at the
+       supply, so a weak switch read fast and the saturation margin was
+       only the knee.
+     - The level is found by bisection, where the switch's current and
+       the tail's meet, and the tail's current falls with its drain
+       voltage.
+     - The saturation constraint of ``make size``, which reads 17 mV short
+       at 1.2 V beside the 23 mV of study/tail_edge.sp.
+   * - E7
      - low
      - In the supply probe's deck, a measure named ``last`` given as the
        ``to=`` bound of a mean ended the window 16 ps after its start, and

@@ -55,16 +55,6 @@ test size-delay-hand {stage 3's falling edge at tt is C V / 2 I from the tables}
 # Bounds of the model
 # ----------------------------------------------------------------------------
 
-test size-tail-on {f(63) never exceeds the ring with its tail fully on, at any corner} -body {
-    set over {}
-    dict for {corner spec} [dict get $target corners] {
-        set each [brelo::ring::state $design $target $char $corner {}]
-        set k [dict get $fitted $corner]
-        if {[brelo::ring::frequency $each $design $k $top] >= [brelo::ring::tail_on $each $k]} { lappend over $corner }
-    }
-    set over
-} -result {}
-
 test size-half-tail {a tail of half the width puts f(63) below 915 MHz at ss_cold} -body {
     set half $design
     dict set half ring tail w 120
@@ -104,6 +94,7 @@ test size-tail-on-run {predicted f(63) of the schematic stays below the simulate
     dict for {corner spec} [dict get $target corners] {
         set each [brelo::ring::state $design $target $char $corner $bare]
         set f [expr {[brelo::ring::frequency $each $design [dict get $fitted $corner] $top] / 1e6}]
+        puts "tail-on at $corner: predicted f(63) [format %.1f $f] MHz, tail-on ring [format %.1f [dict get $tail_on $corner f_tail_on_mhz]] MHz"
         if {$f >= [dict get $tail_on $corner f_tail_on_mhz]} { lappend over $corner [format %.1f $f] }
     }
     set over
@@ -238,7 +229,8 @@ test size-fit-columns {a fit table with other columns fails} -body {
 proc brelo_run {args} {
     set status [catch {exec tclsh [file join $::root bin brelo] {*}$args 2>@1} output options]
     set code [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}]
-    return [list $code [lindex [split $output \n] 0]]
+    set said [lsearch -inline -glob [split $output \n] "brelo: *"]
+    return [list $code [expr {$said eq "" ? [lindex [split $output \n] 0] : $said}]]
 }
 
 test size-no-target {size ro without a target is a usage error} -body {
@@ -248,6 +240,15 @@ test size-no-target {size ro without a target is a usage error} -body {
 test size-kind {size of an unknown kind is a usage error} -body {
     brelo_run size rc -target pill_uplink
 } -result {2 {brelo: size: kind is ro or relax, not 'rc'}}
+
+test size-unmet {an unmet constraint exits 3 after writing the point, the report and the prediction} -body {
+    set out [file join $scratch command]
+    set result [brelo_run size ro -target pill_uplink -search no -model build/pill_uplink/search/model.tsv \
+        -extracted build/extracted/pill_uplink.spice -out [file join build scratch size command]]
+    list [lindex $result 0] [string match "brelo: constraints unmet at the chosen point: *saturation*" [lindex $result 1]] \
+        [file exists [file join $out sizes.tcl]] [file exists [file join $out predict.tsv]] \
+        [llength [lsearch -all [split [brelo::text [file join $out size.txt] report] \n] "*FAILS by*"]]
+} -match glob -result {3 1 1 1 [1-9]}
 
 test size-relax {size relax is not built} -body {
     brelo_run size relax -target pill_uplink

@@ -161,11 +161,12 @@ proc brelo::ring::nodes {figures loop wiring} {
 # ----------------------------------------------------------------------------
 # The diode carries the IDAC current I, and its gate voltage comes from
 # the table with the drain on the gate. While n2 rises through stage 3's
-# switching point M, the tail node must hold the switch's source at the
-# level V_trip where the switch passes the tail current with its gate at
-# 0 V and its drain at M. The charge of n2 to that level is what the tail
-# refills each period, and the tail's drain sits V - V_trip below its
-# source, which corrects its current against K I.
+# switching point M, the reservoir holds the tail node at the level V_trip
+# at which the stage-2 switch, gate at 0 V and drain at M, passes what the
+# tail gives with its drain V - V_trip below its source. The charge of n2
+# to that level is what the tail refills each period. Where the switch is
+# weak the level rises, the tail leaves saturation and its current falls
+# below K I.
 
 proc brelo::ring::diode_gate {table v w l nf current} {
     set low 0.0
@@ -202,26 +203,6 @@ proc brelo::ring::switching {figures design char corner v} {
     return [expr {($low + $high) / 2.0}]
 }
 
-# Tail-node level at which the stage-2 switch passes CURRENT into n2 at M,
-# the supply where even that falls short
-proc brelo::ring::trip_level {table switch v m current} {
-    set w [dict get $switch w]
-    set l [dict get $switch l]
-    set nf [dict get $switch nf]
-    if {$nf * [brelo::ring::finger $table id $v $w $l $v [expr {$v - $m}]] <= $current} { return $v }
-    set low $m
-    set high $v
-    for {set step 0} {$step < 24} {incr step} {
-        set level [expr {($low + $high) / 2.0}]
-        if {$nf * [brelo::ring::finger $table id $v $w $l $level [expr {$level - $m}]] < $current} {
-            set low $level
-        } else {
-            set high $level
-        }
-    }
-    return [expr {($low + $high) / 2.0}]
-}
-
 # Tail current and trip level over the IDAC currents CURRENTS, a list of
 # {current tail_current trip_level diode_gate}
 proc brelo::ring::tail_curve {design char corner v m currents} {
@@ -237,16 +218,23 @@ proc brelo::ring::tail_curve {design char corner v m currents} {
     set l [dict get $tail l]
     set ratio [expr {double([dict get $tail nf]) / [dict get $diode nf]}]
     set curve {}
+    set nf [dict get $switch nf]
     foreach current $currents {
         set vsg [brelo::ring::diode_gate $table $v $w $l [dict get $diode nf] $current]
         set full [brelo::ring::finger $table id $v $w $l $vsg $vsg]
-        set tail_current [expr {$ratio * $current}]
-        foreach pass {1 2} {
-            set level [brelo::ring::trip_level $table_switch $switch $v $m $tail_current]
-            set drop [expr {max($v - $level, 0.0)}]
-            set tail_current [expr {$ratio * $current * [brelo::ring::finger $table id $v $w $l $vsg $drop] / $full}]
+
+        # The switch's current rises and the tail's falls with the level,
+        # so one level between M and the supply carries both
+        set low $m
+        set high $v
+        for {set step 0} {$step < 30} {incr step} {
+            set level [expr {($low + $high) / 2.0}]
+            set through [expr {$nf * [brelo::ring::finger $table_switch id $v [dict get $switch w] [dict get $switch l] $level [expr {$level - $m}]]}]
+            set tail_current [expr {$ratio * $current * [brelo::ring::finger $table id $v $w $l $vsg [expr {$v - $level}]] / $full}]
+            if {$through < $tail_current} { set low $level } else { set high $level }
         }
-        set level [brelo::ring::trip_level $table_switch $switch $v $m $tail_current]
+        set level [expr {($low + $high) / 2.0}]
+        set tail_current [expr {$ratio * $current * [brelo::ring::finger $table id $v $w $l $vsg [expr {$v - $level}]] / $full}]
         lappend curve [list $current $tail_current $level $vsg]
     }
     return $curve
@@ -321,11 +309,6 @@ proc brelo::ring::idac {design code} {
     return [expr {([dict get $design B] + $code) * [dict get $design lsb_ua] * 1e-6}]
 }
 
-# Tail current at CODE, in A
-proc brelo::ring::tail {state design code} {
-    return [lindex [brelo::ring::curve_at [dict get $state curve] [brelo::ring::idac $design $code]] 0]
-}
-
 # Parts of the period at CODE: unstarved edges, starved term, wiring, in s
 proc brelo::ring::parts {state design coefficients code} {
     set edges [tcl::mathop::+ {*}[dict values [dict get $state delays]]]
@@ -359,9 +342,9 @@ proc brelo::ring::share {state design coefficients code} {
 # Supply current
 # ----------------------------------------------------------------------------
 # Switched charge of the four ring nodes at f (n2 to the trip level of
-# the tail node), the crowbar of stage 3
-# while n2 ramps (half the ramp at the lesser of its two currents at half
-# supply, a ramp twice its edge delay), the IDAC current through the tail
+# the tail node), the crowbar of stage 3 while n2 ramps (a triangle of the
+# lesser of its two currents at half supply over half the ramp, a ramp
+# being twice its edge delay), the IDAC current through the tail
 # diode and iref. The tail's own current is the charge of n2.
 
 proc brelo::ring::supply {state design coefficients code} {

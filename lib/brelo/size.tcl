@@ -198,11 +198,10 @@ proc brelo::size::read_model {path} {
 # ----------------------------------------------------------------------------
 # Model of one design point
 # ----------------------------------------------------------------------------
-# A model holds a state a corner at the supply of the corner, and one at
-# the target's lowest supply for the saturation constraint, with the
-# coefficients of the corner's fit.
+# A model holds a state a corner at the supply of the corner. The states
+# carry no coefficients; the frequency takes those of the corner's fit.
 
-proc brelo::size::model {design target char wiring coefficients currents} {
+proc brelo::size::model {design target char wiring currents} {
     set model [dict create]
     dict for {corner spec} [dict get $target corners] {
         dict set model $corner [brelo::ring::state $design $target $char $corner $wiring $currents]
@@ -326,18 +325,21 @@ proc brelo::size::judge {model coefficients design target char rows margin} {
 # ----------------------------------------------------------------------------
 # At full code and every process corner at the target's lowest supply:
 # the IDAC units with their drains on the tail diode's gate, and the tail
-# with its drain at the trip level of stage 2. A device saturates when its
-# drain voltage reaches the one at which its current comes within 10 % of
-# that with its drain at the supply. The slack is the least margin over
-# that voltage, as a fraction of the supply.
+# with its drain at the trip level of stage 2. A device saturates where its
+# current comes within 5 % of the line through its currents at half the
+# supply and at the supply, so the slope that the channel length leaves is
+# not taken for the knee. The slack is the least margin over that voltage,
+# as a fraction of the supply.
 
 proc brelo::size::knee {table v w l vgs} {
-    set full [brelo::ring::finger $table id $v $w $l $vgs $v]
+    set half [brelo::ring::finger $table id $v $w $l $vgs [expr {$v / 2.0}]]
+    set slope [expr {([brelo::ring::finger $table id $v $w $l $vgs $v] - $half) / ($v / 2.0)}]
     set low 0.0
-    set high $v
+    set high [expr {$v / 2.0}]
     for {set step 0} {$step < 20} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
-        if {[brelo::ring::finger $table id $v $w $l $vgs $middle] < 0.9 * $full} { set low $middle } else { set high $middle }
+        set line [expr {$half + $slope * ($middle - $v / 2.0)}]
+        if {[brelo::ring::finger $table id $v $w $l $vgs $middle] < 0.95 * $line} { set low $middle } else { set high $middle }
     }
     return $high
 }
@@ -403,17 +405,9 @@ proc brelo::size::supply {model coefficients design target} {
     return [brelo::ring::supply [dict get $model tt] $design [dict get $coefficients tt] $code]
 }
 
-proc brelo::size::worst {results} {
-    set name ""
-    dict for {constraint entry} $results {
-        if {$name eq "" || [lindex $entry 0] < $least} { set name $constraint ; set least [lindex $entry 0] }
-    }
-    return [list $name $least]
-}
-
-# The least LSB of the grid at which the range constraints hold, the
-# greatest where none does; they only gain with the LSB, and the step and
-# the low end only lose
+# The least LSB of the grid at which the range constraints and the IDAC's
+# sigma hold, the greatest where none does. All three only gain with the
+# LSB, and the step and the low end only lose.
 proc brelo::size::least_lsb {model coefficients target char rows margin choice lsbs} {
     set low 0
     set high [expr {[llength $lsbs] - 1}]
@@ -428,8 +422,12 @@ proc brelo::size::least_lsb {model coefficients target char rows margin choice l
 }
 
 proc brelo::size::reaches {model coefficients target char rows margin choice} {
-    set results [brelo::size::range $model $coefficients [brelo::size::point $target $choice] $target $char $rows $margin]
-    return [expr {[lindex [dict get $results tune_high] 0] >= 0 && [lindex [dict get $results tune_high_mismatch] 0] >= 0}]
+    variable idac_sigma
+    set design [brelo::size::point $target $choice]
+    set results [brelo::size::range $model $coefficients $design $target $char $rows $margin]
+    set sigma [brelo::ring::idac_sigma $design [brelo::size::unit $design $target $char $rows] [expr {(1 << [dict get $design bits]) - 1}]]
+    return [expr {[lindex [dict get $results tune_high] 0] >= 0 && [lindex [dict get $results tune_high_mismatch] 0] >= 0
+        && $sigma <= $idac_sigma}]
 }
 
 # Every ring, tail and base of the grid is judged at its least LSB.
@@ -455,7 +453,7 @@ proc brelo::size::search {target char wiring coefficients rows margin} {
     foreach tail [dict get $grid tail] {
         set choice [dict create nand_n $nand_n nand_p $nand_p stage2_p $stage2_p stage3 $stage3 \
             stage3_p $stage3_p tail $tail B [lindex $bases 0] lsb $first]
-        set model [brelo::size::model [brelo::size::point $target $choice] $target $char $wiring $coefficients $currents]
+        set model [brelo::size::model [brelo::size::point $target $choice] $target $char $wiring $currents]
         foreach B $bases {
             dict set choice B $B
             dict set choice lsb [brelo::size::least_lsb $model $coefficients $target $char $rows $margin $choice $lsbs]
@@ -560,8 +558,11 @@ proc brelo::size::report {fit errors margin chosen} {
     set lines [list "fit runs of the committed design point, schematic:"]
     dict for {corner codes} $errors {
         set coefficients [dict get $fit $corner]
-        lappend lines [format "  %-8s edge %.4f tail %.4f  errors %s" $corner [dict get $coefficients edge] [dict get $coefficients tail] \
-            [join [lmap row $codes {format "code %s %+.2f %%" [lindex $row 0] [expr {100 * [lindex $row 1]}]}] ", "]]
+        set shown [lmap row $codes {
+            lassign $row code error
+            expr {$code eq "fit" ? [format "largest %.2f %%" [expr {100 * $error}]] : [format "code %s %+.2f %%" $code [expr {100 * $error}]]}
+        }]
+        lappend lines [format "  %-8s edge %.4f tail %.4f  errors %s" $corner [dict get $coefficients edge] [dict get $coefficients tail] [join $shown ", "]]
     }
     lappend lines [format "margin m = %.2f %% (largest fit error plus %.0f %% for extraction)" [expr {100 * $margin}] [expr {100 * $brelo::size::extraction}]]
     lappend lines "points judged: [dict get $chosen count]" "chosen: [dict get $chosen choice]" \
@@ -572,9 +573,9 @@ proc brelo::size::report {fit errors margin chosen} {
         set status [expr {$slack < 0 ? "FAILS by [format %.2f [expr {-100 * $slack}]] %" : "met, slack [format %.2f [expr {100 * $slack}]] %"}]
         if {$name in [dict get $chosen out]} { append status ", out of reach at every point" }
         lappend lines [format "  %-20s %10.4g against %-10.4g %-16s %s" $name $figure $bound $where $status]
-        if {$slack >= 0 && ($binding eq "" || $slack < $least)} { set binding $name ; set least $slack }
+        if {$name ni [dict get $chosen out] && ($binding eq "" || $slack < $least)} { set binding $name ; set least $slack }
     }
-    lappend lines "binding: $binding"
+    lappend lines "binding, least slack: $binding"
     return $lines
 }
 
@@ -648,19 +649,19 @@ proc brelo::size::command {options} {
         set source "extracted top [file tail $extracted]"
     }
 
-    # Search, or the committed point alone
+    # Search, or the committed point alone. The point written is judged
+    # again on a model of its own currents, which the report and the
+    # prediction share.
     if {[dict get $options search] eq "yes"} {
         set chosen [brelo::size::search $target $char $wiring $coefficients $rows $margin]
+        set point [brelo::size::point $target [dict get $chosen choice]]
     } else {
-        set choice [brelo::size::choice $design]
-        set model [brelo::size::model $design $target $char $wiring $coefficients {}]
-        set chosen [brelo::size::pick [list [dict create choice $choice \
-            results [brelo::size::judge $model $coefficients $design $target $char $rows $margin] \
-            supply [brelo::size::supply $model $coefficients $design $target]]]]
-        dict set chosen out {}
+        set chosen [dict create choice [brelo::size::choice $design] out {} count 1]
+        set point $design
     }
-    set point [brelo::size::point $target [dict get $chosen choice]]
-    set model [brelo::size::model $point $target $char $wiring $coefficients {}]
+    set model [brelo::size::model $point $target $char $wiring {}]
+    dict set chosen results [brelo::size::judge $model $coefficients $point $target $char $rows $margin]
+    dict set chosen supply [brelo::size::supply $model $coefficients $point $target]
     brelo::size::write_point [file join $out sizes.tcl] $point
     brelo::size::write_predict [file join $out predict.tsv] $model $coefficients $point $target $source
     set lines [brelo::size::report $coefficients $errors $margin $chosen]

@@ -7,7 +7,9 @@ the gate and drain voltages, and it fits the Pelgrom coefficients of each
 device from mismatch samples. These tables are the device data that
 `brelo size` reads. A finger of a charted width is read at its own
 width, and one between two charted widths is interpolated between them,
-never scaled from a single width.
+never scaled from a single width. The one exception is the tail mirror's
+8 um finger, past the widest charted finger, which the sizer reads from
+the 5 um finger per um (brelo size datasheet, section 1).
 
 ## 1. Tables
 

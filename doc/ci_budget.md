@@ -5,10 +5,10 @@ run of the release has 40 of them. Almost all of that time goes into
 transients of the extracted top, pill_uplink with the loop model, whose
 netlist held 212 devices and 4174 resistors on commit a1970f3 (design
 note, section 7) and holds 222 devices and 5355 resistors since the ring
-redraw of commit c56ce5f (section 4). Absolute times move by 2.5 times between the machines that
-have run this project, so every cost below is a ratio to one reference
-run, R, made on the same machine within the same half hour, and is also
-given in minutes on 2 cores of that machine.
+redraw of commit c56ce5f (section 4). Absolute times move by 2.5 times
+between the machines that have run this project, so every cost below is a
+ratio to one reference run, R, made on the same machine within the same
+half hour, and is also given in minutes on 2 cores of that machine.
 
 ## 1. Reference Run
 
@@ -211,12 +211,12 @@ each writes, and the ratio is to the `.ci/run` of commit 598a972.
 | Whole `.ci/run` | 570 s | 1279 s | 1 and 2.24 |
 
 Both runs ended SIGNOFF OPEN, as the open list expects. The predict bench
-adds 148 s to the spec check, 0.26, and the three faults 0.65, each
-fault remaking what its patch touches and then simulating its row at all
-five corners. On this machine the run takes 21 minutes of the 60 that CI
+adds 148 s to the spec check, 0.26, and the three faults 0.65, each fault
+remaking what its patch touches and then simulating its row at all five
+corners. On this machine the run takes 21 minutes of the 60 that CI
 allows, and twice that, 43 minutes, with other simulations on the
 remaining cores. A machine 2.5 times slower would take 53 minutes alone,
-and brelo:ci:budget keeps that in view. The largest new items are the faults and the
-predict bench, and both run on the extracted top, whose cost per
-simulated nanosecond section 2 describes.
+and brelo:ci:budget keeps that in view. The largest new items are the
+faults and the predict bench, and both run on the extracted top, whose
+cost per simulated nanosecond section 2 describes.
 

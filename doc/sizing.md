@@ -9,7 +9,7 @@ chosen point and a prediction of every corner and code. The predict bench
 of row 6 holds that prediction to the extracted top in every sign-off
 run.
 
-The figures below come from the `.ci/run` of commit e8d0fe2 on a clean
+The figures below come from the `.ci/run` of commit COMMIT on a clean
 clone, unless a row or sentence names another run. The extracted top of a
 run is one of the two netlists that `signoff extract` writes of one layout
 (brelo:tool:extract-repeat), so figures on the extracted top belong to
@@ -35,14 +35,17 @@ counted once. The edges are listed below.
 | tx rises | stage-3 pfets | as above |
 
 The starved term is C_n2 V_trip / I_tail. While n2 rises through stage
-3's switching point M, the reservoir holds the tail node at a level
-V_trip at which the stage-2 switch passes I_tail with its gate at 0 V and
-its drain at M, so C_n2 V_trip is the charge that the tail refills each
-period. M is where the stage-3 devices carry equal current in the tables.
-I_tail is K (B + code) LSB corrected for the tail's drain voltage: the
-diode's gate voltage is solved from its table at the IDAC current, and
-the tail's current is read at that gate voltage with its drain V - V_trip
-below its source. V_trip and I_tail are solved together in two passes.
+3's switching point M, the reservoir holds the tail node at the level
+V_trip at which the stage-2 switch, with its gate at 0 V and its drain at
+M, passes what the tail gives. C_n2 V_trip is then the charge that the
+tail refills each period. M is where the stage-3 devices carry equal
+current in the tables. I_tail is K (B + code) LSB corrected for the
+tail's drain voltage. The diode's gate voltage is solved from its table
+at the IDAC current, and the tail's current is read at that gate voltage
+with its drain V - V_trip below its source. The switch's current rises
+and the tail's falls as V_trip rises, so one level carries both, and it
+is found by bisection. Where the switch is weak the level climbs towards
+the supply, the tail leaves saturation and its current falls below K I.
 The mirror's 8 um fingers lie past the tables' widest finger of 5 um, and
 are read from the 5 um finger per um.
 
@@ -63,19 +66,20 @@ wiring in the model, and they are written to
 
 | Corner | Edge coefficient | Tail coefficient | Error at code 0 | Error at code 32 | Error at code 63 |
 |---|---|---|---|---|---|
-| tt | 0.2970 | 0.9809 | +0.90 % | -2.10 % | +1.34 % |
-| ss_cold | 0.3474 | 0.9411 | +1.56 % | -3.56 % | +2.42 % |
-| ff_hot | 0.3131 | 0.9948 | +0.70 % | -1.68 % | +1.07 % |
-| sf | 0.3198 | 0.8352 | +0.57 % | -1.38 % | +0.87 % |
-| fs | 0.3302 | 1.0842 | +1.05 % | -2.47 % | +1.62 % |
+| tt | 0.2955 | 0.9816 | +0.90 % | -2.09 % | +1.33 % |
+| ss_cold | 0.3420 | 0.9426 | +1.53 % | -3.50 % | +2.38 % |
+| ff_hot | 0.3125 | 0.9960 | +0.70 % | -1.68 % | +1.07 % |
+| sf | 0.3168 | 0.8358 | +0.56 % | -1.35 % | +0.85 % |
+| fs | 0.3294 | 1.0854 | +1.05 % | -2.47 % | +1.62 % |
 
-The largest error, 3.56 %, with 3 % for extraction gives the margin m of
-6.56 %. A fit of one pair of coefficients to all five corners was tried
-during this work on the same runs and left errors of up to 9.7 %, which
-follow the process and temperature: the slow corners ran slower than the
-tables' currents say and the skewed corners split by the pull-up's share.
-The first form of the starved term, C_n2 V/2 over the uncorrected tail
-current, left 21 % at ss_cold and code 0. Neither form is kept.
+The largest error, 3.50 %, with 3 % for extraction gives the margin m of
+6.50 %. Two other forms were tried during this work on the schematic runs
+of the same design point, in scratch scripts that are not kept. One pair
+of coefficients for all five corners left errors of up to 9.7 %, which
+followed the process and temperature, with the slow corners slower than
+the tables' currents say and the skewed corners split by the pull-up's
+share. A starved term of C_n2 V/2 over the uncorrected tail current left
+21 % at ss_cold and code 0.
 
 ## 3. Back-Annotation and Row 6
 
@@ -131,8 +135,9 @@ high at code 63 at every corner, because the annotation leaves out what
 the extraction-loss study of the design note (section 8.2) found beyond
 the signal nets: the resistance of the supplies and of Magic's device
 terminals (2.4 % and 1.7 % at ss_cold and code 63) and the tail node's
-wiring (about 2 %). A trial during this work that added the supplies'
-resistance, from the port to the ring's own sources, found 13.5 ohm on
+wiring (about 2 %). A trial during this work, on the extraction of the
+working tree ahead of commit e8d0fe2 and not kept, added the supplies'
+resistance from the port to the ring's own sources. It found 13.5 ohm on
 vdd and 4.8 ohm on vss, whose Elmore terms move the period by under
 0.3 %. How the rest of that loss acts was not traced, and the model does
 not carry it.
@@ -153,62 +158,68 @@ strap runs, so the grid stops at 30.
 | B | 12, 16, 20, 24, 28 |
 | LSB (uA) | 0.30 to 0.70 in steps of 0.01 |
 
-Every ring, tail and B is judged at the least LSB that meets the two
-range constraints at the slowest corner, because those only gain with the
-LSB while the low end and the step only lose. A constraint that no point
-meets is out of reach and is set aside. Among the points that meet the
-others the least estimated supply current at tt, at the code nearest
-915 MHz, wins. brelo size writes the point, reports each constraint with
-its slack and exits 3 if any constraint is unmet at the point written.
-`make size` passes then only if each unmet constraint has its row in
-signoff/pending. The constraints at the search's point and at the drawn
-point are listed below.
+Every ring, tail and B is judged at the least LSB that meets the two range
+constraints at the slowest corner and the IDAC's sigma, because those only
+gain with the LSB while the low end and the step only lose. A constraint
+that no point meets is out of reach and is set aside. Among the points
+that meet the others the least estimated supply current at tt, at the code
+nearest 915 MHz, wins. brelo size writes the point, reports each
+constraint with its slack and exits 3 if any constraint is unmet at the
+point written. `make size` passes then only if each unmet constraint has
+its row in signoff/pending. The constraints at the search's point and at
+the drawn point are listed below.
 
 | Constraint | Bound | Search's point | Drawn point |
 |---|---|---|---|
-| f(63) at the slowest corner (ss_cold) | at least (1 + m) 915 = 975.0 MHz | 1033.5 MHz | 1031.4 MHz |
-| f(0) at the fastest corner (ff_hot) | at most (1 - m) 915 = 855.0 MHz | 790.6 MHz | 820.3 MHz |
-| f(63) at ss_cold less 3 sigma | at least 975.0 MHz | 978.1 MHz | 975.2 MHz |
-| f(0) at ff_hot plus 3 sigma | at most 855.0 MHz | 853.0 MHz | 883.8 MHz, unmet |
-| Step below the code nearest 915 MHz, worst corner (ff_hot) | at most (1 - m) 26 = 24.30 MHz | 23.41 MHz | 24.39 MHz, unmet |
-| Tail's share of the period at code 63 at ss_cold | at least 0.15 | 0.633 | 0.634 |
+| f(63) at the slowest corner (ss_cold) | at least (1 + m) 915 = 974.4 MHz | 1034 MHz | 1031 MHz |
+| f(0) at the fastest corner (ff_hot) | at most (1 - m) 915 = 855.6 MHz | 790.5 MHz | 820.3 MHz |
+| f(63) at ss_cold less 3 sigma | at least 974.4 MHz | 977.8 MHz | 974.1 MHz, unmet |
+| f(0) at ff_hot plus 3 sigma | at most 855.6 MHz | 852.8 MHz | 883.8 MHz, unmet |
+| Step below the code nearest 915 MHz, worst corner (ff_hot) | at most (1 - m) 26 = 24.31 MHz | 23.52 MHz | 24.39 MHz, unmet |
+| Tail's share of the period at code 63 at ss_cold | at least 0.15 | 0.639 | 0.640 |
 | Sigma of the IDAC's full scale at tt | at most 0.26 LSB | 0.194 LSB | 0.224 LSB |
-| Least saturation margin at 1.05 V, code 63 | at least 0 | tail at ss_cold, -771 mV, out of reach | tail at ss_cold, -788 mV, unmet |
+| Least saturation margin at 1.05 V and code 63 | at least 0 | tail at ss_cold, -138 mV, out of reach | tail at ss_cold, -125 mV, unmet |
 | Estimated area | at most 3000 um2 | 2715 um2 | 2918 um2 |
 | Estimated supply current at tt | least | 297.0 uA | 289.8 uA |
 
 The search keeps the drawn ring and moves to a 20-finger tail (K = 2) at
-LSB 0.69 uA, which gives the same tail current per code with half the
-mirror's gate area and 1.5 times the IDAC unit current. The saturation
-constraint is out of reach at every point: at 1.05 V, ss_cold and code 63
-the stage-2 switch cannot pass the tail current with its source below the
-supply, so the tail is left with no drain voltage. The same headroom is
-open at 1.2 V as brelo:design:tail-saturation.
+LSB 0.69 uA, which gives the same tail current per code with two thirds
+of the tail's gate area and 1.5 times the IDAC unit current. The
+saturation constraint is out of reach at every point. At 1.05 V, ss_cold
+and code 63 the stage-2 switch passes the tail current only with the
+tail node close to the supply, so the tail runs short of its knee. A
+device's knee is where its current comes within 5 % of the line through
+its currents at half the supply and at the supply. At 1.2 V the model
+puts the drawn tail 17 mV short of its knee at ss_cold and code 63, beside
+the 23 mV that study/tail_edge.sp measured on the extracted top of commit
+c56ce5f (brelo:design:tail-saturation).
 
-The search's point was drawn in a scratch copy. It passed DRC and LVS, and
-`make size` on its own extraction asked for LSB 0.70 uA. `signoff sim` on
-its extracted top, with LSB 0.69 uA, gave the figures below beside those
-of the drawn point.
+The search's point, as an earlier form of the model chose it on commit
+e8d0fe2, was drawn in a scratch copy during this work, which is not kept.
+The present form chooses the same point. It passed DRC and LVS, and `make
+size` on its own extraction asked for LSB 0.70 uA. `signoff sim` on its
+extracted top, with LSB 0.69 uA, gave the figures below beside those of
+the drawn point.
 
-| Figure | Search's point, scratch copy | Drawn point, `.ci/run` of e8d0fe2 |
+| Figure | Search's point, scratch copy | Drawn point, `.ci/run` of COMMIT |
 |---|---|---|
 | f(63) at ss_cold | 932.4 MHz | 940.6 MHz |
 | tune_high_mismatch at ss_cold | 914.2 MHz, missed | 916.8 MHz |
 | tune_low_mismatch at ff_hot | 837.8 MHz | 860.3 MHz |
 | model_error, greatest | 10.02 % at ss_cold, missed | 9.65 % at ss_cold |
 
-The model puts both points at the same f(63) at ss_cold, and the
-extracted tops differ by 8.2 MHz. The tail of 20 fingers runs at 1.5
-times the current density, so it leaves saturation earlier through the
-stage-2 edge, and the model's drain correction at a single trip level may
-underrate that. The cause was not traced further. The sizer's point would turn row 1 under mismatch from met to
-missed, so it is not drawn. `sizes/pill_uplink.tcl` stays the hand-chosen
-point and is not held to the sizer by [[rebuilt]], and brelo:cmd:size-ro
-stays open with these figures. A search during this work with the tail
-held at 30 fingers chose NAND fingers of 1.5 and 3 um, a 3 um switch, ten
-3 um stage-3 fingers, B 16 and LSB 0.58 uA. That point, drawn in a
-scratch copy, ran 931.1 MHz at ss_cold and code 63 and 906.5 MHz in
-tune_high_mismatch.
+The model puts both points within 3 MHz at ss_cold and code 63, and the
+extracted tops differ by 8.2 MHz. The tail of 20 fingers runs at 1.5 times
+the current density, so it leaves saturation earlier through the stage-2
+edge, which the model's single trip level may underrate. The cause was not
+traced further. The sizer's point would turn row 1 under mismatch from met
+to missed, so it is not drawn. `sizes/pill_uplink.tcl` stays the
+hand-chosen point and is not held to the sizer by [[rebuilt]], and
+brelo:cmd:size-ro stays open with these figures. A search with the tail
+held at 30 fingers, on the same earlier form of the model, chose NAND
+fingers of 1.5 and 3 um, a 3 um switch, ten 3 um stage-3 fingers, B 16 and
+LSB 0.58 uA. That point, drawn in a scratch copy, ran 931.1 MHz at ss_cold
+and code 63 and 906.5 MHz in tune_high_mismatch.
 
 ## 5. Mismatch
 
@@ -246,8 +257,9 @@ with the 40 samples of row 4 waits for the idac bench (brelo:bench:idac).
 The supply estimate is the switched charge of the four ring nodes at f,
 with n2 charged to the trip level of the tail node, the crowbar current of
 stage 3 while n2 ramps, the IDAC current through the tail diode and iref.
-The crowbar is the lesser current of the two stage-3 devices at half the
-supply over half a ramp, a ramp being twice the edge delay. Test
+The crowbar charge of an edge is a triangle of the lesser current of the
+two stage-3 devices at half the supply over half the ramp, a ramp being
+twice the edge delay. Test
 size-supply-probe of `tests/size.test` runs the extracted top at tt at
 the code that the model puts nearest 915 MHz and takes the mean vdd
 current over 20 periods. In the run it read 291.7 uA at 910.7 MHz at code
