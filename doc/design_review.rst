@@ -64,7 +64,7 @@ The findings of the first review are listed below, most serious first.
      - The sizer's tail_share constraint (0.640 at the drawn point),
        size-half-tail in tests/size.test (f(63) of a half-width tail below
        915 MHz at ss_cold in the model), and the tail_width_tune fault of
-       every sign-off run, caught by tune_high at 691.8 MHz (doc/sizing.md,
+       every sign-off run, caught by tune_high at 692.0 MHz (doc/sizing.md,
        section 8).
    * - R4
      - high
@@ -588,7 +588,7 @@ whose outputs are not kept, and the others from the ``.ci/run`` of commit
 ---------
 
 Building ``brelo size ro`` turned up the findings below. The figures come
-from the ``.ci/run`` of commit COMMIT, and those of the sizer's points on
+from the ``.ci/run`` of commit 065a082, and those of the sizer's points on
 the extracted top from scratch copies drawn during this work, which are
 not kept (doc/sizing.md, section 4).
 
@@ -631,7 +631,7 @@ not kept (doc/sizing.md, section 4).
      - The prediction of the drawn point runs from the coefficients that
        the search stored (``make predict``), and the fault builds with
        that.
-     - The coil_cp_dropped fault, caught by model_error at +24.5 %.
+     - The coil_cp_dropped fault, caught by model_error at +24.1 %.
    * - E4
      - medium
      - The ring script drew the mirror for 30 tail fingers only. With 20
@@ -662,8 +662,9 @@ not kept (doc/sizing.md, section 4).
      - The level is found by bisection, where the switch's current and
        the tail's meet, and the tail's current falls with its drain
        voltage.
-     - The saturation constraint of ``make size``, which reads 17 mV short
-       at 1.2 V beside the 23 mV of study/tail_edge.sp.
+     - size-tail-saturation in tests/size.test, which reads the tail
+       16.8 mV short at 1.2 V against the 23 mV of study/tail_edge.sp,
+       within a factor of 2.
    * - E7
      - low
      - In the supply probe's deck, a measure named ``last`` given as the

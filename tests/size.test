@@ -134,6 +134,17 @@ test size-supply-probe {the estimated supply current at tt lies within 10 % of t
     near $estimate [dict get $probe idd_ua] 0.1
 } -result 1
 
+# The tail's saturation margin at 1.2 V and code 63 against the 23 mV that
+# study/tail_edge.sp measured short on the extracted top of commit c56ce5f
+# at the deepest point of the stage-2 edge: the same corner and sense, and
+# within a factor of 2
+test size-tail-saturation {the model's tail margin at 1.2 V and ss_cold is 11.5 to 46 mV short} -body {
+    set nominal [dict replace $target vdd_range {1.2 1.4}]
+    lassign [brelo::size::saturation $design $nominal $char] slack margin bound where
+    puts "tail saturation at 1.2 V, code 63: [format %.1f $margin] mV at the worst corner, $where"
+    list $where [expr {$margin <= -11.5 && $margin >= -46}]
+} -result {{tail at ss_cold} 1}
+
 # ----------------------------------------------------------------------------
 # Fit
 # ----------------------------------------------------------------------------

@@ -220,3 +220,10 @@ and brelo:ci:budget keeps that in view. The largest new items are the
 faults and the predict bench, and both run on the extracted top, whose
 cost per simulated nanosecond section 2 describes.
 
+The `.ci/run` of commit 065a082, which mends the sizer's model and adds
+no bench, took 1462 s on the same machine about an hour later, held the
+same way but not paired with a run of commit 598a972. Its `brelo char`
+took 144 s against 129 s, so the machine seems to have run about 10 %
+slower then, and
+its sign-off run took 1005 s, of which the faults took 465 s.
+

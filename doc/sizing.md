@@ -9,7 +9,7 @@ chosen point and a prediction of every corner and code. The predict bench
 of row 6 holds that prediction to the extracted top in every sign-off
 run.
 
-The figures below come from the `.ci/run` of commit COMMIT on a clean
+The figures below come from the `.ci/run` of commit 065a082 on a clean
 clone, unless a row or sentence names another run. The extracted top of a
 run is one of the two netlists that `signoff extract` writes of one layout
 (brelo:tool:extract-repeat), so figures on the extracted top belong to
@@ -105,32 +105,32 @@ within 10 %. The run's errors are listed below.
 
 | Corner | Least error | Greatest error | Code of the greatest |
 |---|---|---|---|
-| tt | +1.16 % | +7.55 % | 63 |
-| ss_cold | +0.30 % | +9.65 % | 63 |
-| ff_hot | -0.64 % | +5.50 % | 63 |
-| sf | +0.63 % | +7.33 % | 63 |
-| fs | +0.33 % | +8.30 % | 63 |
+| tt | +0.98 % | +7.59 % | 63 |
+| ss_cold | +0.20 % | +9.64 % | 63 |
+| ff_hot | -0.53 % | +5.49 % | 63 |
+| sf | +1.55 % | +7.25 % | 63 |
+| fs | +0.46 % | +8.32 % | 63 |
 
 Row 1, as the same run measured it on the extracted top, is set beside
 the prediction below.
 
 | Corner | tune_low, f(0) (MHz) | Predicted f(0) (MHz) | tune_high, f(63) (MHz) | Predicted f(63) (MHz) |
 |---|---|---|---|---|
-| tt | 552.6 | 562.4 | 1306.7 | 1405.4 |
-| ss_cold | 403.0 | 413.9 | 940.6 | 1031.4 |
-| ff_hot | 825.6 | 820.3 | 1777.8 | 1875.6 |
-| sf | 496.1 | 507.1 | 1179.1 | 1265.6 |
-| fs | 629.1 | 642.6 | 1381.7 | 1496.3 |
+| tt | 553.3 | 562.3 | 1306.2 | 1405.3 |
+| ss_cold | 403.1 | 413.8 | 940.2 | 1030.8 |
+| ff_hot | 824.7 | 820.3 | 1777.9 | 1875.6 |
+| sf | 497.2 | 507.0 | 1179.6 | 1265.2 |
+| fs | 628.2 | 642.6 | 1381.4 | 1496.3 |
 
 The mismatch rows of row 1 judge one corner each. They are listed below
 beside the sizer's figures, which carry the Pelgrom spread of section 5.
 
 | Row | Corner | Judged figure (MHz) | Limit (MHz) | Sizer's figure (MHz) |
 |---|---|---|---|---|
-| tune_high_mismatch, mean less 3 sigma | ss_cold | 916.8 | at least 915 | 975.2 |
-| tune_low_mismatch, mean plus 3 sigma | ff_hot | 860.3 | at most 915 | 883.8 |
+| tune_high_mismatch, mean less 3 sigma | ss_cold | 916.6 | at least 915 | 974.1 |
+| tune_low_mismatch, mean plus 3 sigma | ff_hot | 860.0 | at most 915 | 883.8 |
 
-Row 6 is met with 0.35 % to spare at ss_cold and code 63. The model reads
+Row 6 is met with 0.36 % to spare at ss_cold and code 63. The model reads
 high at code 63 at every corner, because the annotation leaves out what
 the extraction-loss study of the design note (section 8.2) found beyond
 the signal nets: the resistance of the supplies and of Magic's device
@@ -183,16 +183,17 @@ the drawn point are listed below.
 | Estimated supply current at tt | least | 297.0 uA | 289.8 uA |
 
 The search keeps the drawn ring and moves to a 20-finger tail (K = 2) at
-LSB 0.69 uA, which gives the same tail current per code with two thirds
-of the tail's gate area and 1.5 times the IDAC unit current. The
-saturation constraint is out of reach at every point. At 1.05 V, ss_cold
-and code 63 the stage-2 switch passes the tail current only with the
-tail node close to the supply, so the tail runs short of its knee. A
-device's knee is where its current comes within 5 % of the line through
-its currents at half the supply and at the supply. At 1.2 V the model
-puts the drawn tail 17 mV short of its knee at ss_cold and code 63, beside
-the 23 mV that study/tail_edge.sp measured on the extracted top of commit
-c56ce5f (brelo:design:tail-saturation).
+LSB 0.69 uA, which gives the same tail current per code with two thirds of
+the tail's gate area and 1.5 times the IDAC unit current. The saturation
+constraint is out of reach at every point. At 1.05 V, ss_cold and code 63
+the stage-2 switch passes the tail current only with the tail node close
+to the supply, so the tail runs short of its knee. A device's knee is
+where its current comes within 5 % of the line through its currents at
+half the supply and at the supply. At 1.2 V the model puts the drawn tail
+16.8 mV short of its knee at ss_cold and code 63, beside the 23 mV that
+study/tail_edge.sp measured on the extracted top of commit c56ce5f
+(brelo:design:tail-saturation), and test size-tail-saturation holds the
+two within a factor of 2.
 
 The search's point, as an earlier form of the model chose it on commit
 e8d0fe2, was drawn in a scratch copy during this work, which is not kept.
@@ -201,15 +202,15 @@ size` on its own extraction asked for LSB 0.70 uA. `signoff sim` on its
 extracted top, with LSB 0.69 uA, gave the figures below beside those of
 the drawn point.
 
-| Figure | Search's point, scratch copy | Drawn point, `.ci/run` of COMMIT |
+| Figure | Search's point, scratch copy | Drawn point, `.ci/run` of 065a082 |
 |---|---|---|
-| f(63) at ss_cold | 932.4 MHz | 940.6 MHz |
-| tune_high_mismatch at ss_cold | 914.2 MHz, missed | 916.8 MHz |
-| tune_low_mismatch at ff_hot | 837.8 MHz | 860.3 MHz |
-| model_error, greatest | 10.02 % at ss_cold, missed | 9.65 % at ss_cold |
+| f(63) at ss_cold | 932.4 MHz | 940.2 MHz |
+| tune_high_mismatch at ss_cold | 914.2 MHz, missed | 916.6 MHz |
+| tune_low_mismatch at ff_hot | 837.8 MHz | 860.0 MHz |
+| model_error, greatest | 10.02 % at ss_cold, missed | 9.64 % at ss_cold |
 
 The model puts both points within 3 MHz at ss_cold and code 63, and the
-extracted tops differ by 8.2 MHz. The tail of 20 fingers runs at 1.5 times
+extracted tops differ by 7.8 MHz. The tail of 20 fingers runs at 1.5 times
 the current density, so it leaves saturation earlier through the stage-2
 edge, which the model's single trip level may underrate. The cause was not
 traced further. The sizer's point would turn row 1 under mismatch from met
@@ -234,8 +235,8 @@ extracted top.
 
 | Figure | Pelgrom fit, one sigma | Sign-off samples, one sigma |
 |---|---|---|
-| f(63) at ss_cold | 1.82 % | 0.80 % (7.51 MHz of 939.4 MHz) |
-| f(0) at ff_hot | 2.58 % | 1.51 % (12.42 MHz of 823.0 MHz) |
+| f(63) at ss_cold | 1.83 % | 0.80 % (7.55 MHz of 939.2 MHz) |
+| f(0) at ff_hot | 2.58 % | 1.49 % (12.29 MHz of 823.1 MHz) |
 
 The fit's spread is 1.7 to 2.3 times the sampled one. From 20 samples the
 true sigma lies within about 0.76 to 1.46 times the sampled one at 95 %
@@ -276,10 +277,11 @@ second simulation are listed below.
 | Figure | Compared with | Result in the run |
 |---|---|---|
 | Stage 3's falling edge at tt | C V / (2 I) computed in the test from the tables, within 1 ppm | 79.3 ps, equal |
-| Predicted f(63) of the schematic | pill_ring alone with its tail gate on vss, every corner | below at all five; 1171.8 against 1338.6 MHz at ss_cold in a run of the test during this work |
-| Step at ff_hot at the code nearest 915 MHz | two schematic runs at codes 2 and 3, within 30 % | 28.70 against 30.68 MHz (-6.5 %) |
+| Predicted f(63) of the schematic | pill_ring alone with its tail gate on vss, every corner | below at all five, 1170.9 against 1338.6 MHz at ss_cold |
+| Step at ff_hot at the code nearest 915 MHz | two schematic runs at codes 2 and 3, within 30 % | 28.69 against 30.68 MHz (-6.5 %) |
 | Supply current at tt | the extracted top at the same code, within 10 % | 289.8 against 291.7 uA |
 | f(63) with a tail of half the width | below 915 MHz at ss_cold | met |
+| Tail's saturation margin at 1.2 V, ss_cold and code 63 | study/tail_edge.sp on commit c56ce5f, -23 mV, within a factor of 2 | -16.8 mV |
 | Pelgrom sigma of the IDAC | the 40 samples of row 4 | not run, the idac bench is not built |
 
 The fit recovers coefficients of runs made by the model, a fit of one
@@ -301,13 +303,13 @@ frequency and a stopped ring fail with no figure.
 ## 8. Faults
 
 The sign-off run plants three faults in a copy of the project. The fault
-run of the `.ci/run` of commit e8d0fe2 caught each, as listed below.
+run of the `.ci/run` of commit 065a082 caught each, as listed below.
 
 | Fault | Patch | Build | Caught by |
 |---|---|---|---|
-| tail_width_tune | tail of 15 fingers (120 um) in sizes/pill_uplink.tcl | `make netlist layout` | tune_high, 691.8 MHz at ss_cold |
-| tail_width_model | as above | as above | model_error, +80.5 % at ss_cold |
-| coil_cp_dropped | loop Cp left out of lib/brelo/ring.tcl | `make predict`, from the coefficients of the search | model_error, +24.5 % at ss_cold |
+| tail_width_tune | tail of 15 fingers (120 um) in sizes/pill_uplink.tcl | `make netlist layout` | tune_high, 692.0 MHz at ss_cold |
+| tail_width_model | as above | as above | model_error, +80.4 % at ss_cold |
+| coil_cp_dropped | loop Cp left out of lib/brelo/ring.tcl | `make predict`, from the coefficients of the search | model_error, +24.1 % at ss_cold |
 
 The half-width tail is drawn by the same ring script, which now sizes the
 cell to the steer as well as the mirror and takes the tail bar's drop at
@@ -318,9 +320,8 @@ take up most of the missing Cp in its edge coefficient.
 
 ## 9. Cost
 
-`make size` took 102 s of the `.ci/run` of commit e8d0fe2 on 2 cores:
-5 s for `signoff extract`, 25 s for the 15 fit runs, 64 s for the search
+`make size` took 111 s of the `.ci/run` of commit 065a082 on 2 cores:
+6 s for `signoff extract`, 26 s for the 15 fit runs, 71 s for the search
 of 2430 points in one Tcl process and 8 s for the prediction of the drawn
 point. doc/ci_budget.md, section 6, sets the whole change against the
 run before it.
-
