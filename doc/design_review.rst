@@ -662,9 +662,9 @@ not kept (doc/sizing.md, section 4).
      - The level is found by bisection, where the switch's current and
        the tail's meet, and the tail's current falls with its drain
        voltage.
-     - size-tail-saturation in tests/size.test, which reads the tail
-       16.8 mV short at 1.2 V against the 23 mV of study/tail_edge.sp,
-       within a factor of 2.
+     - size-tail-saturation in tests/size.test, which read the tail
+       16.8 mV short at 1.2 V in the ``.ci/run`` of commit 712c1d1,
+       against the 23 mV of study/tail_edge.sp, within a factor of 2.
    * - E7
      - low
      - In the supply probe's deck, a measure named ``last`` given as the

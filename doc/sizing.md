@@ -193,7 +193,8 @@ half the supply and at the supply. At 1.2 V the model puts the drawn tail
 16.8 mV short of its knee at ss_cold and code 63, beside the 23 mV that
 study/tail_edge.sp measured on the extracted top of commit c56ce5f
 (brelo:design:tail-saturation), and test size-tail-saturation holds the
-two within a factor of 2.
+two within a factor of 2. The test came with commit 712c1d1, whose
+`.ci/run` printed that figure.
 
 The search's point, as an earlier form of the model chose it on commit
 e8d0fe2, was drawn in a scratch copy during this work, which is not kept.
@@ -281,7 +282,7 @@ second simulation are listed below.
 | Step at ff_hot at the code nearest 915 MHz | two schematic runs at codes 2 and 3, within 30 % | 28.69 against 30.68 MHz (-6.5 %) |
 | Supply current at tt | the extracted top at the same code, within 10 % | 289.8 against 291.7 uA |
 | f(63) with a tail of half the width | below 915 MHz at ss_cold | met |
-| Tail's saturation margin at 1.2 V, ss_cold and code 63 | study/tail_edge.sp on commit c56ce5f, -23 mV, within a factor of 2 | -16.8 mV |
+| Tail's saturation margin at 1.2 V, ss_cold and code 63 | study/tail_edge.sp on commit c56ce5f, -23 mV, within a factor of 2 | -16.8 mV, `.ci/run` of commit 712c1d1 |
 | Pelgrom sigma of the IDAC | the 40 samples of row 4 | not run, the idac bench is not built |
 
 The fit recovers coefficients of runs made by the model, a fit of one
