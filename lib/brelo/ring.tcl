@@ -29,16 +29,18 @@ proc brelo::ring::table {char device corner} {
     set path [file join $char $device $corner.tsv]
     if {![dict exists $tables $path]} {
         if {![file readable $path]} { error "no table of $device at $corner: $path is missing" }
-        dict set tables $path [brelo::table::read $path]
+        dict set tables $path [dict replace [brelo::table::read $path] path $path]
     }
     return [dict get $tables $path]
 }
 
 # Value of one finger W wide. A finger wider than the widest charted one
 # scales the widest per um, where the kit's width terms are small.
+# Values are kept by table file, since the search asks for the same ones
+# many times.
 proc brelo::ring::finger {table quantity v w l vgs vds} {
     variable values
-    set key [list [dict get $table device] [dict get $table corner] $quantity $v $w $l $vgs $vds]
+    set key [list [dict get $table path] $quantity $v $w $l $vgs $vds]
     if {[dict exists $values $key]} { return [dict get $values $key] }
     set value [brelo::ring::look $table $quantity $v $w $l $vgs $vds]
     dict set values $key $value

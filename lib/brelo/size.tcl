@@ -41,15 +41,15 @@ namespace eval brelo::size {
         }
     }
 
-    # Codes of the fit runs and of the predict bench
+    # Codes of the fit runs, those of study/ring_fit.sp
     variable fit_codes {0 32 63}
 
-    # Extraction allowance of the margin, and the limits of the constraints
+    # Extraction allowance of the margin, and the limits of the constraints.
+    # The step's limit is the width of the target's band.
     variable extraction 0.03
     variable tail_share 0.15
     variable idac_sigma 0.26
     variable sigmas     3
-    variable step_mhz   26
 }
 
 # ----------------------------------------------------------------------------
@@ -59,11 +59,13 @@ namespace eval brelo::size {
 proc brelo::size::point {target choice} {
     variable fixed
     dict with choice {}
+    set nand [dict get $fixed nand_nf]
+    set row [dict get $fixed stage2_nf]
     set ring [dict create \
-        nand_n     [list device nfet_01v8_lvt w [expr {$nand_n * 4}] l 0.15 nf 4] \
-        nand_p     [list device pfet_01v8 w [expr {$nand_p * 4}] l 0.15 nf 4] \
-        stage2_n   [list device nfet_01v8_lvt w [expr {[dict get $fixed stage2_n] * 4}] l 0.15 nf 4] \
-        stage2_p   [list device pfet_01v8 w [expr {$stage2_p * 4}] l 0.15 nf 4] \
+        nand_n     [list device nfet_01v8_lvt w [expr {$nand_n * $nand}] l 0.15 nf $nand] \
+        nand_p     [list device pfet_01v8 w [expr {$nand_p * $nand}] l 0.15 nf $nand] \
+        stage2_n   [list device nfet_01v8_lvt w [expr {[dict get $fixed stage2_n] * $row}] l 0.15 nf $row] \
+        stage2_p   [list device pfet_01v8 w [expr {$stage2_p * $row}] l 0.15 nf $row] \
         tail       [list device [dict get $fixed mirror device] w [expr {[dict get $fixed mirror w] * $tail}] \
                        l [dict get $fixed mirror l] nf $tail] \
         tail_diode [list device [dict get $fixed mirror device] w [expr {[dict get $fixed mirror w] * [dict get $fixed diode_nf]}] \
@@ -87,9 +89,11 @@ proc brelo::size::number {value} {
 # The search variables of a design point, or an error where it lies off
 # the sizer's topology
 proc brelo::size::choice {design} {
+    variable fixed
     set ring [dict get $design ring]
     set choice [dict create]
-    foreach {name nf} {nand_n 4 nand_p 4 stage2_p 4} {
+    foreach {name key} {nand_n nand_nf nand_p nand_nf stage2_p stage2_nf} {
+        set nf [dict get $fixed $key]
         if {[dict get $ring $name nf] != $nf} { error "$name: the sizer draws $nf fingers" }
         dict set choice $name [brelo::size::number [expr {double([dict get $ring $name w]) / $nf}]]
     }
@@ -274,15 +278,14 @@ proc brelo::size::range {model coefficients design target char rows margin} {
 # Relative sigma of one IDAC unit at tt, kept a LSB
 proc brelo::size::unit {design target char rows} {
     variable units
-    set lsb [dict get $design lsb_ua]
-    if {![info exists units] || ![dict exists $units $lsb]} {
-        dict set units $lsb [brelo::ring::unit_spread $design $char $rows tt [dict get $target corners tt vdd]]
+    set key [list $char [dict get $design lsb_ua]]
+    if {![info exists units] || ![dict exists $units $key]} {
+        dict set units $key [brelo::ring::unit_spread $design $char $rows tt [dict get $target corners tt vdd]]
     }
-    return [dict get $units $lsb]
+    return [dict get $units $key]
 }
 
 proc brelo::size::judge {model coefficients design target char rows margin} {
-    variable step_mhz
     variable tail_share
     variable idac_sigma
     set carrier [expr {[dict get $target carrier_mhz] * 1e6}]
@@ -293,7 +296,8 @@ proc brelo::size::judge {model coefficients design target char rows margin} {
     set unit [brelo::size::unit $design $target $char $rows]
 
     # Trim step below the code nearest the carrier, the step above it at code 0
-    set bound [expr {(1 - $margin) * $step_mhz * 1e6}]
+    lassign [dict get $target band_mhz] band_low band_high
+    set bound [expr {(1 - $margin) * ($band_high - $band_low) * 1e6}]
     set worst ""
     foreach corner $corners {
         set code [brelo::size::nearest $model $coefficients $design $corner $carrier]
