@@ -631,7 +631,9 @@ not kept (doc/sizing.md, section 4).
      - The prediction of the drawn point runs from the coefficients that
        the search stored (``make predict``), and the fault builds with
        that.
-     - The coil_cp_dropped fault, caught by model_error at +24.1 %.
+     - None now: with Cp across the loop terminals the model holds no Cp
+       to leave out, and the fault is not planted
+       (brelo:fault:coil-cp-dropped).
    * - E4
      - medium
      - The ring script drew the mirror for 30 tail fingers only. With 20
@@ -640,9 +642,9 @@ not kept (doc/sizing.md, section 4).
      - The cell's width takes the steer's end, and the drop sits on the
        first tail column over the bar. The drawn point's layout is
        unchanged shape for shape.
-     - The tail_width faults, drawn at 15 fingers in every sign-off run.
-       The 20-finger tail passed DRC and LVS in a scratch copy during this
-       work, which no CI run repeats.
+     - The tail_width faults, drawn at 11 fingers in every sign-off run.
+       Tails of 15 and 20 fingers passed DRC and LVS in scratch copies
+       during this work, which no CI run repeats.
    * - E5
      - medium
      - At 1.05 V, ss_cold and code 63 the stage-2 switch passes the tail
@@ -673,3 +675,25 @@ not kept (doc/sizing.md, section 4).
      - Measure names of the test decks carry a prefix (t_first, t_last).
      - size-supply-probe, which fails on a mean current of 0.
 
+10. Loop Model
+--------------
+
+The repair of the loop model found the fault below. Its figures come
+from the sign-off run made for commit d7257d3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - high
+     - Cp split to vss; across the terminals, as the paper states, f(0)
+       at ff_hot read 931.8 MHz.
+     - Cp across the terminals in benches and model; B 24, 22-finger
+       tail.
+     - tune_low and its mismatch row, every sign-off run.

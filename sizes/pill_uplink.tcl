@@ -15,15 +15,15 @@ dict create \
         nand_p     {device pfet_01v8     w 10  l 0.15 nf 4} \
         stage2_n   {device nfet_01v8_lvt w 6   l 0.15 nf 4} \
         stage2_p   {device pfet_01v8     w 16  l 0.15 nf 4} \
-        tail       {device pfet_01v8_lvt w 240 l 0.5  nf 30} \
+        tail       {device pfet_01v8_lvt w 176 l 0.5  nf 22} \
         tail_diode {device pfet_01v8_lvt w 80  l 0.5  nf 10} \
         stage3_n   {device nfet_01v8_lvt w 12  l 0.15 nf 8} \
         stage3_p   {device pfet_01v8     w 24  l 0.15 nf 8} \
         steer      {device pfet_01v8     w 3.5 l 0.15 nf 1} \
         reservoir  {device pfet_01v8     w 32  l 3    nf 8} \
     ] \
-    K 3 \
-    B 20 \
+    K 2.2 \
+    B 24 \
     bits 6 \
     lsb_ua 0.46 \
     iref_ua 0.92 \

@@ -3,7 +3,9 @@
 # ============================================================================
 # The file returns one dict. Frequencies are in MHz, supplies in V,
 # temperatures in C, currents in uA and areas in um2. The corners are those
-# of the specification, and the loop is the lumped model of the benches.
+# of the specification. The loop is the lumped model of the benches, Cp
+# across its terminals; the delay model takes tx and fb as one node, so
+# the loop is checked here but moves no figure.
 
 dict create \
     name        pill_uplink \
@@ -18,6 +20,6 @@ dict create \
         sf      {process sf vdd 1.2 temp 27} \
         fs      {process fs vdd 1.2 temp 27} \
     ] \
-    loop        {l_nh 4.3 rs_ohm 1.30 cp_tx_ff 59 cp_fb_ff 59} \
+    loop        {l_nh 4.3 rs_ohm 1.30 cp_ff 118} \
     idac        {bits 6} \
     budget      {supply_ua 330 area_um2 3000 ring_um2 540 idac_um2 1800 straps_um2 400}

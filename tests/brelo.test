@@ -251,7 +251,7 @@ foreach {name edit pattern} [list \
     target_temp_edge    [list "temp 70 " "temp 125.5 "]                                 {corners.ff_hot.temp '125.5' is no temperature*} \
     target_cold         [list "temp 0  res high" "temp -40.5 res high"]                 {corners.ss_cold.temp '-40.5' is no temperature*} \
     target_res_alone    [list "res low  cap low}" "res low}"]                           {corners.ff_hot sets one of res and cap alone} \
-    target_bad_loop     [list "cp_tx_ff 59" "cp_tx_ff -59"]                             {loop.cp_tx_ff '-59' is no positive number} \
+    target_bad_loop     [list "cp_ff 118" "cp_ff -118"]                               {loop.cp_ff '-118' is no positive number} \
     target_outside_band [list "carrier_mhz 915" "carrier_mhz 950"]                      {carrier_mhz 950 lies outside band_mhz} \
     target_edge         [list "carrier_mhz 915" "carrier_mhz 928"]                      {carrier_mhz 928 lies outside band_mhz} \
     target_band         [list "{902 928}" "{928 902}"]                                  {band_mhz '928 902' does not rise} \

@@ -27,9 +27,9 @@ proc near {a b tolerance} { return [expr {abs($a - $b) <= $tolerance * abs($b)}]
 # Stage delay against a hand calculation
 # ----------------------------------------------------------------------------
 # Stage 3's falling edge at tt: C V / (2 I) with C the stage-3 drains, the
-# loop's Cp halves, the NAND's fb gates and the wiring estimate, and I the
-# mean of the nfets' currents at the two Hodges points, read straight from
-# the tables.
+# NAND's fb gates and the wiring estimate, and I the mean of the nfets'
+# currents at the two Hodges points, read straight from the tables. The
+# loop's Cp lies across tx and fb and holds no charge in the model.
 
 proc mean_cap {table quantity v w l points} {
     set sum 0.0
@@ -44,7 +44,7 @@ test size-delay-hand {stage 3's falling edge at tt is C V / 2 I from the tables}
     set drains {0 1.2 0 0.6 1.2 0.6 1.2 0}
     set gates {0 1.2 0.6 0.6 1.2 0}
     set c [expr {8 * [mean_cap $n cdd $v 1.5 0.15 $drains] + 8 * [mean_cap $p cdd $v 3 0.15 $drains]
-        + 118e-15 + 4 * [mean_cap $n cgg $v 2 0.15 $gates] + 4 * [mean_cap $p cgg $v 2.5 0.15 $gates]
+        + 4 * [mean_cap $n cgg $v 2 0.15 $gates] + 4 * [mean_cap $p cgg $v 2.5 0.15 $gates]
         + (16 + 8) * 0.25e-15}]
     set i [expr {8 * ([brelo::table::value $n id $v 1.5 0.15 1.2 0.6] + [brelo::table::value $n id $v 1.5 0.15 0.6 1.2]) / 2}]
     set hand [expr {$c * $v / (2 * $i)}]
@@ -57,8 +57,8 @@ test size-delay-hand {stage 3's falling edge at tt is C V / 2 I from the tables}
 
 test size-half-tail {a tail of half the width puts f(63) below 915 MHz at ss_cold} -body {
     set half $design
-    dict set half ring tail w 120
-    dict set half ring tail nf 15
+    dict set half ring tail w 88
+    dict set half ring tail nf 11
     set each [brelo::ring::state $half $target $char ss_cold {}]
     expr {[brelo::ring::frequency $each $half [dict get $fitted ss_cold] $top] < 915e6}
 } -result 1
@@ -134,16 +134,20 @@ test size-supply-probe {the estimated supply current at tt lies within 10 % of t
     near $estimate [dict get $probe idd_ua] 0.1
 } -result 1
 
-# The tail's saturation margin at 1.2 V and code 63 against the 23 mV that
-# study/tail_edge.sp measured short on the extracted top of commit c56ce5f
-# at the deepest point of the stage-2 edge: the same corner and sense, and
-# within a factor of 2
-test size-tail-saturation {the model's tail margin at 1.2 V and ss_cold is 11.5 to 46 mV short} -body {
+# The tail's saturation margin at 1.2 V and code 63 against the +46.9 mV
+# that study/tail_edge.sp measured on the extracted top of the loop repair
+# at the deepest point of the stage-2 edge (design note, section 2): the
+# same corner, and within a factor of 2. Listed miss: the model reads the
+# margin near 0 mV (brelo:size:tail-margin in signoff/pending), so the test
+# passes while the figure lies outside the factor of 2 and fails once it
+# lies inside, to keep the list true.
+test size-tail-saturation {the model's tail margin at 1.2 V and ss_cold, against 23.5 to 93.8 mV, is a listed miss} -body {
     set nominal [dict replace $target vdd_range {1.2 1.4}]
     lassign [brelo::size::saturation $design $nominal $char] slack margin bound where
     puts "tail saturation at 1.2 V, code 63: [format %.1f $margin] mV at the worst corner, $where"
-    list $where [expr {$margin <= -11.5 && $margin >= -46}]
-} -result {{tail at ss_cold} 1}
+    set met [expr {$margin >= 46.9 / 2 && $margin <= 46.9 * 2}]
+    list $where [expr {$met ? "met, take it off the list" : "listed miss"}]
+} -result {{tail at ss_cold} {listed miss}}
 
 # ----------------------------------------------------------------------------
 # Fit

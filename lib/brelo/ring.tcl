@@ -114,10 +114,12 @@ proc brelo::ring::devices {design char corner v} {
 # ----------------------------------------------------------------------------
 # WIRING is {} for the estimate, or the extracted top's dict of
 # brelo::parasitics::ring: wiring c_ff and driver-to-load r_ohm a net.
-# LOOP holds the loop's Cp halves in fF. The NAND's pull-ups of en and fb
-# both have their drains on n1.
+# The NAND's pull-ups of en and fb both have their drains on n1. The
+# loop's Cp lies across tx and fb, which the period takes as one node
+# because fb follows tx through L1, so Cp holds no charge of its own here;
+# the loop's ringing is left to the fitted edge coefficient.
 
-proc brelo::ring::nodes {figures loop wiring} {
+proc brelo::ring::nodes {figures wiring} {
     variable wire_per_terminal
     foreach name [dict keys $figures] {
         foreach key {gate drain nf} { set $key.$name [dict get $figures $name $key] }
@@ -139,21 +141,19 @@ proc brelo::ring::nodes {figures loop wiring} {
             dict set resistance $net [dict get $wiring $net r_ohm]
         }
     }
-    set cp_tx [expr {[dict get $loop cp_tx_ff] * 1e-15}]
-    set cp_fb [expr {[dict get $loop cp_fb_ff] * 1e-15}]
     set load_n1 [expr {${gate.stage2_n} + ${gate.stage2_p}}]
     set load_n2 [expr {${gate.stage3_n} + ${gate.stage3_p}}]
     set load_fb [expr {${gate.nand_n} + ${gate.nand_p}}]
     set c_n1 [expr {${drain.nand_n} + 2 * ${drain.nand_p} + $load_n1 + [dict get $wire xring_n1]}]
     set c_n2 [expr {${drain.stage2_n} + ${drain.stage2_p} + $load_n2 + [dict get $wire xring_n2]}]
-    set c_tx [expr {${drain.stage3_n} + ${drain.stage3_p} + $cp_tx + [dict get $wire tx]}]
-    set c_fb [expr {$load_fb + $cp_fb + [dict get $wire fb]}]
+    set c_tx [expr {${drain.stage3_n} + ${drain.stage3_p} + [dict get $wire tx]}]
+    set c_fb [expr {$load_fb + [dict get $wire fb]}]
 
     # Elmore delay of the wiring, one rise and one fall a net
     set rc [expr {2 * log(2) * (
         [dict get $resistance xring_n1] * ($load_n1 + [dict get $wire xring_n1] / 2) +
         [dict get $resistance xring_n2] * ($load_n2 + [dict get $wire xring_n2] / 2) +
-        [dict get $resistance tx] * ($cp_tx + [dict get $wire tx] / 2 + $c_fb) +
+        [dict get $resistance tx] * ([dict get $wire tx] / 2 + $c_fb) +
         [dict get $resistance fb] * ($load_fb + [dict get $wire fb] / 2))}]
     return [dict create n1 $c_n1 n2 $c_n2 tx $c_tx fb $c_fb rc $rc]
 }
@@ -285,7 +285,7 @@ proc brelo::ring::state {design target char corner wiring {currents {}}} {
     set spec [dict get $target corners $corner]
     set v [dict get $spec vdd]
     set figures [brelo::ring::devices $design $char $corner $v]
-    set nodes [brelo::ring::nodes $figures [dict get $target loop] $wiring]
+    set nodes [brelo::ring::nodes $figures $wiring]
     set c_txfb [expr {[dict get $nodes tx] + [dict get $nodes fb]}]
     set load [dict create n1 [dict get $nodes n1] n2 [dict get $nodes n2] tx $c_txfb]
     set delays [dict create]

@@ -13,7 +13,7 @@ namespace eval brelo::target {
         vdd         positive
         vdd_range   pair
         corners     corners
-        loop        {table {l_nh positive rs_ohm positive cp_tx_ff positive cp_fb_ff positive}}
+        loop        {table {l_nh positive rs_ohm positive cp_ff positive}}
         idac        {table {bits bits}}
         budget      {table {supply_ua positive area_um2 positive ring_um2 positive idac_um2 positive straps_um2 positive}}
     }
