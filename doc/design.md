@@ -8,9 +8,10 @@ p-channel tail, and an output inverter on `tx`. A 6-bit binary IDAC sinks
 current into stage 2 with the ratio K. A MOS reservoir on the tail drain
 gives stage 2 the charge of its rising edge, and a steering device keeps
 the tail current flowing while `en` is low. This note gives the
-hand-chosen design point of the third cut, whose ring is redrawn to lose
-less of its frequency to the extracted wiring, the studies that chose it
-and what the sign-off run measured on it.
+hand-chosen design point, whose ring was redrawn to lose less of its
+frequency to the extracted wiring and whose currents set the tuning range
+under the stated loop model, the studies that chose it and what the
+sign-off run measured on it.
 
 ## 1. Design Point
 
@@ -26,7 +27,7 @@ with the junction areas and perimeters that the layout draws, and
 | NAND pull-ups, each | pfet_01v8 | 10 | 0.15 | 4 |
 | Stage 2 pull-down | nfet_01v8_lvt | 6 | 0.15 | 4 |
 | Stage 2 switch | pfet_01v8 | 16 | 0.15 | 4 |
-| Tail | pfet_01v8_lvt | 240 | 0.5 | 30 |
+| Tail | pfet_01v8_lvt | 176 | 0.5 | 22 |
 | Tail diode | pfet_01v8_lvt | 80 | 0.5 | 10 |
 | Stage 3 pull-down | nfet_01v8_lvt | 12 | 0.15 | 8 |
 | Stage 3 pull-up | pfet_01v8 | 24 | 0.15 | 8 |
@@ -38,17 +39,16 @@ The currents and ratios of the design point are listed below.
 
 | Item | Value |
 |---|---|
-| Mirror ratio K, tail to tail diode | 3 |
+| Mirror ratio K, tail to tail diode | 2.2 |
 | LSB current | 0.46 uA |
-| Base current B, always on | 20 units |
-| Full scale at code 63 | 83 units, 38.2 uA |
+| Base current B, always on | 24 units |
+| Full scale at code 63 | 87 units, 40.0 uA |
 | Reference current iref | 0.92 uA, 2 LSB |
 | Reference diode | 8 strings of 4 units in series |
 
-The widths are those of the second cut. The ring redraw (section 8)
-changed only the finger counts, so that each stage has as many nfet as
-pfet fingers and its poly runs straight through both rows, and the LSB,
-which came down from 0.47 uA with the faster ring.
+The switching stages keep the widths of the second cut. The ring redraw
+(section 8) changed only their finger counts, so that each stage has as
+many nfet as pfet fingers and its poly runs straight through both rows.
 
 The tail and its diode are wide and at L = 0.5 um so that the tail's
 Vdsat stays small at the current of code 63. On the first cut the tail
@@ -56,9 +56,12 @@ Vdsat stays small at the current of code 63. On the first cut the tail
 stage-2 switch rather than the IDAC set the current at code 63. The
 reservoir keeps the tail drain close to vdd through the rising edge of
 stage 2, because the edge draws its charge from the reservoir and the tail
-only has to refill it over the period. B and the LSB were lowered with the
-faster ring so that f(0) at ff_hot stays below 915 MHz with its mismatch
-spread.
+only has to refill it over the period. B and K set the tuning range
+under the loop model below. A base of 24 units keeps the step at the
+trimmed code at ff_hot below 26 MHz, and the 22-finger tail puts f(0) at
+ff_hot below 915 MHz with its mismatch spread while f(63) at ss_cold
+stays above 915 MHz with its own. The IDAC and iref are unchanged, so
+row 4 keeps its unit current.
 
 The steering device conducts while `en` is low and takes the tail current
 to vss, so pbias and the IDAC stay at their operating point between bits.
@@ -66,24 +69,29 @@ It costs the tail current during the off bits and one small device. A
 decoupling capacitor on pbias, the other way to hold it at key-on, was not
 drawn or simulated.
 
+Every bench loads tx and fb with the coil of the reference paper
+(section II.A, Fig. 3a) as the specification states it, in
+`benches/loop.inc`. Its elements are listed below.
+
+| Element | Value | Placement |
+|---|---|---|
+| L1 | 4.3 nH | from tx to fb, in series with Rs |
+| Rs | 1.30 ohm | Q = 19 at 915 MHz |
+| Cp | 118 fF | across the loop terminals, tx to fb |
+
+The plan's split of Cp into two halves to vss is not used. Below the
+loop's self-resonance fb follows tx, so Cp carries only the charge of the
+voltage across the loop.
+
 ## 2. Headroom at 1.05 V and at Code 63
 
 Two study decks in `study/` measure the headroom of the design point
 outside CI, and `make study` runs them with the other studies. Every
 study run starts ngspice from `benches/spiceinit`, in the kit's
 compatibility mode as the sign-off does, at the sign-off's corners with
-their resistor and capacitor corners. The figures of sections 2 to 4 and
-7.3 come from one run of `make study` on commit fec5d48, on six cores of
-one machine. Its extracted top is the netlist on which the sign-off run
-of commit e3e0293 read 939.703 MHz at ss_cold and code 63 (section 7.4).
-Run again on the other netlist, the carrier frequencies moved by 0.02 % or
-less, the step at ss_cold by 0.06 MHz and the supply current by 0.06 % or
-less, and the tail-edge figures not at all. The design point of that run
-is the second cut's, that of commit fc8e473, before the ring redraw of
-section 8. The redrawn ring was run through the tail-edge and carrier
-studies again, `make study`'s lines for them on commit c56ce5f, on four
-cores of one machine while nothing else simulated, and those figures are
-given beside the earlier ones below.
+their resistor and capacitor corners. The figures of sections 2 to 4 come
+from the study run of commit 6c2e85d on the extraction of its sign-off
+run, except where a section names an older run.
 
 `study/tail_edge.sp` runs the extracted ring and IDAC at code 63 and
 compares the tail's source-drain voltage through every rising edge of
@@ -93,44 +101,30 @@ leaves out the wiring of the top cell. The figures are listed below.
 
 | Corner | pbias (V) | Vdsat (V) | Vsd over the edges (V) | Least margin (V) | f (MHz) |
 |---|---|---|---|---|---|
-| ss_cold | 0.590 | 0.086 | 0.063 to 0.095 | -0.023 | 950.2 |
-| tt | 0.725 | 0.104 | 0.108 to 0.144 | +0.005 | 1308.3 |
-| ff_hot | 0.885 | 0.130 | 0.169 to 0.210 | +0.040 | 1756.2 |
+| ss_cold | 0.588 | 0.087 | 0.133 to 0.160 | +0.047 | 1043.2 |
+| tt | 0.724 | 0.105 | 0.203 to 0.234 | +0.099 | 1376.5 |
+| ff_hot | 0.883 | 0.131 | 0.292 to 0.332 | +0.162 | 1897.4 |
 
-The redrawn ring at LSB 0.46 uA gives the figures below (study run of
-commit c56ce5f).
+The tail stays saturated through every edge at 1.2 V, with 47 mV to
+spare at ss_cold. The tail drain settles where the charge that stage 2
+draws in a period balances the tail current, so its level is set by the
+ring and not by the tail. At the code 63 current of K = 2.2 the ring
+draws the tail's whole current with its stage-2 supply above Vdsat. At
+1.05 V the sizer's model still puts the tail short of its knee at
+ss_cold and code 63, and that item stays open in `signoff/pending`
+(brelo:size:saturation).
 
-| Corner | pbias (V) | Vdsat (V) | Vsd over the edges (V) | Least margin (V) | f (MHz) |
-|---|---|---|---|---|---|
-| ss_cold | 0.592 | 0.086 | 0.062 to 0.095 | -0.023 | 951.1 |
-| tt | 0.727 | 0.103 | 0.108 to 0.144 | +0.006 | 1320.5 |
-| ff_hot | 0.887 | 0.129 | 0.170 to 0.211 | +0.042 | 1793.1 |
-
-At ss_cold the tail enters triode by 23 mV at the deepest point of each
-edge, against 0.23 V on the first cut (Vsd 0.01 to 0.14 V, Vdsat 0.24 V).
-The redraw left the margin where it was, because it gained the ring only
-0.1 % at code 63 at ss_cold for the same tail current (section 8).
-The tail no longer limits code 63: f(63) at ss_cold meets row 1 on the
-extracted top (section 6). The criterion of saturation with margin is not
-met, and the item is open in `signoff/pending` (brelo:design:tail-saturation).
-The tail's Vdsat of 86 mV is already below 4 kT/q (94 mV at 0 C), near
-its floor in weak inversion, so a wider tail alone cannot restore the
-margin.
-
-The tail drain settles where the charge that stage 2 draws in a period
-balances the tail current. Its mean level is therefore set by the ring and
-not by the tail: the tail stays saturated only if the ring draws the whole
-current of code 63 with its stage-2 supply at least Vdsat and the margin
-below vdd. The reservoir narrows the ripple about that mean but does not
-move it. Three changes were tried against the design point, each on a
+The second cut, with a 30-finger tail at K = 3, entered triode by 23 mV
+at ss_cold (study run of commit c56ce5f). Three changes of the ring were
+tried against that point before the tail current came down, each on a
 scratch copy of commit 7d1bb57 with `sizes/pill_uplink.tcl` edited as
 listed, laid out, extracted by `signoff extract` and measured on the same
-machine on the same day. The margin is that of `study/tail_edge.sp` at
-ss_cold, f(63) and f(0) are those of `signoff sim` of the tune_high bench
-at ss_cold and of the tune_low bench at ff_hot on the nominal part, and
-the supply current is that of `study/carrier.sp` at tt, at the code
-nearest 915 MHz. The copies are not committed. The results are listed
-below.
+machine on the same day, with the loop's Cp then split into halves to
+vss. The margin is that of `study/tail_edge.sp` at ss_cold, f(63) and
+f(0) are those of `signoff sim` of the tune_high bench at ss_cold and of
+the tune_low bench at ff_hot on the nominal part, and the supply current
+is that of `study/carrier.sp` at tt, at the code nearest 915 MHz. The
+copies are not committed. The results are listed below.
 
 | Attempt | Change | Least margin (mV) | f(63), ss_cold (MHz) | f(0), ff_hot (MHz) | Supply, tt (uA) |
 |---|---|---|---|---|---|
@@ -144,17 +138,16 @@ below.
 
 A wider switch lowers the tail drain but loads the output of stage 2 with
 its own drain, so code 63 slows below the 934.5 MHz that row 1 needed
-with the second cut's mismatch spread (sigma 6.50 MHz). A stronger NAND speeds the ring at the
+with the second cut's mismatch spread (sigma 6.50 MHz). A stronger NAND
+speeds the ring at the
 same tail drain, and with the wider switch it gains 13 mV of margin, but
 its larger gates on fb and its larger drains on stage 1's output raise the
 supply current at tt above the 330 uA of row 2. With 20 mismatched parts,
 attempt 2b gave 929.7 to 961.7 MHz at ss_cold (sigma 8.65 MHz) and 753.7 to
 813.1 MHz at ff_hot (sigma 16.4 MHz). A lower tail current buys the
 margin directly but gives up the reach of code 63 by about 1.9 MHz a
-millivolt. The saturation criterion sits between row 1 and row 2: it
-needs a ring that is faster at the same supply current, which the
-ring-layout repair must provide from the fifth of the frequency that the
-first cut lost to extraction.
+millivolt, which the split loop could not spare and the stated loop
+can.
 
 The reservoir was also tested as a probe, without a layout. Its fingers
 in the extracted ring of attempt 2b were written two, three and four times
@@ -163,8 +156,7 @@ over, and `study/tail_edge.sp` at ss_cold then gave a least margin of
 only. The island under the mirror holds nine reservoir fingers of the
 present height at most. A ninth finger on the design point gave
 -20.7 mV, a tenth breaks the ring's LVS, and a taller finger stops the
-layout script. A larger reservoir
-needs a taller ring row.
+layout script. A larger reservoir needs a taller ring row.
 
 `study/idac_plateau.sp` runs the schematic at 1.05 V with en low and the
 IDAC at code 63 sinking its full scale from the tail diode. It compares
@@ -174,11 +166,11 @@ below.
 
 | Corner | pbias (V) | Full scale (uA) | Against the plateau | Against 1.4 V |
 |---|---|---|---|---|
-| tt | 0.577 | 39.34 | -0.01 % | -2.7 % |
-| ss_cold | 0.444 | 37.64 | -0.25 % | -5.6 % |
-| ff_hot | 0.736 | 40.54 | +0.02 % | -1.7 % |
-| sf | 0.439 | 39.72 | -0.25 % | -2.1 % |
-| fs | 0.720 | 38.24 | +0.06 % | -5.0 % |
+| tt | 0.576 | 40.41 | -0.01 % | -2.6 % |
+| ss_cold | 0.442 | 38.71 | -0.25 % | -5.5 % |
+| ff_hot | 0.734 | 41.63 | +0.02 % | -1.7 % |
+| sf | 0.437 | 40.78 | -0.25 % | -2.1 % |
+| fs | 0.718 | 39.34 | +0.06 % | -4.8 % |
 
 The full scale stays within 1 % of its plateau at every corner. The drop
 against 1.4 V is the units' output conductance over 0.8 V or more of drain
@@ -186,35 +178,33 @@ voltage, and is not lost headroom.
 
 ## 3. IDAC Matching
 
-The unit is unchanged from the first cut at 0.5 x 12 um, 6 um2 a unit,
-and now runs at 0.47 uA. `study/idac_sigma.sp` runs 200 mismatched parts
-of the schematic IDAC at tt, each in its own run as the sign-off runs a
-sample, with the kit's mismatch models and seeds 1 to 200. The IDAC at
-code 63 drives 0.6 V, and one more unit stands beside it on the same gate.
-The figures of the study run of commit fec5d48 are listed below.
+The unit is unchanged from the first cut at 0.5 x 12 um, 6 um2 a unit.
+`study/idac_sigma.sp` runs 200 mismatched parts of the schematic IDAC at
+tt, each in its own run as the sign-off runs a sample, with the kit's
+mismatch models and seeds 1 to 200. The IDAC at code 63 drives 0.6 V, and
+one more unit stands beside it on the same gate. The figures of the
+study run of commit 6c2e85d are listed below.
 
 | Figure | Value |
 |---|---|
 | Parts | 200 |
-| Mean full scale | 40.03 uA, 39.75 to 40.29 uA |
-| Sigma of the full scale | 0.122 uA, 0.259 LSB of 0.47 uA |
-| Mean of one unit | 0.486 uA |
-| Sigma of one unit, the diode's error included | 0.0065 uA, 1.34 % |
+| Mean full scale | 41.09 uA, 40.70 to 41.49 uA |
+| Sigma of the full scale | 0.127 uA, 0.276 LSB of 0.46 uA |
+| Mean of one unit | 0.475 uA |
+| Sigma of one unit, the diode's error included | 0.0062 uA, 1.30 % |
 
 Scaled by Pelgrom's law, a unit of its own sigma s and a diode of 32
-units give a full scale whose sigma is s (83 + 83^2 / 32)^0.5 unit
-currents, 83^0.5 s from the units and 83 s / 32^0.5 from the common diode
-error. The lone unit carries s (1 + 1/32)^0.5, so its 1.34 % leaves
-s = 1.32 %, and the full scale should spread by 0.229 of a unit current.
-The run gives 0.122 / 0.486 = 0.251 of its mean unit current, 10 % above
-the hand figure. In the nominal LSB of 0.47 uA the spread is 0.259 LSB,
-under the sizing target of 0.26 LSB and the limit of row 4 (0.3333 LSB).
-The idac bench of row 4 is not built yet, so the row is open.
-
-The study ran 200 draws inside one ngspice run before commit fec5d48,
-and gave 0.249 LSB. Under the sign-off's start-up the header fixes the
-seed at every draw, so that loop drew one part 200 times, and the study
-now runs one part a run.
+units give a full scale whose sigma is s (87 + 87^2 / 32)^0.5 unit
+currents, 87^0.5 s from the units and 87 s / 32^0.5 from the common diode
+error. The lone unit carries s (1 + 1/32)^0.5, so its 1.30 % leaves
+s = 1.28 %, and the full scale should spread by 0.231 of a unit current.
+The run gives 0.127 / 0.475 = 0.268 of its mean unit current, 16 % above
+the hand figure. In the nominal LSB of 0.46 uA the spread is 0.276 LSB,
+under the limit of row 4 (0.3333 LSB) but over the sizing target of
+0.26 LSB, which was set to leave room for the spread of a 40-sample
+estimate. The base of 24 units, which the trim step needs (section 1),
+adds four units to the full scale. The idac bench of row 4 is not built
+yet, so the row is open.
 
 ## 4. Carrier at Key-On and Supply Current
 
@@ -224,37 +214,32 @@ carrier on after 20 ns with `en` low and measures the mean supply current
 over the last 20 periods, iref counted. The band time runs from `en` at
 vdd/2 to the start of the first period after which every period lies
 within 902 to 928 MHz. The step is the frequency of the trimmed code less
-that of the code below it. The study run of commit c56ce5f, on the
-redrawn ring at LSB 0.46 uA, gave the figures below.
+that of the code below it. The study run of commit 6c2e85d, on the
+extraction of its sign-off run, gave the figures below.
 
 | Corner | Code | f at the trim (MHz) | Step to the code below (MHz) | f settled after key-on (MHz) | First period (MHz) | Band time (ns) | Supply current (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 21 | 913.0 | 14.8 | 911.9 | 933.2 | 2.12 | 290.5 |
-| ss_cold | 55 | 915.1 | 3.6 | 915.7 | 903.4 | 1.08 | 313.1 |
-| ff_hot | 4 | 921.5 | 24.9 | 920.0 | 932.8 | 2.16 | 264.2 |
-| sf | 29 | 915.9 | 11.2 | 915.2 | 944.0 | 3.17 | 289.4 |
-| fs | 15 | 912.3 | 16.7 | 913.2 | 892.3 | 2.29 | 286.5 |
+| tt | 25 | 919.1 | 10.1 | 926.9 | 1014.6 | 3.99 | 160.5 |
+| ss_cold | 48 | 918.4 | 10.1 | 911.4 | 1005.9 | 4.06 | 177.3 |
+| ff_hot | 4 | 922.8 | 22.6 | 921.4 | 951.3 | 3.14 | 149.8 |
+| sf | 30 | 919.5 | 10.4 | 923.7 | 1028.4 | 3.96 | 157.2 |
+| fs | 19 | 914.6 | 11.1 | 921.8 | 977.2 | 3.06 | 159.9 |
 
-The second cut, in the study run of commit fec5d48, trimmed to code 22
-at tt (920.4 MHz, 300.8 uA, band time 3.16 ns), code 55 at ss_cold
-(914.3 MHz, 320.0 uA) and code 4 at ff_hot (909.8 MHz, step 24.1 MHz).
-The carrier enters the band within about 3 periods of `en` at every
-corner, against about 8 ns on the first cut. The pbias dip itself was not
-measured. The ook bench will judge the band time as a row later, and the
-step (row T, at most 26 MHz) stands in `signoff/pending` with these
-figures until then. At ss_cold f(code) flattens towards code 63, so the
-step near code 55 is only 3.6 MHz, against 24.9 MHz near code 4 at
-ff_hot.
+The step is largest at ff_hot, where the trimmed code is low and one LSB
+is the largest share of the tail current, and stays 3.4 MHz under the
+26 MHz of row T. The ook bench will judge the step and the band time as
+rows later, and the step stands in `signoff/pending` with these figures
+until then. The first period after key-on runs fast, and the carrier
+enters the band within about 4 ns at every corner.
 
-The supply current at tt, 290.5 uA at 911.9 MHz, stands beside row 1 as
-the probe of what row 2 (at most 330 uA) pays. On the first cut the same
-figure was 306.1 uA at 918.4 MHz (tt, code 19), and section 8.4 sets the
-second cut beside the redraw on one machine. The supply bench of row 2 is
-not built yet.
+The supply current at tt, 160.5 uA at 926.9 MHz, stands beside row 1 as
+the probe of what row 2 (at most 330 uA) pays. The loop's Cp across its
+terminals draws almost no current, so the figure also lies under the
+210 uA of the stretch row. The supply bench of row 2 is not built yet.
 
 ## 5. Layout
 
-The ring is drawn in one row of 51.0 x 16.6 um: NAND, stage 2, stage 3
+The ring is drawn in one row of 48.0 x 16.6 um: NAND, stage 2, stage 3
 and the tail mirror from west to east, with the reservoir and the steering
 device in an n-well island under the mirror. The three stages are painted
 by `layout/pill_ring.tcl` rather than placed from the kit's generator,
@@ -271,50 +256,46 @@ fb gates joined in the gate row and the en gates under the nfet row. The
 pins of tx and fb are on metal3 over stage 3 and over the NAND, where
 the loop lands.
 
-The IDAC is an array of 31 rows of 4 unit cells, a dummy row at the top
+The IDAC is an array of 32 rows of 4 unit cells, a dummy row at the top
 and bottom included, so that the gates of a column form one poly plate,
 with a dummy device at each side and a closed p+ guard ring on vss. The
 groups of units are placed in row pairs spread evenly about the centre of
-the array (`layout/idac_plan.tcl`). The IDAC measures 53.5 x 31.4 um. The
+the array (`layout/idac_plan.tcl`). The IDAC measures 53.5 x 32.2 um. The
 top cell stacks the ring above the IDAC, joins the tail diode to the IDAC
 output with a short metal3 wire, and carries the supply straps and every
 port.
 
 ## 6. Sign-Off Results
 
-The table below holds the figures of the whole sign-off run that `.ci/run`
-made on a clean clone of commit c56ce5f, held to 2 cores while nothing
-else simulated. Every figure is measured on the netlist that Magic
-extracted with resistance and capacitance, with the loop model attached.
-The extraction is one of the two netlists that `signoff extract` writes
-of a layout (section 7.4). The sign-off run of `make test` on the same
-commit in the working tree, on which section 8 was run, printed the same
-figures to the last digit.
+The table below holds the figures of the whole sign-off run of commit
+6c2e85d on a clean clone. Every figure is measured on the netlist that
+Magic extracted with resistance and capacitance, with the loop model of
+section 1 attached. The extraction is one of the two netlists that
+`signoff extract` writes of a layout (section 7.4).
 
 | Row | Figure | tt | ss_cold | ff_hot | sf | fs | Limit | Status |
 |---|---|---|---|---|---|---|---|---|
-| 1 | f at code 0 (MHz) | 552.6 | 403.0 | 825.6 | 496.1 | 629.1 | at most 915 | met |
-| 1 | f at code 63 (MHz) | 1306.7 | 940.6 | 1777.8 | 1179.1 | 1381.7 | at least 915 | met |
-| 5 | area of pill_uplink (um2) | | | | | | at most 3000 | 2591.4, met |
+| 1 | f at code 0 (MHz) | 539.4 | 389.8 | 841.0 | 497.7 | 597.2 | at most 915 | met |
+| 1 | f at code 63 (MHz) | 1371.3 | 1032.1 | 1878.7 | 1277.3 | 1481.9 | at least 915 | met |
+| 6 | worst model error (%) | +2.57 | +6.25 | -1.48 | +2.48 | +1.79 | within 10 | met |
+| 5 | area of pill_uplink (um2) | | | | | | at most 3000 | 2632.6, met |
 
 Row 1 under mismatch is judged on 20 fixed-seed samples at its binding
 corner each, as listed below.
 
 | Row | Corner and code | Mean (MHz) | Sigma (MHz) | Judged figure (MHz) | Limit | Status |
 |---|---|---|---|---|---|---|
-| tune_high_mismatch | ss_cold, code 63 | 939.4 | 7.51 | 916.8, mean less 3 sigma | at least 915 | met |
-| tune_low_mismatch | ff_hot, code 0 | 823.0 | 12.42 | 860.3, mean plus 3 sigma | at most 915 | met |
+| tune_high_mismatch | ss_cold, code 63 | 1033.4 | 23.92 | 961.6, mean less 3 sigma | at least 915 | met |
+| tune_low_mismatch | ff_hot, code 0 | 837.8 | 17.92 | 891.6, mean plus 3 sigma | at most 915 | met |
 
-On the second cut (`.ci/run` of commit fec5d48) the same rows read
-918.8 MHz and 859.0 MHz, and on the first cut 842.2 MHz and 899.7 MHz.
-The margin of tune_high_mismatch is 1.8 MHz, so a change that slows code
-63 at ss_cold by 0.2 % misses it. Section 8.4 gives the trade that set it.
+The margins are 46.6 MHz above and 23.4 MHz below 915 MHz. Both faults
+of the tail width are caught, tail_width_tune by tune_high at 638.8 MHz
+(ss_cold) and tail_width_model by model_error at +82.2 % (ss_cold).
 
 At 1.05 V (the stretch rows of the low-battery target) code 0 stays below
-915 MHz at every corner, at most 726.8 MHz at ff_hot. Code 63 reaches only
-479.3 MHz at ss_cold, 702.6 MHz at sf and 858.0 MHz at tt, and meets
-915 MHz only at ff_hot and fs. lowbat_tune_high is a stretch row and is
-printed as missed.
+915 MHz at every corner, at most 729.2 MHz at ff_hot. Code 63 reaches only
+626.7 MHz at ss_cold and 894.2 MHz at sf, and meets 915 MHz at tt, ff_hot
+and fs. lowbat_tune_high is a stretch row and is printed as missed.
 
 ## 7. Cost of the Extracted Top
 
@@ -631,7 +612,10 @@ rows of xring_nand_x have no counterpart.
 | Schematic junction areas | 939.517 | -0.04 % | 940.596 | 0.00 % |
 
 The extracted top lost 20.0 % to the fingered schematic on the second cut
-and loses 17.7 % on the redraw, against the ring layout's target of 10 %.
+and 17.7 % on the redraw, against the ring layout's target of 10 %. On
+the present point, with the stated loop and the 22-finger tail, it loses
+17.9 % (1032.1 against 1256.5 MHz, `make loss` on the sign-off run of
+commit 6c2e85d).
 The junction areas already agree, so the loss lies in the wiring. The
 wiring capacitance of the ring nets is listed below, summed from the
 capacitors of the two runs' extracted tops.
@@ -697,7 +681,8 @@ step 9 recovered.
 Every change that removed capacitance moved resistance the other way or
 slowed the schematic with it, and no drawing tried put the extracted top
 within 10 % of its fingered schematic. The best figure is the 17.7 % of
-step 12, and brelo:layout:extraction-loss holds the target open with it.
+step 12, and brelo:layout:extraction-loss holds the target open with the
+17.9 % of the present point.
 The remaining capacitance on n2 and n1 is set by the gate bars and the
 drains of the stages, and the remaining resistance by Magic's device
 terminals, so a further gain would need fewer, larger fingers with their
@@ -706,7 +691,9 @@ more wire on n1 and n2.
 
 ### 8.4 Trade
 
-The redraw gained the ring 0.1 % at code 63 and ss_cold and cut the
+The trade below was made with the loop's Cp split into halves to vss, at
+the second cut's B of 20 and K of 3, and section 1 replaces its
+currents. The redraw gained the ring 0.1 % at code 63 and ss_cold and cut the
 wiring it switches every period. Its faster unstarved stages raised
 f(code 0) at ff_hot from 819.4 to 835.2 MHz at LSB 0.47 uA, so the code
 nearest 915 MHz there fell from 4 to 3 and the step below it rose to
