@@ -227,3 +227,32 @@ took 144 s against 129 s, so the machine seems to have run about 10 %
 slower then, and
 its sign-off run took 1005 s, of which the faults took 465 s.
 
+
+## 7. Loop Repair
+
+The loop repair places the loop's Cp across its terminals in every bench,
+redraws the tail with 22 fingers and the IDAC with one more row, and drops
+the coil_cp_dropped fault. Its cost was measured on commit 7ec3b5b against
+commit 1fb9ed2, the commit before the repair, on one 8-core machine on
+2026-12-25. Each `.ci/run` ran on a clean clone held to cores 0 and 1
+with an empty HOME while nothing else simulated, the two back to back.
+The steps are timed by the files that each writes, and the ratio is to
+the `.ci/run` of commit 1fb9ed2.
+
+| Step | Commit 1fb9ed2 | Commit 7ec3b5b | Ratio |
+|---|---|---|---|
+| Install and layout | 4 s | 3 s | 0.00 |
+| `brelo char` | 139 s | 130 s | 0.11 and 0.10 |
+| `make size` | 108 s | 91 s | 0.08 and 0.07 |
+| tcltest suites | 161 s | 175 s | 0.13 and 0.14 |
+| sign-off run | 859 s | 692 s | 0.68 and 0.54 |
+| of which the spec check | 468 s | 430 s | 0.37 and 0.34 |
+| of which the faults check | 390 s, three faults | 262 s, two faults | 0.31 and 0.21 |
+| Whole `.ci/run` | 1271 s | 1092 s | 1 and 0.86 |
+
+Both runs ended SIGNOFF OPEN, as the open list expects. The repaired run
+takes 0.86 of the one before it, and 128 s of the 179 s that it saves are
+the fault that is no longer planted. On this machine the run takes 18 minutes of the 60
+that CI allows, 36 minutes at the doubling seen with other simulations on
+the remaining cores, and a machine 2.5 times slower would take 46 minutes
+alone.

@@ -210,18 +210,18 @@ constraints stand in signoff/pending as
 brelo:size:drawn:tune_low_mismatch and brelo:size:drawn:saturation.
 
 The saturation constraint is out of reach at every point
-(brelo:size:saturation). At 1.05 V, ss_cold and code 63 the stage-2
-switch passes the tail current only with the tail node close to the
-supply, so the tail runs short of its knee. A device's knee is where its
-current comes within 5 % of the line through its currents at half the
-supply and at the supply. At 1.2 V, ss_cold and code 63 the model puts
-the drawn tail's margin at +0.5 mV in the test run of the working tree
-that became commit 6c2e85d. study/tail_edge.sp measured +46.9 mV on the
-extracted top in the study run of commit 6c2e85d, the figure that the
-test holds. Both read the tail saturated, but the model's figure lies
-outside the factor of 2 of test size-tail-saturation, which reports it
-as a listed miss (brelo:size:tail-margin). The cause of the model's
-shortfall was not traced.
+(brelo:size:saturation). At 1.05 V, ss_cold and code 63 the stage-2 switch
+passes the tail current only with the tail node close to the supply, so
+the tail runs short of its knee. A device's knee is where its current
+comes within 5 % of the line through its currents at half the supply and
+at the supply. At 1.2 V, ss_cold and code 63 the model puts the drawn
+tail's margin at +0.5 mV in the `.ci/run` of commit 7ec3b5b.
+study/tail_edge.sp measured +46.9 mV on the extracted top in the study run
+of commit 6c2e85d, the figure that the test holds. Both read the tail
+saturated, but the model's figure lies outside the factor of 2 of test
+size-tail-saturation, which reports it as a listed miss
+(brelo:size:tail-margin). The cause of the model's shortfall was not
+traced.
 
 The search's point has not been drawn. `sizes/pill_uplink.tcl` stays the
 hand-chosen point and is not held to the sizer by [[rebuilt]], and
@@ -271,26 +271,25 @@ The comparison with the 40 samples of row 4 waits for the idac bench
 
 ## 6. Supply Current
 
-The supply estimate is the switched charge of the ring nodes at f, with
-tx and fb taken as one node and n2 charged to the trip level of the tail
+The supply estimate is the switched charge of the ring nodes at f, with tx
+and fb taken as one node and n2 charged to the trip level of the tail
 node, the crowbar current of stage 3 while n2 ramps, the IDAC current
 through the tail diode and iref. The crowbar charge of an edge is a
 triangle of the lesser current of the two stage-3 devices at half the
 supply over half the ramp, a ramp being twice the edge delay. Test
-size-supply-probe of `tests/size.test` runs the extracted top at tt at
-the code that the model puts nearest 915 MHz and takes the mean vdd
-current over 20 periods. In the test run of the working tree that became
-commit 6c2e85d it read 156.8 uA at 908.4 MHz at code 24, against the
-estimate of 162.6 uA at the same code (+3.7 %). The carrier study
-(design note, section 4) in the study run of commit 6c2e85d trimmed tt to
-code 25 and read 160.5 uA there.
+size-supply-probe of `tests/size.test` runs the extracted top at tt at the
+code that the model puts nearest 915 MHz and takes the mean vdd current
+over 20 periods. In the `.ci/run` of commit 7ec3b5b it read 156.8 uA at
+908.4 MHz at code 24, against the estimate of 162.6 uA at the same code
+(+3.7 %). The carrier study (design note, section 4) in the study run of
+commit 6c2e85d trimmed tt to code 25 and read 160.5 uA there.
 
 ## 7. Hand Checks and Tests
 
 `tests/size.test` holds the model, the fit, the search's pick, the small
 tables and the command line. The checks against a hand calculation or a
-second simulation are listed below, with the results of the test run of
-the working tree that became commit 6c2e85d.
+second simulation are listed below, with the results of the `.ci/run` of
+commit 7ec3b5b.
 
 | Figure | Compared with | Result |
 |---|---|---|
