@@ -697,3 +697,24 @@ from the sign-off run made for commit d7257d3.
      - Cp across the terminals in benches and model; B 24, 22-finger
        tail.
      - tune_low and its mismatch row, every sign-off run.
+
+11. Conditions of Use
+---------------------
+
+A documents issue filed on the design note found the gap below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - medium
+     - No iref tolerance, settling time or trim conditions were stated,
+       so a user could key early or trim once.
+     - Three statements, design note sections 1 and 4.
+     - None; iref error and settling time are not characterised.

@@ -46,6 +46,11 @@ The currents and ratios of the design point are listed below.
 | Reference current iref | 0.92 uA, 2 LSB |
 | Reference diode | 8 strings of 4 units in series |
 
+Every figure of this note is for iref at exactly 0.92 uA, the ideal
+source of every bench. iref scales the tail current at every code, so an
+error in it moves the whole tuning range. The iref error that row 1
+allows is not characterised.
+
 The switching stages keep the widths of the second cut. The ring redraw
 (section 8) changed only their finger counts, so that each stage has as
 many nfet as pfet fingers and its poly runs straight through both rows.
@@ -214,7 +219,11 @@ carrier on after 20 ns with `en` low and measures the mean supply current
 over the last 20 periods, iref counted. The band time runs from `en` at
 vdd/2 to the start of the first period after which every period lies
 within 902 to 928 MHz. The step is the frequency of the trimmed code less
-that of the code below it. The study run of commit 6c2e85d, on the
+that of the code below it. The carrier moves with temperature and
+supply at a fixed code, so the code must be trimmed at the temperature
+and supply of use. After power-up the IDAC's bias is charged by iref
+alone, and `en` must stay low until the bias has settled. That settling
+time is not characterised. The study run of commit 6c2e85d, on the
 extraction of its sign-off run, gave the figures below.
 
 | Corner | Code | f at the trim (MHz) | Step to the code below (MHz) | f settled after key-on (MHz) | First period (MHz) | Band time (ns) | Supply current (uA) |
