@@ -135,12 +135,12 @@ test size-supply-probe {the estimated supply current at tt lies within 10 % of t
 } -result 1
 
 # The tail's saturation margin at 1.2 V and code 63 against the +46.9 mV
-# that study/tail_edge.sp measured on the extracted top of the loop repair
-# at the deepest point of the stage-2 edge (design note, section 2): the
-# same corner, and within a factor of 2. Listed miss: the model reads the
-# margin near 0 mV (brelo:size:tail-margin in signoff/pending), so the test
-# passes while the figure lies outside the factor of 2 and fails once it
-# lies inside, to keep the list true.
+# that study/tail_edge.sp measured on the extracted top in the study run
+# of commit 6c2e85d at the deepest point of the stage-2 edge (design note,
+# section 2): the same corner, and within a factor of 2. Listed miss: the
+# model reads the margin near 0 mV (brelo:size:tail-margin in
+# signoff/pending), so the test passes while the figure lies outside the
+# factor of 2 and fails once it lies inside, to keep the list true.
 test size-tail-saturation {the model's tail margin at 1.2 V and ss_cold, against 23.5 to 93.8 mV, is a listed miss} -body {
     set nominal [dict replace $target vdd_range {1.2 1.4}]
     lassign [brelo::size::saturation $design $nominal $char] slack margin bound where
